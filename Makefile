@@ -1,0 +1,39 @@
+export PDK := ihp-sg13g2
+TECH := $(PDK_ROOT)/$(PDK)/libs.tech
+SIZES := spec/ring_mixer.sizes
+SIGNOFF := signoff/ring_mixer.toml
+
+.PHONY: all views layout check test signoff pending need-kit
+
+all: views layout
+	cp build/lef/ring_mixer.lef lef/ring_mixer.lef
+
+need-kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$(TECH)" || { echo "no kit at $(TECH)"; exit 1; }
+
+views:
+	tclsh bin/sizer views $(SIZES)
+
+# the layout is built from the committed scripts, so CI compares the committed views
+layout: need-kit
+	mkdir -p build/pcells build/gds build/lef build/mag
+	KLAYOUT_PATH=$(TECH)/klayout klayout -zz -r layout/pcells.py
+	magic -dnull -noconsole -rcfile $(TECH)/magic/ihp-sg13g2.magicrc layout/ring_mixer.tcl
+
+# views rebuilt from the sizes file, for the rebuilt check
+build/views: $(SIZES) $(wildcard sizer/*.tcl)
+	rm -rf build/views
+	tclsh bin/sizer views $(SIZES) build/views
+
+test:
+	tclsh tests/all.tcl
+
+signoff: need-kit layout build/views
+	signoff run $(SIGNOFF)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: test signoff pending

@@ -1,0 +1,12 @@
+# ring core sizes
+::sizer::require ring_device device npn13G2
+::sizer::require ring_nx geometry npn13G2 nx
+::sizer::require ring_we_um geometry npn13G2 we_um
+::sizer::require ring_le_um geometry npn13G2 le_um
+::sizer::require ring_parallel integer 1 4
+::sizer::require ring_if_side choice collector emitter
+
+# bias law targets for the core-bias generator
+::sizer::require law_vbias_v number 0.4 0.9
+::sizer::require law_temp_c number -40 125
+::sizer::require law_slope_mv_per_k number -2.0 0.0
