@@ -1,0 +1,36 @@
+# ner-ring-sizer
+
+ner-ring-sizer sizes the up-conversion mixer of an E-band transmitter front end on IHP SG13G2.
+The block is ring_mixer, a double-balanced passive ring of four npn13G2 transistors whose bases sit near turn-on, with core_bias, the generator that sets that bias.
+The sizer is a Tcl program that reads a sizes file and writes every view of the block: SPICE subcircuits, ngspice benches, the KLayout PCell step, the Magic layout script, the sizing log and, after the layout is built, the LEF.
+Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cell.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | writes the views from spec/ring_mixer.sizes, builds the layout under build/ and copies the LEF into lef/ |
+| `make check` | runs the sizer's tests, then `signoff run signoff/ring_mixer.toml`, then prints signoff/pending |
+
+Both need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
+.ci/run installs the Debian packages it uses and runs `make check`.
+
+## Sign-off
+
+The project needs the `signoff` command, which runs the kit's DRC, LVS with Magic and netgen, extraction and the project's benches on the extracted layout, and judges every row of the specification in signoff/ring_mixer.limits.toml.
+Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
+
+## Where the results land
+
+| path | holds |
+| --- | --- |
+| cells/ | the SPICE subcircuits ring_core, core_bias and ring_mixer |
+| benches/ | the ngspice decks that signoff runs |
+| layout/ | the PCell step and the Magic Tcl layout script |
+| lef/ring_mixer.lef | the LEF written by Magic from the built layout |
+| doc/sizing.log | every size with the equation or run behind it |
+| doc/design_review.rst | the findings on the plan, with the test or run that covers each |
+| doc/budget.md | the measured CPU budget of CI |
+| build/signoff/ring_mixer/report.json | the figures and checks of the last sign-off run |
+| spec/table.md, spec/values.csv | the table of figures that signoff leaves for datasheets |
