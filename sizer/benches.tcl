@@ -1,1 +1,390 @@
-# placeholder, filled in by its owner
+namespace eval ::sizer {
+    # channel and port tables of the architecture, until the spec reader supplies them
+    variable channels {
+        ch1 {lo_ghz 55 if_ghz 17.125 rf_ghz 72.125}
+        ch2 {lo_ghz 65 if_ghz 19.625 rf_ghz 84.625}
+    }
+    variable ports {port_ohm 50 if_dbm -30 lo_amp_v 0.2}
+    variable period_ns 8
+    variable window_points 32768
+    variable conv_figures {cg_ch1_db cg_ch2_db iso_ch1_db iso_ch2_db iso_ok idd_ua}
+}
+
+::sizer::require bench_step_ps number 0.1 2.0
+::sizer::require bench_settle_ns number 0.1 20
+::sizer::require bench_phase_points integer 16 1024
+::sizer::require bench_bias_tolerance_uv number 1 1000
+::sizer::require bench_bias_passes integer 2 30
+::sizer::require bench_vbias_band_mv number 0.01 50
+
+# tone bin in the coherent window
+proc ::sizer::conv_bin {ghz} {
+    variable period_ns
+    set bin [expr {$ghz * $period_ns}]
+    if {abs($bin - round($bin)) > 1e-9} {
+        fail "conv bench: $ghz GHz is not a whole number of cycles in $period_ns ns"
+    }
+    return [expr {round($bin)}]
+}
+
+proc ::sizer::conv_channel {name channel} {
+    variable period_ns
+    set lo [dict get $channel lo_ghz]
+    set if [dict get $channel if_ghz]
+    set rf [dict get $channel rf_ghz]
+    if {abs($lo + $if - $rf) > 1e-9} {
+        fail "conv bench: channel $name has RF $rf GHz, not LO plus IF"
+    }
+    set lo_bin [conv_bin $lo]
+    set rf_bin [conv_bin $rf]
+    conv_bin $if
+    return [string map [list @name@ $name @lo@ $lo @if@ $if @rf@ $rf @lo_bin@ $lo_bin @rf_bin@ $rf_bin] {
+echo "conv: @name@ at LO @lo@ GHz, IF @if@ GHz, RF @rf@ GHz"
+alter vlofrequency dc = @lo@
+alter viffrequency dc = @if@
+tran $dt $run_stop $run_start $tmax
+let drift = vecmax(abs(v(vbias) - $vbias_op))*1e3
+set drift_@name@ = "$&drift"
+let peak = vecmax(abs(v(rfload)))
+set peak_@name@ = "$&peak"
+set tran_plot = $curplot
+
+setplot new
+let time = tstart + dt*vector(points)
+settype time time
+setscale time
+let rf = interpolate({$tran_plot}.v(rfload))
+let samples = length(rf)
+let overshoot = vecmax(abs(rf))/$peak_@name@
+set samples_@name@ = "$&samples"
+set overshoot_@name@ = "$&overshoot"
+fft rf
+let frequency_error = abs(real(frequency[@rf_bin@])/@rf@e9 - 1)
+set frequency_error_@name@ = "$&frequency_error"
+let rf_amplitude = mag(rf[@rf_bin@])
+let lo_amplitude = mag(rf[@lo_bin@])
+let cg = 20*log10(2*rf_amplitude/if_emf)
+let iso = 20*log10(lo_amp/lo_amplitude)
+set cg_@name@ = "$&cg"
+set iso_@name@ = "$&iso"
+echo "conv: @name@ window $samples_@name@ points, vbias drift $drift_@name@ mV, cg $&cg dB, iso $&iso dB"
+}]
+}
+
+proc ::sizer::conv_deck {sizes} {
+    variable channels
+    variable ports
+    variable period_ns
+    variable window_points
+
+    set port_ohm [dict get $ports port_ohm]
+    set if_emf [format %.6g [expr {sqrt(8.0 * $port_ohm * 1e-3 * pow(10.0, [dict get $ports if_dbm] / 10.0))}]]
+    set settings {}
+    foreach key {bench_step_ps bench_settle_ns bench_phase_points bench_bias_tolerance_uv bench_bias_passes bench_vbias_band_mv} {
+        lappend settings "[string range $key 6 end]=[value $sizes $key]"
+    }
+
+    set channel_blocks {}
+    set checks {}
+    foreach {name channel} $channels {
+        append channel_blocks [conv_channel $name $channel]
+        append checks [string map [list @name@ $name] {
+if $samples_@name@ ne $&points
+  echo "Error: conv: the @name@ window holds $samples_@name@ points, not $&points"
+  set fault = 1
+end
+if $overshoot_@name@ gt 1.25
+  echo "Error: conv: the refilled @name@ window peaks at $overshoot_@name@ times the simulated peak"
+  set fault = 1
+end
+if $frequency_error_@name@ gt 1e-4
+  echo "Error: conv: bin of the @name@ RF tone is off its frequency by $frequency_error_@name@"
+  set fault = 1
+end
+if $drift_@name@ gt $&vbias_band_mv
+  echo "Error: conv: vbias moved $drift_@name@ mV from its operating point in the @name@ window"
+  set fault = 1
+end
+}]
+    }
+
+    return [string map [list \
+        @made_by@ [made_by] \
+        @settings@ [join $settings " "] \
+        @port_ohm@ $port_ohm \
+        @if_emf@ $if_emf \
+        @lo_amp@ [dict get $ports lo_amp_v] \
+        @period@ ${period_ns}e-9 \
+        @vbias_guess@ [value $sizes law_vbias_v] \
+        @points@ $window_points \
+        @lo_ghz@ [dict get [lindex $channels 1] lo_ghz] \
+        @if_ghz@ [dict get [lindex $channels 1] if_ghz] \
+        @channels@ $channel_blocks \
+        @checks@ $checks] {conv bench of ring_mixer
+* @made_by@
+
+.param port_ohm=@port_ohm@ if_emf=@if_emf@ lo_amp=@lo_amp@
+.param @settings@
+.csparam iso_min_db={iso_min_db}
+.csparam if_emf={if_emf}
+.csparam lo_amp={lo_amp}
+.csparam step_ps={step_ps}
+.csparam settle_ns={settle_ns}
+.csparam phase_points={phase_points}
+.csparam bias_tolerance_uv={bias_tolerance_uv}
+.csparam bias_passes={bias_passes}
+.csparam vbias_band_mv={vbias_band_mv}
+
+xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
+vdd vdd 0 {vdd}
+
+* ring load on the bias pin
+iload vbias 0 dc 0
+
+* The nodeset starts each cold dc solution at the bias law's level. Without it
+* one tt mismatch sample in 40 failed to converge.
+.nodeset v(vbias)=@vbias_guess@
+
+* tone frequencies in GHz and the LO phase in steps of the sweep
+vlofrequency lofrequency 0 dc @lo_ghz@
+viffrequency iffrequency 0 dc @if_ghz@
+vphase phase 0 dc 0
+
+* IF port
+bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
+rif ifemf ifsource {port_ohm}
+xifbalun ifsource ifp ifm 0 balun
+
+* The LO centre tap copies vbias, so the ring's base current comes from the
+* bench and the pin carries only the quasi-static mean in iload. The kit's
+* npn13G2 adds a false base current in transients that would otherwise load
+* the current-limited generator.
+blo loemf 0 v = 2*{lo_amp}*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
+elotap lotap 0 vbias 0 1
+xlobalun loemf lop lom lotap balun
+
+* RF port
+rrf rfload 0 {port_ohm}
+xrfbalun rfload rfp rfm 0 balun
+
+* ideal 1:1 balun
+.subckt balun single plus minus tap
+eplus plus_source tap single 0 0.5
+vplus plus_source plus 0
+eminus minus_source tap single 0 -0.5
+vminus minus_source minus 0
+fplus single 0 vplus 0.5
+fminus single 0 vminus -0.5
+.ends
+
+.control
+set num_threads=1
+set specwindow=none
+
+* window
+* The window is refilled by cubic interpolation on a grid of its own, since
+* linearize interpolates linearly and reads an 85 GHz tone 0.2 dB low at a
+* 1 ps step. The run reaches four steps past each end of the window because
+* the interpolation fails at the ends of its data. A refilled peak above 1.25
+* times the largest simulated point marks a failed interpolation, which the
+* true waveform between time points cannot reach at this step.
+set polydegree=3
+let period = @period@
+let points = @points@
+let dt = period/points
+let tstop = settle_ns*1e-9 + period
+let tstart = tstop - (points - 1)*dt
+let tmax = step_ps*1e-12
+let phase_last = phase_points - 1
+set dt = "$&dt"
+let run_start = tstart - 4*tmax
+let run_stop = tstop + 4*tmax
+set run_start = "$&run_start"
+set run_stop = "$&run_stop"
+set tmax = "$&tmax"
+set phase_last = "$&phase_last"
+
+* quasi-static ring load
+* The load is solved on a log scale, by substitution until the residual changes
+* sign and then by regula falsi with the Illinois step, because the ring current
+* is exponential in vbias and a generator past its current limit makes plain
+* substitution swing from side to side. The residual is held within a factor
+* of e^2 so that a collapsed pass cannot stall the regula falsi. The state is
+* kept in the const plot, because text variables hold only six digits. A pass
+* converges when vbias moved less than the tolerance and the load is within
+* 0.01 % of the swept ring current, or 1 pA of a ring that draws none.
+setplot const
+let load = 1e-6
+let log_a = 0
+let residual_a = 0
+let log_b = 0
+let residual_b = 0
+let bracketed = 0
+let ring = 0
+let vbias_last = -1
+let pass = 0
+let converged = 0
+while (pass lt bias_passes) & (converged eq 0)
+  set load_text = "$&load"
+  alter iload dc = $load_text
+  dc vphase 0 $phase_last 1
+  let vbias_now = v(vbias)[0]
+  let ring_now = -mean(i(elotap))
+  set sweep = $curplot
+  setplot const
+  let applied = $load_text
+  let vbias_now = {$sweep}.vbias_now
+  let ring = {$sweep}.ring_now
+  let log_load = ln(applied)
+  let residual = ln((ring gt 1e-15)*ring + (ring le 1e-15)*1e-15) - log_load
+  let residual = (residual gt 2)*2 + (residual lt -2)*(-2) + (abs(residual) le 2)*residual
+  let change = abs(vbias_now - vbias_last)
+  let vbias_last = vbias_now
+  echo "conv: pass $&pass, load $load_text A, vbias $&vbias_now V, ring $&ring A"
+  let converged = (change lt bias_tolerance_uv*1e-6) & (abs(ring - applied) lt 1e-4*abs(ring) + 1e-12)
+  if bracketed
+    if residual*residual_b gt 0
+      let residual_a = residual_a/2
+    else
+      let log_a = log_b
+      let residual_a = residual_b
+    end
+  else
+    if (pass gt 0) & (residual*residual_b lt 0)
+      let bracketed = 1
+      let log_a = log_b
+      let residual_a = residual_b
+    end
+  end
+  let log_b = log_load
+  let residual_b = residual
+  if bracketed
+    let load = exp(log_b - residual_b*(log_b - log_a)/(residual_b - residual_a))
+  else
+    let load = (ring gt 1e-15)*ring + (ring le 1e-15)*1e-15
+  end
+  let pass = pass + 1
+end
+set ring = "$&ring"
+
+* operating point under the mean load
+* The sweep holds no frequency, so this supply current serves both channels.
+alter iload dc = $ring
+op
+let idd = -i(vdd)*1e6
+let vbias_op = v(vbias)
+set idd = "$&idd"
+set vbias_op = "$&vbias_op"
+echo "conv: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
+@channels@
+* checks
+set fault = 0
+if converged eq 0
+  echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
+  set fault = 1
+end
+@checks@
+* figures
+if $fault = 0
+  setplot const
+  let cg_ch1_db = $cg_ch1
+  let cg_ch2_db = $cg_ch2
+  let iso_ch1_db = $iso_ch1
+  let iso_ch2_db = $iso_ch2
+  let iso_ok = (iso_ch1_db ge iso_min_db) & (iso_ch2_db ge iso_min_db)
+  let idd_ua = $idd
+  print cg_ch1_db cg_ch2_db iso_ch1_db iso_ch2_db iso_ok idd_ua
+end
+.endc
+.end
+}]
+}
+
+proc ::sizer::conv_views {sizes} {
+    return [list benches/conv.sp [conv_deck $sizes]]
+}
+::sizer::writer ::sizer::conv_views
+
+# the deck less its title line and .end, as signoff and the tests place it after their own header
+proc ::sizer::deck_body {text} {
+    set lines [lrange [split $text \n] 1 end]
+    set kept {}
+    foreach line $lines {
+        if {[string tolower [string trim $line]] eq ".end"} { continue }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+# one ngspice run in its own folder, with the kit's start-up file beside the deck
+proc ::sizer::spice_run {folder deck} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "ngspice run in $folder: PDK_ROOT is not set"
+    }
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        fail "ngspice run in $folder: the kit's .spiceinit is missing"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice run in $folder: ngspice is not installed"
+    }
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+
+    set saved [array get env PDK]
+    set env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.sp 2>@1} output options]
+    } finally {
+        cd $here
+        if {$saved eq ""} { unset env(PDK) } else { array set env $saved }
+    }
+    set log [open [file join $folder run.log] w]
+    puts $log $output
+    close $log
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        fail "ngspice run in $folder did not finish: $output"
+    }
+    if {$status} {
+        set cause [lsearch -inline -regexp [split $output \n] {(?i)error|undefined|unable|cannot}]
+        fail "ngspice run in $folder exited with status [lindex [dict get $options -errorcode] 2] ([string trim $cause]); see run.log"
+    }
+    return $output
+}
+
+# figures of a conv run, stopped by an error line or by a missing or unreadable figure
+proc ::sizer::conv_read {output {where "conv run"}} {
+    variable conv_figures
+    set error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such (vector|variable|command)|is not a valid .* line|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit}
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp -- $error_pattern $line]} {
+            fail "$where: ngspice reported '[string trim $line]'"
+        }
+        if {![regexp {^\s*(?:[a-z]+[0-9]*\.)?([A-Za-z_]\w*)\s*=\s*(.*)$} $line -> name text]} { continue }
+        if {$name ni $conv_figures} { continue }
+        set text [string trim $text]
+        if {![string is double -strict $text] || [catch {expr {double($text)}} number] || abs($number) > 1e300} {
+            fail "$where: line '[string trim $line]' holds no number"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$where: $name is printed more than once"
+        }
+        dict set figures $name $number
+    }
+    foreach name $conv_figures {
+        if {![dict exists $figures $name]} {
+            fail "$where: no value for $name"
+        }
+    }
+    if {[dict get $figures iso_ok] ni {0.0 1.0}} {
+        fail "$where: iso_ok is [dict get $figures iso_ok], not 0 or 1"
+    }
+    return $figures
+}

@@ -1,0 +1,271 @@
+conv bench of ring_mixer
+* made by bin/sizer views spec/ring_mixer.sizes
+
+.param port_ohm=50 if_emf=0.02 lo_amp=0.2
+.param step_ps=0.98 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_passes=16 vbias_band_mv=1
+.csparam iso_min_db={iso_min_db}
+.csparam if_emf={if_emf}
+.csparam lo_amp={lo_amp}
+.csparam step_ps={step_ps}
+.csparam settle_ns={settle_ns}
+.csparam phase_points={phase_points}
+.csparam bias_tolerance_uv={bias_tolerance_uv}
+.csparam bias_passes={bias_passes}
+.csparam vbias_band_mv={vbias_band_mv}
+
+xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
+vdd vdd 0 {vdd}
+
+* ring load on the bias pin
+iload vbias 0 dc 0
+
+* The nodeset starts each cold dc solution at the bias law's level. Without it
+* one tt mismatch sample in 40 failed to converge.
+.nodeset v(vbias)=0.68
+
+* tone frequencies in GHz and the LO phase in steps of the sweep
+vlofrequency lofrequency 0 dc 55
+viffrequency iffrequency 0 dc 17.125
+vphase phase 0 dc 0
+
+* IF port
+bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
+rif ifemf ifsource {port_ohm}
+xifbalun ifsource ifp ifm 0 balun
+
+* The LO centre tap copies vbias, so the ring's base current comes from the
+* bench and the pin carries only the quasi-static mean in iload. The kit's
+* npn13G2 adds a false base current in transients that would otherwise load
+* the current-limited generator.
+blo loemf 0 v = 2*{lo_amp}*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
+elotap lotap 0 vbias 0 1
+xlobalun loemf lop lom lotap balun
+
+* RF port
+rrf rfload 0 {port_ohm}
+xrfbalun rfload rfp rfm 0 balun
+
+* ideal 1:1 balun
+.subckt balun single plus minus tap
+eplus plus_source tap single 0 0.5
+vplus plus_source plus 0
+eminus minus_source tap single 0 -0.5
+vminus minus_source minus 0
+fplus single 0 vplus 0.5
+fminus single 0 vminus -0.5
+.ends
+
+.control
+set num_threads=1
+set specwindow=none
+
+* window
+* The window is refilled by cubic interpolation on a grid of its own, since
+* linearize interpolates linearly and reads an 85 GHz tone 0.2 dB low at a
+* 1 ps step. The run reaches four steps past each end of the window because
+* the interpolation fails at the ends of its data. A refilled peak above 1.25
+* times the largest simulated point marks a failed interpolation, which the
+* true waveform between time points cannot reach at this step.
+set polydegree=3
+let period = 8e-9
+let points = 32768
+let dt = period/points
+let tstop = settle_ns*1e-9 + period
+let tstart = tstop - (points - 1)*dt
+let tmax = step_ps*1e-12
+let phase_last = phase_points - 1
+set dt = "$&dt"
+let run_start = tstart - 4*tmax
+let run_stop = tstop + 4*tmax
+set run_start = "$&run_start"
+set run_stop = "$&run_stop"
+set tmax = "$&tmax"
+set phase_last = "$&phase_last"
+
+* quasi-static ring load
+* The load is solved on a log scale, by substitution until the residual changes
+* sign and then by regula falsi with the Illinois step, because the ring current
+* is exponential in vbias and a generator past its current limit makes plain
+* substitution swing from side to side. The residual is held within a factor
+* of e^2 so that a collapsed pass cannot stall the regula falsi. The state is
+* kept in the const plot, because text variables hold only six digits. A pass
+* converges when vbias moved less than the tolerance and the load is within
+* 0.01 % of the swept ring current, or 1 pA of a ring that draws none.
+setplot const
+let load = 1e-6
+let log_a = 0
+let residual_a = 0
+let log_b = 0
+let residual_b = 0
+let bracketed = 0
+let ring = 0
+let vbias_last = -1
+let pass = 0
+let converged = 0
+while (pass lt bias_passes) & (converged eq 0)
+  set load_text = "$&load"
+  alter iload dc = $load_text
+  dc vphase 0 $phase_last 1
+  let vbias_now = v(vbias)[0]
+  let ring_now = -mean(i(elotap))
+  set sweep = $curplot
+  setplot const
+  let applied = $load_text
+  let vbias_now = {$sweep}.vbias_now
+  let ring = {$sweep}.ring_now
+  let log_load = ln(applied)
+  let residual = ln((ring gt 1e-15)*ring + (ring le 1e-15)*1e-15) - log_load
+  let residual = (residual gt 2)*2 + (residual lt -2)*(-2) + (abs(residual) le 2)*residual
+  let change = abs(vbias_now - vbias_last)
+  let vbias_last = vbias_now
+  echo "conv: pass $&pass, load $load_text A, vbias $&vbias_now V, ring $&ring A"
+  let converged = (change lt bias_tolerance_uv*1e-6) & (abs(ring - applied) lt 1e-4*abs(ring) + 1e-12)
+  if bracketed
+    if residual*residual_b gt 0
+      let residual_a = residual_a/2
+    else
+      let log_a = log_b
+      let residual_a = residual_b
+    end
+  else
+    if (pass gt 0) & (residual*residual_b lt 0)
+      let bracketed = 1
+      let log_a = log_b
+      let residual_a = residual_b
+    end
+  end
+  let log_b = log_load
+  let residual_b = residual
+  if bracketed
+    let load = exp(log_b - residual_b*(log_b - log_a)/(residual_b - residual_a))
+  else
+    let load = (ring gt 1e-15)*ring + (ring le 1e-15)*1e-15
+  end
+  let pass = pass + 1
+end
+set ring = "$&ring"
+
+* operating point under the mean load
+* The sweep holds no frequency, so this supply current serves both channels.
+alter iload dc = $ring
+op
+let idd = -i(vdd)*1e6
+let vbias_op = v(vbias)
+set idd = "$&idd"
+set vbias_op = "$&vbias_op"
+echo "conv: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
+
+echo "conv: ch1 at LO 55 GHz, IF 17.125 GHz, RF 72.125 GHz"
+alter vlofrequency dc = 55
+alter viffrequency dc = 17.125
+tran $dt $run_stop $run_start $tmax
+let drift = vecmax(abs(v(vbias) - $vbias_op))*1e3
+set drift_ch1 = "$&drift"
+let peak = vecmax(abs(v(rfload)))
+set peak_ch1 = "$&peak"
+set tran_plot = $curplot
+
+setplot new
+let time = tstart + dt*vector(points)
+settype time time
+setscale time
+let rf = interpolate({$tran_plot}.v(rfload))
+let samples = length(rf)
+let overshoot = vecmax(abs(rf))/$peak_ch1
+set samples_ch1 = "$&samples"
+set overshoot_ch1 = "$&overshoot"
+fft rf
+let frequency_error = abs(real(frequency[577])/72.125e9 - 1)
+set frequency_error_ch1 = "$&frequency_error"
+let rf_amplitude = mag(rf[577])
+let lo_amplitude = mag(rf[440])
+let cg = 20*log10(2*rf_amplitude/if_emf)
+let iso = 20*log10(lo_amp/lo_amplitude)
+set cg_ch1 = "$&cg"
+set iso_ch1 = "$&iso"
+echo "conv: ch1 window $samples_ch1 points, vbias drift $drift_ch1 mV, cg $&cg dB, iso $&iso dB"
+
+echo "conv: ch2 at LO 65 GHz, IF 19.625 GHz, RF 84.625 GHz"
+alter vlofrequency dc = 65
+alter viffrequency dc = 19.625
+tran $dt $run_stop $run_start $tmax
+let drift = vecmax(abs(v(vbias) - $vbias_op))*1e3
+set drift_ch2 = "$&drift"
+let peak = vecmax(abs(v(rfload)))
+set peak_ch2 = "$&peak"
+set tran_plot = $curplot
+
+setplot new
+let time = tstart + dt*vector(points)
+settype time time
+setscale time
+let rf = interpolate({$tran_plot}.v(rfload))
+let samples = length(rf)
+let overshoot = vecmax(abs(rf))/$peak_ch2
+set samples_ch2 = "$&samples"
+set overshoot_ch2 = "$&overshoot"
+fft rf
+let frequency_error = abs(real(frequency[677])/84.625e9 - 1)
+set frequency_error_ch2 = "$&frequency_error"
+let rf_amplitude = mag(rf[677])
+let lo_amplitude = mag(rf[520])
+let cg = 20*log10(2*rf_amplitude/if_emf)
+let iso = 20*log10(lo_amp/lo_amplitude)
+set cg_ch2 = "$&cg"
+set iso_ch2 = "$&iso"
+echo "conv: ch2 window $samples_ch2 points, vbias drift $drift_ch2 mV, cg $&cg dB, iso $&iso dB"
+
+* checks
+set fault = 0
+if converged eq 0
+  echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
+  set fault = 1
+end
+
+if $samples_ch1 ne $&points
+  echo "Error: conv: the ch1 window holds $samples_ch1 points, not $&points"
+  set fault = 1
+end
+if $overshoot_ch1 gt 1.25
+  echo "Error: conv: the refilled ch1 window peaks at $overshoot_ch1 times the simulated peak"
+  set fault = 1
+end
+if $frequency_error_ch1 gt 1e-4
+  echo "Error: conv: bin of the ch1 RF tone is off its frequency by $frequency_error_ch1"
+  set fault = 1
+end
+if $drift_ch1 gt $&vbias_band_mv
+  echo "Error: conv: vbias moved $drift_ch1 mV from its operating point in the ch1 window"
+  set fault = 1
+end
+
+if $samples_ch2 ne $&points
+  echo "Error: conv: the ch2 window holds $samples_ch2 points, not $&points"
+  set fault = 1
+end
+if $overshoot_ch2 gt 1.25
+  echo "Error: conv: the refilled ch2 window peaks at $overshoot_ch2 times the simulated peak"
+  set fault = 1
+end
+if $frequency_error_ch2 gt 1e-4
+  echo "Error: conv: bin of the ch2 RF tone is off its frequency by $frequency_error_ch2"
+  set fault = 1
+end
+if $drift_ch2 gt $&vbias_band_mv
+  echo "Error: conv: vbias moved $drift_ch2 mV from its operating point in the ch2 window"
+  set fault = 1
+end
+
+* figures
+if $fault = 0
+  setplot const
+  let cg_ch1_db = $cg_ch1
+  let cg_ch2_db = $cg_ch2
+  let iso_ch1_db = $iso_ch1
+  let iso_ch2_db = $iso_ch2
+  let iso_ok = (iso_ch1_db ge iso_min_db) & (iso_ch2_db ge iso_min_db)
+  let idd_ua = $idd
+  print cg_ch1_db cg_ch2_db iso_ch1_db iso_ch2_db iso_ok idd_ua
+end
+.endc
+.end

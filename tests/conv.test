@@ -1,0 +1,280 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer sizer.tcl]
+
+set cases [file join $root tests cases conv]
+set runs [file join $root build tests conv]
+# the sizes file read without the other writers' keys, which this file does not test
+set sizes [::sizer::read_dict_file [file join $root spec ring_mixer.sizes]]
+set deck [::sizer::conv_deck $sizes]
+
+proc tt_header {} {
+    return [join {
+        ".lib cornerMOSlv.lib mos_tt"
+        ".lib cornerHBT.lib hbt_typ"
+        ".lib cornerRES.lib res_typ"
+        ".lib cornerCAP.lib cap_typ"
+        ".temp 27"
+        ".option seed=1"
+    } \n]
+}
+
+# the deck after a tt header and the circuit, with the corner's parameters last as signoff gives them
+proc conv_run {name circuit {parameters {}} {text ""}} {
+    global runs deck
+    if {$text eq ""} { set text $deck }
+    if {![file isfile $circuit]} {
+        error "conv test $name: no circuit $circuit"
+    }
+    set folder [file join $runs $name]
+    file delete -force $folder
+    set body [list "* conv test $name" [tt_header] ".include \"$circuit\"" [::sizer::deck_body $text]]
+    lappend body ".param vdd=1.2 vdd_nom=1.2 temp_nom=27 iso_min_db=20 $parameters" .end
+    return [::sizer::spice_run $folder [join $body \n]]
+}
+
+proc conv_figures {name circuit {parameters {}} {text ""}} {
+    return [::sizer::conv_read [conv_run $name $circuit $parameters $text] "conv test $name"]
+}
+
+# runs that two tests share are made once
+proc shared_figures {name circuit {parameters {}}} {
+    global shared
+    if {![info exists shared($name)]} {
+        set shared($name) [conv_figures $name $circuit $parameters]
+    }
+    return $shared($name)
+}
+
+proc db {value} { return [expr {20.0 * log10($value)}] }
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# hand calculations
+# IF at -30 dBm available from 50 ohm is an EMF of sqrt(8 x 50 x 1e-6) = 0.02 V peak.
+# The matched 50 ohm IF port takes half, 0.01 V, and the LO difference is 0.4 V peak.
+# The product 5 x 0.01 x 0.4 = 0.02 V splits equally into the tones at LO - IF and LO + IF,
+# so the RF Thevenin voltage is 0.01 V and the 50 ohm load sees 0.005 V.
+# Gain is (0.005^2 / 100) / (0.02^2 / 400) = 0.25, or -6.0206 dB, at both channels.
+set multiplier_gain_db [db 0.5]
+
+# An LO leak of 0.05 |H| times the 0.4 V difference gives 0.01 |H| V at the load,
+# so the isolation is 20 log10(0.2 / (0.01 |H|)) = 26.0206 dB - 20 log10 |H|.
+proc leak_isolation {kind ghz} {
+    if {$kind eq "highpass"} {
+        set x [expr {$ghz / 30.0}]
+        set gain [expr {$x / sqrt(1 + $x * $x)}]
+    } else {
+        set x [expr {$ghz / 120.0}]
+        set gain [expr {1 / sqrt(1 + $x * $x)}]
+    }
+    return [expr {[db [expr {0.2 / 0.01}]] - [db $gain]}]
+}
+
+test conv-writer-bins {tones are read at bins f x 8 ns} -body {
+    list [regexp {rf\[577\]} $deck] [regexp {rf\[440\]} $deck] [regexp {rf\[677\]} $deck] [regexp {rf\[520\]} $deck]
+} -result {1 1 1 1}
+
+test conv-writer-off-grid {a channel off the 125 MHz grid stops the writer} -body {
+    set saved $::sizer::channels
+    dict set ::sizer::channels ch2 {lo_ghz 65 if_ghz 19.6 rf_ghz 84.6}
+    try {
+        ::sizer::conv_deck $sizes
+    } finally {
+        set ::sizer::channels $saved
+    }
+} -returnCodes error -match glob -result {*GHz is not a whole number of cycles in 8 ns}
+
+test conv-gain-multiplier {an ideal multiplier reads its hand-calculated gain} -body {
+    set figures [conv_figures gain_multiplier [file join $cases multiplier.spice]]
+    puts "multiplier: cg [dict get $figures cg_ch1_db] and [dict get $figures cg_ch2_db] dB against $multiplier_gain_db dB"
+    list [near [dict get $figures cg_ch1_db] $multiplier_gain_db 0.1] [near [dict get $figures cg_ch2_db] $multiplier_gain_db 0.1]
+} -result {1 1}
+
+# The divider gives 0.6 V behind 5k, loaded by 2 vbias / 100k, so vbias = 0.6 / 1.1
+# and the supply current is (1.2 - 0.6 / 1.1) / 10k = 65.4545 uA.
+test conv-supply-multiplier {the bias loop settles the multiplier's divider} -body {
+    set figures [conv_figures supply_multiplier [file join $cases multiplier.spice]]
+    near [dict get $figures idd_ua] [expr {(1.2 - 0.6 / 1.1) / 10e3 * 1e6}] 0.01
+} -result 1
+
+# 20 uA into 30k loaded by 2 vbias / 10k gives vbias = 0.6 / 7 = 85.714 mV.
+test conv-bias-limited {the bias loop settles where plain substitution diverges} -body {
+    set output [conv_run bias_limited [file join $cases multiplier_limited.spice]]
+    set figures [::sizer::conv_read $output]
+    regexp {conv: operating point vbias (\S+) V} $output -> vbias
+    list [near $vbias [expr {0.6 / 7}] 50e-6] [near [dict get $figures idd_ua] 20.0 1e-3]
+} -result {1 1}
+
+test conv-bias-unconverged {a bias loop that runs out of passes fails the run} -body {
+    conv_figures bias_unconverged [file join $cases multiplier_limited.spice] bias_passes=2
+} -returnCodes error -match glob -result {*vbias still moved more than*}
+
+foreach kind {highpass lowpass} {
+    test conv-isolation-$kind "a $kind LO leak reads its hand-calculated isolation" -body {
+        set figures [conv_figures isolation_$kind [file join $cases leak_$kind.spice]]
+        set result {}
+        foreach channel {ch1 ch2} ghz {55 65} {
+            set expected [leak_isolation $kind $ghz]
+            set read [dict get $figures iso_${channel}_db]
+            puts "leak $kind $channel: iso $read dB against $expected dB"
+            lappend result [near $read $expected 0.1]
+        }
+        set result
+    } -result {1 1}
+}
+
+# The highpass leak is larger at ch2 and the lowpass leak at ch1, so each order
+# of unequal channels is run with the threshold 0.1 dB either side of the lower one.
+foreach {kind lower upper} {highpass 65 55 lowpass 55 65} {
+    set low [leak_isolation $kind $lower]
+    set high [leak_isolation $kind $upper]
+    test conv-iso-ok-$kind-above "iso_ok is 1 with both channels of the $kind leak above the threshold" -body {
+        set threshold [expr {$low - 0.1}]
+        dict get [conv_figures iso_ok_${kind}_above [file join $cases leak_$kind.spice] iso_min_db=$threshold] iso_ok
+    } -result 1.0
+    test conv-iso-ok-$kind-below "iso_ok is 0 with the lower channel of the $kind leak just below the threshold" -body {
+        set threshold [expr {$low + 0.1}]
+        if {$threshold >= $high} { error "the threshold is not between the channels" }
+        dict get [conv_figures iso_ok_${kind}_below [file join $cases leak_$kind.spice] iso_min_db=$threshold] iso_ok
+    } -result 0.0
+}
+
+test conv-no-threshold {a run without iso_min_db fails} -body {
+    set folder [file join $runs no_threshold]
+    file delete -force $folder
+    set text [join [list "* conv test no_threshold" [tt_header] ".include \"[file join $cases multiplier.spice]\"" \
+        [::sizer::deck_body $deck] ".param vdd=1.2" .end] \n]
+    ::sizer::conv_read [::sizer::spice_run $folder $text]
+} -returnCodes error -match glob -result {*iso_min_db*}
+
+test conv-fft-fails {a deck whose fft fails gives no figures} -body {
+    set broken [string map {"fft rf\n" "fft nothing\n"} $deck]
+    if {$broken eq $deck} { error "the deck has no fft line to break" }
+    conv_figures fft_fails [file join $cases multiplier.spice] {} $broken
+} -returnCodes error -match glob -result {*ngspice reported*}
+
+# Without the four steps beyond the window, the ch2 refill of this run fails at
+# the end of its data, and the deck must refuse the window.
+test conv-refill-ends {a refill that fails at the end of the data fails the run} -body {
+    set broken [string map {"tstart - 4*tmax" "tstart" "tstop + 4*tmax" "tstop"} $deck]
+    if {$broken eq $deck} { error "the deck has no margins to take out" }
+    conv_figures refill_ends [file join $cases ring_ideal_bias.spice] settle_ns=9 $broken
+} -returnCodes error -match glob -result {*refilled ch2 window peaks*}
+
+# reading of printed lines
+set good {cg_ch1_db = -6.02e+00
+cg_ch2_db = -6.03e+00
+iso_ch1_db = 3.0e+01
+iso_ch2_db = 2.9e+01
+iso_ok = 1.000000e+00
+idd_ua = 6.5e+01}
+
+test conv-read-good {six printed figures are read} -body {
+    dict get [::sizer::conv_read $good] iso_ch2_db
+} -result 29.0
+
+test conv-read-missing {a missing figure fails the reading} -body {
+    ::sizer::conv_read [string map {"idd_ua = 6.5e+01" ""} $good]
+} -returnCodes error -result {conv run: no value for idd_ua}
+
+test conv-read-garbled {a figure that is not a number fails the reading} -body {
+    ::sizer::conv_read [string map {"-6.03e+00" "-6.0x3"} $good]
+} -returnCodes error -match glob -result {*cg_ch2_db = -6.0x3' holds no number}
+
+test conv-read-nan {a figure of nan fails the reading} -body {
+    ::sizer::conv_read [string map {"3.0e+01" "nan"} $good]
+} -returnCodes error -match glob -result {*holds no number}
+
+test conv-read-empty {a figure with no value fails the reading} -body {
+    ::sizer::conv_read [string map {"6.5e+01" ""} $good]
+} -returnCodes error -match glob -result {*holds no number}
+
+test conv-read-twice {a figure printed twice fails the reading} -body {
+    ::sizer::conv_read "$good\ncg_ch1_db = -7.0"
+} -returnCodes error -result {conv run: cg_ch1_db is printed more than once}
+
+test conv-read-error {an ngspice error line fails the reading} -body {
+    ::sizer::conv_read "Error: no such vector rf\n$good"
+} -returnCodes error -match glob -result {*ngspice reported 'Error: no such vector rf'}
+
+test conv-read-iso-ok {an iso_ok other than 0 or 1 fails the reading} -body {
+    ::sizer::conv_read [string map {"iso_ok = 1.000000e+00" "iso_ok = 0.5"} $good]
+} -returnCodes error -result {conv run: iso_ok is 0.5, not 0 or 1}
+
+# The ideal bias of the ring case draws the ring's load from VDD, so idd_ua is the
+# swept mean base current. The same mean is taken here from a plain .dc sweep of
+# 360 phases with the collectors and emitters at 0 V, where the balanced ports sit.
+test conv-supply-kit {idd_ua agrees with the kit's mean DC base current at 0.68 V} -body {
+    set figures [shared_figures ring_ideal_bias [file join $cases ring_ideal_bias.spice]]
+    set folder [file join $runs supply_kit_dc]
+    file delete -force $folder
+    set text [join [list "* ring base current over a plain dc sweep of the lo phase" [tt_header] {
+vphase phase 0 0
+blop lop 0 v = 0.68 + 0.2*sin(v(phase)*pi/180)
+blom lom 0 v = 0.68 - 0.2*sin(v(phase)*pi/180)
+vsenseplus lop bplus 0
+vsenseminus lom bminus 0
+xq1 0 bplus 0 0 npn13G2 Nx=10
+xq3 0 bplus 0 0 npn13G2 Nx=10
+xq2 0 bminus 0 0 npn13G2 Nx=10
+xq4 0 bminus 0 0 npn13G2 Nx=10
+.control
+set num_threads=1
+dc vphase 0 359 1
+wrdata base.txt i(vsenseplus) i(vsenseminus)
+.endc
+.end}] \n]
+    ::sizer::spice_run $folder $text
+    set channel [open [file join $folder base.txt] r]
+    set total 0.0
+    set count 0
+    foreach line [split [read $channel] \n] {
+        if {[llength $line] != 4} { continue }
+        set total [expr {$total + [lindex $line 1] + [lindex $line 3]}]
+        incr count
+    }
+    close $channel
+    if {$count != 360} { error "the plain sweep wrote $count points, not 360" }
+    set mean_ua [expr {$total / $count * 1e6}]
+    puts "ring load at 0.68 V: idd_ua [dict get $figures idd_ua] against a plain dc mean of $mean_ua uA"
+    near [dict get $figures idd_ua] $mean_ua [expr {0.002 * $mean_ua}]
+} -result 1
+
+# Each transient starts from the operating point under the ring load, so the
+# window after the chosen settling time must read as the next 8 ns window does.
+test conv-settle {two successive 8 ns windows agree within 0.05 dB} -body {
+    set first [shared_figures ring_ideal_bias [file join $cases ring_ideal_bias.spice]]
+    set later [expr {[::sizer::value $sizes bench_settle_ns] + 8}]
+    set second [conv_figures ring_ideal_bias_next_window [file join $cases ring_ideal_bias.spice] settle_ns=$later]
+    set result {}
+    foreach name {cg_ch1_db cg_ch2_db} {
+        set difference [expr {[dict get $second $name] - [dict get $first $name]}]
+        puts "settling: $name [dict get $first $name] dB, next window [dict get $second $name] dB, difference $difference dB"
+        lappend result [expr {abs($difference) <= 0.05}]
+    }
+    set result
+} -result {1 1}
+
+# The kit's npn13G2 adds a base current that grows as the step shrinks, and the
+# trapezoidal rule moves a tone's response at larger steps, so the gain of the
+# schematic ring_mixer at the chosen step is held against half of it.
+test conv-step {the gain at half the chosen step is within 0.05 dB} -body {
+    set cell [file join $root cells ring_mixer.spice]
+    set step [::sizer::value $sizes bench_step_ps]
+    set chosen [conv_figures step_chosen $cell]
+    set half [conv_figures step_half $cell step_ps=[expr {$step / 2.0}]]
+    set result {}
+    foreach name {cg_ch1_db cg_ch2_db} {
+        set difference [expr {[dict get $half $name] - [dict get $chosen $name]}]
+        puts "step: $name [dict get $chosen $name] dB at $step ps, [dict get $half $name] dB at half, difference $difference dB"
+        lappend result [expr {abs($difference) <= 0.05}]
+    }
+    set result
+} -result {1 1}
+
+cleanupTests

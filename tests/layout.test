@@ -1,0 +1,408 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer sizer.tcl]
+
+set sizes [::sizer::read_dict_file [file join $root spec ring_mixer.sizes]]
+set ::sizer::command "bin/sizer views spec/ring_mixer.sizes"
+
+proc with_size {sizes key value} {
+    dict set sizes $key [list $value "test case"]
+    return $sizes
+}
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} { return $message }
+    return "accepted"
+}
+
+proc magic_script {sizes} {
+    return [dict get [::sizer::layout::writer $sizes] layout/ring_mixer.tcl]
+}
+
+# each port label of the script, in order
+proc ports_of {script} {
+    set ports {}
+    set previous ""
+    foreach line [split $script \n] {
+        set line [string trim $line]
+        if {[regexp {^port make} $line] && [regexp {^label (\S+) } $previous -> name]} {
+            lappend ports $name
+        }
+        set previous $line
+    }
+    return $ports
+}
+
+proc moved {placement name dx dy} {
+    set result {}
+    set done 0
+    foreach device $placement {
+        if {!$done && [dict get $device name] eq $name} {
+            lassign [dict get $device centre] x y
+            dict set device centre [list [expr {$x + $dx}] [expr {$y + $dy}]]
+            set done 1
+        }
+        lappend result $device
+    }
+    return $result
+}
+
+proc swapped {placement first second} {
+    set result {}
+    foreach device $placement {
+        set name [dict get $device name]
+        if {$name eq $first} { dict set device name $second }
+        if {$name eq $second} { dict set device name $first }
+        lappend result $device
+    }
+    return $result
+}
+
+# geometry table
+
+test layout-range-1 {the writer's npn13G2 emitter counts are the sizer's legal range} -body {
+    list [::sizer::layout::npn_range] [dict get $::sizer::devices npn13G2 nx]
+} -result {{1 10} {1 10}}
+
+test layout-range-2 {Nx 11, one past the range, has no drawn geometry} -body {
+    refusal { ::sizer::layout::quad_placement 11 1 }
+} -match glob -result {*Nx '11' has no drawn geometry*}
+
+test layout-range-3 {Nx 0 has no drawn geometry} -body {
+    refusal { ::sizer::layout::quad_placement 0 1 }
+} -match glob -result {*Nx '0' has no drawn geometry*}
+
+test layout-range-4 {the writer refuses ring_nx 11 with its own message} -body {
+    refusal { ::sizer::layout::writer [with_size $sizes ring_nx 11] }
+} -match glob -result {layout: npn13G2 Nx '11'*}
+
+test layout-range-5 {both ends of the range are drawn} -body {
+    list [llength [::sizer::layout::quad_placement 1 1]] [llength [::sizer::layout::quad_placement 10 1]]
+} -result {4 4}
+
+test layout-range-6 {a garbled Nx is refused} -body {
+    refusal { ::sizer::layout::quad_placement 1x 1 }
+} -match glob -result {*Nx '1x' has no drawn geometry*}
+
+test layout-range-7 {five parallel devices, one past the range, are refused} -body {
+    refusal { ::sizer::layout::quad_placement 10 5 }
+} -match glob -result {*ring_parallel '5' is not 1 to 4*}
+
+# ports
+
+test layout-ports-1 {the Magic script makes every pin of ring_mixer a port exactly once} -body {
+    lsort [ports_of [magic_script $sizes]]
+} -result [lsort {IFP IFM LOP LOM RFP RFM VBIAS VDD VSS}]
+
+test layout-ports-2 {port indices follow the cell's pin order} -body {
+    set script [magic_script $sizes]
+    set order {}
+    foreach name {IFP IFM LOP LOM RFP RFM VBIAS VDD VSS} {
+        regexp "label $name \[^\\n\]*\\n\\s*port make (\\d+)" $script -> index
+        lappend order $index
+    }
+    set order
+} -result {1 2 3 4 5 6 7 8 9}
+
+test layout-ports-3 {the port reader finds a second label of one pin} -body {
+    ports_of "label VDD c metal3\nport make 8\nlabel VDD c metal3\nport make 8"
+} -result {VDD VDD}
+
+test layout-ports-4 {the script starts with the made-by line} -body {
+    lindex [split [magic_script $sizes] \n] 0
+} -result "# made by bin/sizer views spec/ring_mixer.sizes"
+
+# common-centroid quad
+
+test layout-centroid-1 {the drawn quad is common-centroid} -body {
+    ::sizer::layout::centroid_error [::sizer::layout::quad_placement 10 1]
+} -result {}
+
+test layout-centroid-2 {the quad with two devices per position is common-centroid} -body {
+    ::sizer::layout::centroid_error [::sizer::layout::quad_placement 6 2]
+} -result {}
+
+test layout-centroid-3 {Q1 and Q3 lie on one diagonal, Q2 and Q4 on the other} -body {
+    set centres [::sizer::layout::position_centres [::sizer::layout::quad_placement 10 1]]
+    set signs {}
+    foreach name {Q1 Q2 Q3 Q4} {
+        lassign [dict get $centres $name] x y
+        lappend signs $name [expr {$x > 0 ? "+" : "-"}][expr {$y > 0 ? "+" : "-"}]
+    }
+    set signs
+} -result {Q1 -+ Q2 ++ Q3 +- Q4 --}
+
+test layout-centroid-4 {one device moved by 0.1 um along x fails the check} -body {
+    ::sizer::layout::centroid_error [moved [::sizer::layout::quad_placement 10 1] Q2 0.1 0.0]
+} -match glob -result {device centres average to 0.025 0.000*}
+
+test layout-centroid-5 {one device moved by 0.1 um along y fails the check} -body {
+    ::sizer::layout::centroid_error [moved [::sizer::layout::quad_placement 10 1] Q4 0.0 -0.1]
+} -match glob -result {device centres average to 0.000 -0.025*}
+
+test layout-centroid-6 {two devices moved apart by 0.1 um, centroid kept, fail the diagonal check} -body {
+    set placement [moved [::sizer::layout::quad_placement 10 1] Q1 -0.1 0.0]
+    ::sizer::layout::centroid_error [moved $placement Q2 0.1 0.0]
+} -match glob -result {Q1 and Q3 are not on one diagonal*}
+
+test layout-centroid-7 {Q2 and Q3 swapped puts Q1 and Q2 on one diagonal, which fails} -body {
+    ::sizer::layout::centroid_error [swapped [::sizer::layout::quad_placement 10 1] Q2 Q3]
+} -match glob -result {Q1 and Q3 are not on one diagonal*}
+
+test layout-centroid-8 {a placement without Q4 fails} -body {
+    set placement {}
+    foreach device [::sizer::layout::quad_placement 10 1] {
+        if {[dict get $device name] ne "Q4"} { lappend placement $device }
+    }
+    ::sizer::layout::centroid_error $placement
+} -result {no device Q4 in the placement}
+
+test layout-centroid-9 {the script places the devices of the checked table} -body {
+    set script [magic_script $sizes]
+    set found {}
+    foreach device [::sizer::layout::quad_placement 10 1] {
+        lassign [dict get $device origin] x y
+        set line [format "parent %.3fum %.3fum\n    identify %s" $x $y [dict get $device name]]
+        lappend found [expr {[string first $line $script] >= 0}]
+    }
+    set found
+} -result {1 1 1 1}
+
+# orientation as Magic applies it, measured on an rppd of 0.5 um by 10 um read into Magic
+
+test layout-turn-1 {Magic's 90 turns clockwise} -body {
+    ::sizer::layout::place_rect {origin {0 0} orientation 90} {0 -0.43 0.5 10.43}
+} -result {-0.43 -0.5 10.43 0.0}
+
+# bias netlist reading
+
+test layout-bias-1 {a netlist without core_bias is refused} -body {
+    refusal { ::sizer::layout::parse_bias ".subckt other A B\n.ends" }
+} -result {layout: the netlist has no subcircuit core_bias}
+
+test layout-bias-2 {a device the layout cannot draw is refused} -body {
+    refusal { ::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXL1 VBIAS VSS ind_model l=1n\n.ends" }
+} -match glob -result {*has no device the layout draws}
+
+test layout-bias-3 {a garbled parameter is refused} -body {
+    refusal { ::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXM1 VBIAS VDD VSS VSS sg13_lv_nmos w=4u l 1u\n.ends" }
+} -match glob -result {*cannot read 'l'}
+
+test layout-bias-4 {a finger the PCell draws without contacts is refused} -body {
+    set devices [::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXM1 VBIAS VDD VSS VSS sg13_lv_nmos w=0.255u l=1u ng=1 m=1\n.ends"]
+    refusal { ::sizer::layout::mos_unit [lindex $devices 0] }
+} -match glob -result {*fingers of 0.255 um*}
+
+test layout-bias-5 {a finger of 0.15 um on the 10 nm grid is drawn} -body {
+    set devices [::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXM1 VBIAS VDD VSS VDD sg13_lv_pmos w=0.15u l=20u ng=1 m=1\n.ends"]
+    dict get [::sizer::layout::mos_unit [lindex $devices 0]] kind
+} -result {pmos_w0p15_l20_ng1}
+
+test layout-bias-6 {a bent rppd is refused} -body {
+    set devices [::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXR1 VBIAS VSS VSS rppd w=0.5u l=20u m=1 b=2\n.ends"]
+    refusal { ::sizer::layout::rppd_unit [lindex $devices 0] }
+} -match glob -result {*b=2; the layout draws rppd straight}
+
+test layout-bias-7 {an nmos body off VSS is refused} -body {
+    set devices [::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXM1 VBIAS VDD VSS VDD sg13_lv_nmos w=4u l=1u ng=1 m=1\n.ends"]
+    refusal { ::sizer::layout::bias_units $devices }
+} -match glob -result {*an nmos body is the substrate, VSS}
+
+test layout-bias-8 {every bias device of the netlist is placed under its own name} -body {
+    set script [magic_script $sizes]
+    set missing {}
+    foreach line [split [dict get [::sizer::cells::write $sizes] cells/core_bias.spice] \n] {
+        if {![regexp {^(X\S+)\s.*\sm=(\d+)} $line -> name copies] && ![regexp {^(X\S+)\s} $line -> name]} { continue }
+        if {![info exists copies]} { set copies 1 }
+        set wanted [expr {$copies == 1 ? "identify $name\n" : "identify ${name}_1\n"}]
+        if {[string first $wanted $script] < 0} { lappend missing $name }
+        unset copies
+    }
+    set missing
+} -result {}
+
+test layout-bias-10 {the replica npn13G2 has a dummy on each side} -body {
+    set script [magic_script $sizes]
+    set devices [::sizer::layout::parse_bias [::sizer::layout::bias_netlist $sizes]]
+    set kinds {}
+    foreach device $devices {
+        if {[dict get $device model] ne "npn13G2"} { continue }
+        dict set kinds [dict get $device name] [expr {[llength [lsort -unique [dict get $device nodes]]] == 1 ? "dummy" : "replica"}]
+    }
+    set placed {}
+    foreach {match x name} [regexp -all -inline -line {getcell npn13G2_nx\d+ child 0um 0um parent (\S+)um \S+um\n\s*identify (\S+)} $script] {
+        if {[dict exists $kinds $name]} { lappend placed [list $x [dict get $kinds $name]] }
+    }
+    set order {}
+    foreach pair [lsort -real -index 0 $placed] { lappend order [lindex $pair 1] }
+    set order
+} -result {dummy replica dummy}
+
+test layout-bias-9 {every run of devices has a tap within 12 um} -body {
+    set units {}
+    foreach index {1 2 3} {
+        lappend units [dict create outline {0 0 10 1} name M$index]
+    }
+    set names {}
+    foreach unit [::sizer::layout::with_taps $units ptap1 VSS ptap] {
+        lappend names [dict get $unit name]
+    }
+    set names
+} -result {ptap_1 M1 ptap_2 M2 ptap_3 M3 ptap_4}
+
+# resistor bodies
+
+proc painted {script} {
+    set boxes {}
+    set box ""
+    foreach line [split $script \n] {
+        set line [string trim $line]
+        if {[regexp {^box values (\S+)um (\S+)um (\S+)um (\S+)um$} $line -> x1 y1 x2 y2]} {
+            set box [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp {^paint (\S+)$} $line -> layer]} {
+            lappend boxes $layer $box
+        }
+    }
+    return $boxes
+}
+
+proc covering {script body} {
+    lassign $body bx1 by1 bx2 by2
+    set found {}
+    foreach {layer box} [painted $script] {
+        lassign $box x1 y1 x2 y2
+        if {$x1 < $bx2 && $x2 > $bx1 && $y1 < $by2 && $y2 > $by1} { lappend found $layer $box }
+    }
+    return $found
+}
+
+test layout-body-1 {each rppd body is named in the script and no paint covers it} -body {
+    set script [magic_script $sizes]
+    set report {}
+    foreach {match name body} [regexp -all -inline -line {^\s*# (\S+) body (\S+ \S+ \S+ \S+) um} $script] {
+        lappend report $name [covering $script $body]
+    }
+    expr {[llength $report] > 0 ? $report : "no rppd body named"}
+} -match regexp -result {^(\S+ \{\} )*\S+ \{\}$}
+
+test layout-body-2 {the body check finds metal drawn across a body} -body {
+    covering "box values 0.000um 0.000um 10.000um 0.500um\npaint metal1" {2 0 8 0.5}
+} -result {metal1 {0.000 0.000 10.000 0.500}}
+
+# wells
+
+test layout-wells-1 {pmos bodies on two nets get two separate wells} -body {
+    set netlist ".subckt core_bias VBIAS VDD VSS
+XM1 VBIAS VSS VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XM2 VSS VSS VBIAS VBIAS sg13_lv_pmos w=2u l=1u ng=1 m=1
+XM3 VBIAS VBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+.ends"
+    lassign [::sizer::layout::bias_units [::sizer::layout::parse_bias $netlist]] rows capacitors
+    set ::sizer::layout::lines {}
+    ::sizer::layout::draw_bias $rows $capacitors 0.0 0.0
+    set wells {}
+    foreach {layer box} [painted [join $::sizer::layout::lines \n]] {
+        if {$layer eq "nwell"} { lappend wells $box }
+    }
+    lassign $wells first second
+    list [llength $wells] [expr {[lindex $first 2] + 1.8 <= [lindex $second 0] || [lindex $second 2] + 1.8 <= [lindex $first 0]}]
+} -result {2 1}
+
+# pin pairs
+
+proc label_centre {script name} {
+    set box ""
+    foreach line [split $script \n] {
+        set line [string trim $line]
+        if {[regexp {^box values (\S+)um (\S+)um (\S+)um (\S+)um$} $line -> x1 y1 x2 y2]} {
+            set box [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp "^label $name " $line]} {
+            lassign $box x1 y1 x2 y2
+            return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    return "no label $name"
+}
+
+test layout-pairs-1 {each pin pair is labelled at one distance from the quad's centre, to 5 nm} -body {
+    set script [magic_script $sizes]
+    set result {}
+    foreach {first second} {IFP IFM LOP LOM RFP RFM} {
+        lassign [label_centre $script $first] x1 y1
+        lassign [label_centre $script $second] x2 y2
+        lappend result [expr {abs(hypot($x1, $y1) - hypot($x2, $y2)) <= 0.005}]
+    }
+    set result
+} -result {1 1 1}
+
+test layout-side-1 {with IF on the emitters the quad stays common-centroid} -body {
+    ::sizer::layout::centroid_error [::sizer::layout::quad_placement 10 1 emitter]
+} -result {}
+
+test layout-side-2 {with IF on the emitters IF leaves by the side straps and RF by the row straps} -body {
+    set script [magic_script [with_size $sizes ring_if_side emitter]]
+    set result {}
+    foreach name {IFP IFM RFP RFM} {
+        lassign [label_centre $script $name] x y
+        lappend result $name [expr {$x < -1 ? "left" : $x > 1 ? "right" : $y > 0 ? "top" : "bottom"}]
+    }
+    set result
+} -result {IFP left IFM right RFP top RFM bottom}
+
+test layout-side-3 {an unknown IF side is refused} -body {
+    refusal { ::sizer::layout::quad_placement 10 1 base }
+} -match glob -result {*ring_if_side 'base' is not collector or emitter}
+
+# the two build steps, run on their own
+
+proc run_tool {folder args} {
+    set status 0
+    if {[catch {exec -ignorestderr {*}$args < /dev/null 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    return [list $status $output]
+}
+
+test layout-run-1 {the Magic script stops with status 1 when a PCell file is missing} -body {
+    set folder [file join $root build tests layout missing]
+    file delete -force $folder
+    file mkdir [file join $folder layout]
+    set channel [open [file join $folder layout ring_mixer.tcl] w]
+    puts -nonewline $channel [magic_script $sizes]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        lassign [run_tool $folder env PDK=ihp-sg13g2 magic -dnull -noconsole \
+            -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring_mixer.tcl] status output
+    } finally {
+        cd $here
+    }
+    list $status [regexp {layout: build/pcells/npn13G2_nx10.gds is missing} $output] [file exists [file join $folder build gds ring_mixer.gds]]
+} -result {1 1 0}
+
+test layout-run-2 {the PCell step stops when a shape the script connects to is not in the PCell} -body {
+    set folder [file join $root build tests layout landing]
+    file delete -force $folder
+    file mkdir [file join $folder layout]
+    set kinds [list ptap1_1u ptap1 {w 1u l 1u} {{8 0} {0.08 0.08 0.92 0.92}} \
+        ptap1_shifted ptap1 {w 1u l 1u} {{8 0} {1.08 0.08 1.92 0.92}}]
+    set channel [open [file join $folder layout pcells.py] w]
+    puts -nonewline $channel [::sizer::layout::pcell_script $kinds]
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        lassign [run_tool $folder env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK=ihp-sg13g2 \
+            klayout -zz -r layout/pcells.py] status output
+    } finally {
+        cd $here
+    }
+    list $status [regexp {wrote build/pcells/ptap1_1u.gds} $output] \
+        [regexp {pcells: ptap1_shifted has no 8/0 shape over 1.080 0.080 1.920 0.920} $output] \
+        [file exists [file join $folder build pcells ptap1_shifted.gds]]
+} -result {1 1 1 0}
+
+cleanupTests

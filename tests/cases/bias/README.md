@@ -1,0 +1,30 @@
+# Core-bias run decks
+
+These decks are the record behind the bias_* sizes in spec/ring_mixer.sizes.
+Each reads `corner.inc` from its run folder, which holds the corner's model sections, temperature, supply and seed, in the form below for slow_cold.
+
+```
+.lib cornerMOSlv.lib mos_ss
+.lib cornerHBT.lib hbt_wcs
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.temp -40
+.param vdd=1.08
+.option seed=1
+```
+
+The other corners take their sections, temperature and supply from the locked limits file.
+Every run folder also holds a copy of the kit's .spiceinit and is run with PDK=ihp-sg13g2.
+
+| deck | shows | other files in the run folder |
+| --- | --- | --- |
+| ring_load.sp | the ring's mean base current over a 256-point DC sweep of LO phase, against VBIAS, at 0.2 V and 0.6 V LO | none |
+| startup.sp | ring_mixer powers up from all nodes at 0 V, for the ramp time tramp (10 ns and 20 us were run) | ring_mixer.spice, copied from cells |
+| loop_break.sp | loop gain, unity-gain frequency and phase margin of the VBIAS loop, opened at the gate of XMN4 | core_bias_break.spice, ring_load.inc |
+
+core_bias_break.spice is core_bias with the gate of XMN4 moved from VBIAS to a fourth port, fb.
+ring_load.inc is the block of Bphase, Vphase and Xphase lines with Bring, taken from benches/bias.sp.
+The cells test builds both from the writer's output and runs loop_break.sp at tt.
+
+The DC figures at each corner (VBIAS, the law, the supply current, the ring load and the current limit) come from benches/bias.sp after the same header and the cells.
+The rppd short is run the same way, with the line of XR2 replaced by a 1 mohm resistor.
