@@ -32,8 +32,9 @@ XMN5 drive vref tail VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
 XMP6 sense sense VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 XMP7 drive sense VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 * current limit and pass device
-XMP5 limit gate_p VDD VDD sg13_lv_pmos w=100u l=1u ng=20 m=4
-XMP8 VBIAS drive limit VDD sg13_lv_pmos w=40u l=0.2u ng=8 m=1
+XMP5 limit gate_p VDD VDD sg13_lv_pmos w=60u l=1u ng=4 m=4
+XMP8 VBIAS drive limit VDD sg13_lv_pmos w=40u l=0.2u ng=2 m=1
+XMN6 VBIAS gate_n VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 * compensation and decoupling
 XCC drive VDD cap_cmim w=20u l=20u m=1
 XCD VBIAS VSS cap_cmim w=30u l=30u m=1

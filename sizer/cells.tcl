@@ -21,6 +21,7 @@
 ::sizer::require bias_load_w_um geometry sg13_lv_pmos w_um
 ::sizer::require bias_load_l_um geometry sg13_lv_pmos l_um
 ::sizer::require bias_limit_w_um geometry sg13_lv_pmos w_um
+::sizer::require bias_limit_l_um geometry sg13_lv_pmos l_um
 ::sizer::require bias_limit_ng geometry sg13_lv_pmos ng
 ::sizer::require bias_limit_m integer 1 16
 ::sizer::require bias_pass_w_um geometry sg13_lv_pmos w_um
@@ -28,6 +29,7 @@
 ::sizer::require bias_pass_ng geometry sg13_lv_pmos ng
 ::sizer::require bias_comp_side_um geometry cap_cmim w_um
 ::sizer::require bias_decap_side_um geometry cap_cmim w_um
+::sizer::require bias_bleed_m integer 1 8
 
 namespace eval ::sizer::cells {
     namespace path ::sizer
@@ -96,8 +98,8 @@ proc ::sizer::cells::core_bias {sizes} {
     foreach key {res_w_um ref_nmos_w_um ref_nmos_l_um ref_ratio ref_pmos_w_um ref_pmos_l_um
                  ref_res_l_um start_pull_w_um start_pull_l_um start_kick_w_um rep_nx rep_feed_m
                  div_top_l_um div_bottom_l_um ptat_w_um tail_m pair_w_um pair_l_um pair_m
-                 load_w_um load_l_um limit_w_um limit_ng limit_m pass_w_um pass_l_um pass_ng
-                 comp_side_um decap_side_um} {
+                 load_w_um load_l_um limit_w_um limit_l_um limit_ng limit_m pass_w_um pass_l_um pass_ng
+                 comp_side_um decap_side_um bleed_m} {
         set $key [value $sizes bias_$key]
     }
     set nw $ref_nmos_w_um
@@ -136,8 +138,9 @@ proc ::sizer::cells::core_bias {sizes} {
     lappend lines [pmos XMP7 drive sense VDD $load_w_um $load_l_um 1 1]
 
     lappend lines "* current limit and pass device"
-    lappend lines [pmos XMP5 limit gate_p VDD $limit_w_um $pl $limit_ng $limit_m]
+    lappend lines [pmos XMP5 limit gate_p VDD $limit_w_um $limit_l_um $limit_ng $limit_m]
     lappend lines [pmos XMP8 VBIAS drive limit $pass_w_um $pass_l_um $pass_ng 1]
+    lappend lines [nmos XMN6 VBIAS gate_n VSS $nw $nl 1 $bleed_m]
 
     lappend lines "* compensation and decoupling"
     lappend lines [cmim XCC drive VDD $comp_side_um]
