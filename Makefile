@@ -1,18 +1,22 @@
 export PDK := ihp-sg13g2
 TECH := $(PDK_ROOT)/$(PDK)/libs.tech
 SIZES := spec/ring_mixer.sizes
+SPEC := spec/ring_mixer.spec
 SIGNOFF := signoff/ring_mixer.toml
 
-.PHONY: all views layout check test signoff pending need-kit
+.PHONY: all guess views layout check test signoff pending need-kit
 
-all: views layout
+all: guess views layout
 	cp build/lef/ring_mixer.lef lef/ring_mixer.lef
 
 need-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -d "$(TECH)" || { echo "no kit at $(TECH)"; exit 1; }
 
-views:
+guess: need-kit
+	tclsh bin/sizer guess $(SPEC)
+
+views: guess
 	tclsh bin/sizer views $(SIZES)
 
 # the layout is built from the committed scripts, so CI compares the committed views
@@ -22,9 +26,10 @@ layout: need-kit
 	magic -dnull -noconsole -rcfile $(TECH)/magic/ihp-sg13g2.magicrc layout/ring_mixer.tcl
 
 # views rebuilt from the sizes file, for the rebuilt check
-build/views: $(SIZES) $(wildcard sizer/*.tcl)
+build/views: need-kit $(SIZES) $(SPEC) $(wildcard sizer/*.tcl)
 	rm -rf build/views
 	tclsh bin/sizer views $(SIZES) build/views
+	tclsh bin/sizer guess $(SPEC) build/views/spec/first_guess.sizes
 
 test:
 	tclsh tests/all.tcl

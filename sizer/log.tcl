@@ -19,5 +19,14 @@ proc ::sizer::write_log {sizes} {
         if {$rows eq ""} { continue }
         append text "## $group\n\n" [join $rows \n] "\n\n"
     }
+
+    # the first guess beside the sizes in use
+    set guess [read_sizes [file join $::sizer::root spec first_guess.sizes]]
+    set rows [list [format "%-${width}s  %-10s  %-10s  %s" key "in use" guessed "equation, inputs and cache entry"]]
+    foreach key $::sizer::guess::keys {
+        set entry [dict get $guess $key]
+        lappend rows [format "%-${width}s  %-10s  %-10s  %s" $key [value $sizes $key] [lindex $entry 0] [lindex $entry 1]]
+    }
+    append text "## first guess\n\n" "Written by bin/sizer guess spec/ring_mixer.spec into spec/first_guess.sizes.\n\n" [join $rows \n] "\n"
     return [list doc/sizing.log $text]
 }

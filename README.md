@@ -2,14 +2,16 @@
 
 ner-ring-sizer sizes the up-conversion mixer of an E-band transmitter front end on IHP SG13G2.
 The block is ring_mixer, a double-balanced passive ring of four npn13G2 transistors whose bases sit near turn-on, with core_bias, the generator that sets that bias.
-The sizer is a Tcl program that reads a sizes file and writes every view of the block: SPICE subcircuits, ngspice benches, the KLayout PCell step, the Magic layout script, the sizing log and, after the layout is built, the LEF.
+The sizer is a Tcl program.
+From the spec file it extracts the npn13G2 at every corner and makes a first guess of the emitter count and the bias law.
+From a sizes file it writes every view of the block: SPICE subcircuits, ngspice benches, the KLayout PCell step, the Magic layout script, the sizing log and, after the layout is built, the LEF.
 Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cell.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | writes the views from spec/ring_mixer.sizes, builds the layout under build/ and copies the LEF into lef/ |
+| `make` | writes the first guess from spec/ring_mixer.spec, writes the views from spec/ring_mixer.sizes, builds the layout under build/ and copies the LEF into lef/ |
 | `make check` | runs the sizer's tests, then `signoff run signoff/ring_mixer.toml`, then prints signoff/pending |
 
 Both need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
@@ -25,6 +27,10 @@ SIGNOFF OPEN means that every failing item is listed in signoff/pending with its
 
 | path | holds |
 | --- | --- |
+| spec/ring_mixer.spec | the channels, ports, supply, temperature range and device axes, with the path of the locked limits |
+| spec/ring_mixer.sizes | every size in use, each with its reason |
+| spec/first_guess.sizes | the sizes file of the first guess, which the views can be written from |
+| build/cache/gummel/ | the extracted Gummel tables, one file a corner, reused while the models, corner and sweep are unchanged |
 | cells/ | the SPICE subcircuits ring_core, core_bias and ring_mixer |
 | benches/ | the ngspice decks that signoff runs |
 | layout/ | the PCell step and the Magic Tcl layout script |
