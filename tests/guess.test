@@ -4,31 +4,8 @@ namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer sizer.tcl]
 
-# a diode with a series resistance, V = VT ln(I / IS) + I R, on a uniform VBE grid
-proc resistive_diode {saturation resistance temp_c {start 0.3} {stop 1.2} {step 0.005}} {
-    set thermal [::sizer::guess::thermal_voltage $temp_c]
-    set vbe {}
-    set ic {}
-    for {set index 0} {$start + $index * $step <= $stop + 1e-9} {incr index} {
-        set voltage [expr {$start + $index * $step}]
-        set low 0.0
-        set high [expr {$voltage / $resistance}]
-        for {set pass 0} {$pass < 200} {incr pass} {
-            set current [expr {0.5 * ($low + $high)}]
-            if {$thermal * log($current / $saturation) + $current * $resistance > $voltage} {
-                set high $current
-            } else {
-                set low $current
-            }
-        }
-        lappend vbe $voltage
-        lappend ic [expr {0.5 * ($low + $high)}]
-    }
-    return [dict create vbe $vbe ic $ic ib [lmap value $ic {expr {$value / 100.0}}]]
-}
-
-# conductance of that diode at one voltage, from the same equation
-proc diode_conductance {saturation resistance temp_c voltage} {
+# a diode with a series resistance, V = VT ln(I / IS) + I R, solved for I by bisection
+proc diode_current {saturation resistance temp_c voltage} {
     set thermal [::sizer::guess::thermal_voltage $temp_c]
     set low 0.0
     set high [expr {$voltage / $resistance}]
@@ -40,7 +17,25 @@ proc diode_conductance {saturation resistance temp_c voltage} {
             set low $current
         }
     }
-    return [expr {1.0 / ($thermal / $current + $resistance)}]
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# the same diode on a uniform VBE grid
+proc resistive_diode {saturation resistance temp_c {start 0.3} {stop 1.2} {step 0.005}} {
+    set vbe {}
+    set ic {}
+    for {set index 0} {$start + $index * $step <= $stop + 1e-9} {incr index} {
+        set voltage [expr {$start + $index * $step}]
+        lappend vbe $voltage
+        lappend ic [diode_current $saturation $resistance $temp_c $voltage]
+    }
+    return [dict create vbe $vbe ic $ic ib [lmap value $ic {expr {$value / 100.0}}]]
+}
+
+# its conductance, 1 / (VT / I + R)
+proc diode_conductance {saturation resistance temp_c voltage} {
+    set current [diode_current $saturation $resistance $temp_c $voltage]
+    return [expr {1.0 / ([::sizer::guess::thermal_voltage $temp_c] / $current + $resistance)}]
 }
 
 # a spec dict as the reader returns it, for the keys the guess reads

@@ -187,6 +187,20 @@ test gummel-hand-vbe {VBE of the forward sweep at 1 uA against the diode law wit
     set result
 } -result {1 1}
 
+# the plain law VT ln(IC / IS) leaves out NF and the base charge q1 and reads about 3.3 mV low,
+# so this case, as the issue states it, is kept as a listed miss beside the full law above
+test gummel-hand-vbe-plain {VBE of the forward sweep at 1 uA against VT ln(IC / IS) within 2 mV} -body {
+    set data [gummel_extract [corner_list tt] $cache]
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set result {}
+    foreach nx {1 10} {
+        set density [expr {1e-6 / ($nx * 0.063)}]
+        set swept [::sizer::gummel::vbe_at $data tt $nx $density]
+        lappend result [near $swept [expr {$thermal * log(1e-6 / (4.81e-17 * $nx * 0.25))}] 0.002]
+    }
+    set result
+} -result {1 1}
+
 set direct_deck [text_of [file join $cases ring_base.sp]]
 set direct [::sizer::gummel::run [list [file join $runs ring_base] $direct_deck {}]]
 set direct_output [lindex $direct 1]
