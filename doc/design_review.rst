@@ -68,12 +68,12 @@ Findings 1 to 9 come from the first review of the plan and findings 10 to 13 fro
      - The model's false base current loads the current-limited generator in every RF bench.
      - high
      - In conv the LO balun centre tap is a bench VCVS that copies VBIAS, and the VBIAS pin carries a DC load equal to the ring's quasi-static mean base current.
-     - The tests conv-bias-limited and conv-bias-unconverged, and conv at every corner and mismatch sample, which fails a run whose load does not converge.
+     - The case held on the first block. With the centre tap tied to VBIAS (tests/cases/review/lo_tap_tied.sp, tt) VBIAS averaged 0.609 V over the window at a 0.98 ps step and 0.592 V at 0.49 ps, against 0.682 V settled. The tests conv-bias-limited and conv-bias-unconverged cover the fix, and conv at every corner and mismatch sample fails a run whose load does not converge.
    * - 12
      - The settling test accepts a bias loop that is still far from settled.
      - high
      - Each transient starts from the operating point solved with the ring's mean base current as load, and a run fails if VBIAS leaves a 1 mV band in the window.
-     - The test conv-settle (two successive windows within 0.05 dB) and the band check in every conv run.
+     - The case held on the first block. In the same tied run VBIAS started at 0.688 V and was still falling through the window, from 0.637 V in its first ns to 0.595 V in its last, against 0.682 V settled. The test conv-settle (two successive windows within 0.05 dB) and the band check in every conv run cover the fix.
    * - 13
      - The phase sweep for the supply current lets the current limit clip the LO peaks.
      - high

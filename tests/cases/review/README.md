@@ -1,0 +1,14 @@
+# Runs behind the second review
+
+lo_tap_tied.sp runs ring_mixer from cells/ring_mixer.spice at tt and 27 C with the LO balun's centre tap tied to VBIAS, as the plan's bench had it, and the transient started from the operating point without LO.
+It prints VBIAS at that operating point, and its mean over the 1 to 9 ns window and over the first and last ns of it, at largest steps of 0.98 ps and 0.49 ps.
+It is run from a folder holding a copy of the kit's .spiceinit and of cells/ring_mixer.spice, with PDK=ihp-sg13g2, as `ngspice -b lo_tap_tied.sp`.
+
+| largest step | window mean | first ns | last ns |
+| --- | --- | --- | --- |
+| 0.98 ps | 0.609 V | 0.637 V | 0.595 V |
+| 0.49 ps | 0.592 V | 0.621 V | 0.581 V |
+
+VBIAS starts at 0.688 V, the operating point without LO.
+The bias bench gives 0.682 V at tt with the ring's quasi-static mean base current as load.
+In the tied bench VBIAS is still falling through the window, because the LO-driven base current discharges the 1.35 pF on VBIAS faster than the 6 MHz loop responds, and it falls about 16 mV further when the step is halved.
