@@ -37,7 +37,7 @@ Findings 1 to 9 come from the first review of the plan and findings 10 to 13 fro
    * - 5
      - The compression row depends on a current limit that was never planned.
      - high
-     - The pass device's current limit is a designed value, and comp prints the mean VBIAS.
+     - The pass device's current limit is a designed value, and the comp bench is to print the mean VBIAS.
      - The bias bench prints limit_ua at each corner, and the test cells-bench-tt holds the limit above the ring load at tt. The sag under 0.6 V LO was run with the bias bench. The compression row needs the comp bench, held by the pending row ring_mixer:spec:op1db_ch1 and its twin.
    * - 6
      - The npn13G2 model adds a false base current that grows as the time step shrinks.
@@ -63,7 +63,7 @@ Findings 1 to 9 come from the first review of the plan and findings 10 to 13 fro
      - A replica VBE plus a PTAT shift cannot give the bias law at its level, because such a sum is only the VBE of a higher density and falls about 1.5 mV/K.
      - high
      - VREF is a fraction of a low-density replica VBE plus a PTAT term, from the divider R1 and R2 across the replica and a PTAT current into their junction. Both coefficients are sized.
-     - The test cells-law-divider holds VREF from the divider formula against the simulation at tt, and the bias bench gave VBIAS within 8 mV of the law at six corners and 24 mV low at slow_cold, where the wcs replica follows the lower VBE of that HBT corner.
+     - The case held in part. The low-density replica falls about 1.07 mV/K in this kit, not the 1.5 to 2.2 mV/K the case assumed, so the fit came out at alpha = 0.951 with a PTAT term of 12.2 mV at 27 C. The test cells-law-divider holds VREF from the divider formula against the simulation at tt, and the bias bench gave VBIAS within 8 mV of the law at six corners and 24 mV low at slow_cold, where the wcs replica follows the lower VBE of that HBT corner.
    * - 11
      - The model's false base current loads the current-limited generator in every RF bench.
      - high
@@ -78,4 +78,4 @@ Findings 1 to 9 come from the first review of the plan and findings 10 to 13 fro
      - The phase sweep for the supply current lets the current limit clip the LO peaks.
      - high
      - The LO centre tap is held at one VBIAS through the phase sweep, the mean base current loads the generator, and the sweep is repeated until VBIAS agrees. idd_ua is read at that point.
-     - The tests conv-supply-kit and conv-bias-limited, the latter a current-limited stand-in where plain substitution diverges.
+     - The case held on the first block, though with less error than the review's example, since the designed limit sits above the ring's peaks. The plan's tied sweep (tests/cases/review/phase_sweep_tied.sp) read 71.3 uA at tt and 96.6 uA at slow_hot against 75.5 and 104.4 uA with the mean ring load. The tests conv-supply-kit and conv-bias-limited cover the fix, the latter a current-limited stand-in where plain substitution diverges.
