@@ -1,10 +1,6 @@
 namespace eval ::sizer {
-    # channel and port tables of the architecture, until the spec reader supplies them
-    variable channels {
-        ch1 {lo_ghz 55 if_ghz 17.125 rf_ghz 72.125}
-        ch2 {lo_ghz 65 if_ghz 19.625 rf_ghz 84.625}
-    }
-    variable ports {port_ohm 50 if_dbm -30 lo_amp_v 0.2}
+    # available IF power of the conversion-gain figure
+    variable if_dbm -30
     variable period_ns 8
     variable window_points 32768
     variable conv_figures {cg_ch1_db cg_ch2_db iso_ch1_db iso_ch2_db iso_ok idd_ua}
@@ -71,14 +67,27 @@ echo "conv: @name@ window $samples_@name@ points, vbias drift $drift_@name@ mV, 
 }]
 }
 
-proc ::sizer::conv_deck {sizes} {
-    variable channels
-    variable ports
+# channels ch1, ch2 and on, in the spec file's order
+proc ::sizer::conv_channels {spec} {
+    set channels {}
+    set number 0
+    foreach lo [dict get $spec lo_ghz] if [dict get $spec if_ghz] rf [dict get $spec rf_ghz] {
+        lappend channels ch[incr number] [dict create lo_ghz $lo if_ghz $if rf_ghz $rf]
+    }
+    return $channels
+}
+
+proc ::sizer::conv_deck {sizes {spec ""}} {
+    variable if_dbm
     variable period_ns
     variable window_points
 
-    set port_ohm [dict get $ports port_ohm]
-    set if_emf [format %.6g [expr {sqrt(8.0 * $port_ohm * 1e-3 * pow(10.0, [dict get $ports if_dbm] / 10.0))}]]
+    if {$spec eq ""} {
+        set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
+    }
+    set channels [conv_channels $spec]
+    set port_ohm [dict get $spec port_ohm]
+    set if_emf [format %.6g [expr {sqrt(8.0 * $port_ohm * 1e-3 * pow(10.0, $if_dbm / 10.0))}]]
     set settings {}
     foreach key {bench_step_ps bench_settle_ns bench_phase_points bench_bias_tolerance_uv bench_bias_passes bench_vbias_band_mv} {
         lappend settings "[string range $key 6 end]=[value $sizes $key]"
@@ -113,7 +122,7 @@ end
         @settings@ [join $settings " "] \
         @port_ohm@ $port_ohm \
         @if_emf@ $if_emf \
-        @lo_amp@ [dict get $ports lo_amp_v] \
+        @lo_amp@ [dict get $spec lo_amp_v] \
         @period@ ${period_ns}e-9 \
         @vbias_guess@ [value $sizes law_vbias_v] \
         @points@ $window_points \

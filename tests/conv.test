@@ -80,13 +80,10 @@ test conv-writer-bins {tones are read at bins f x 8 ns} -body {
 } -result {1 1 1 1}
 
 test conv-writer-off-grid {a channel off the 125 MHz grid stops the writer} -body {
-    set saved $::sizer::channels
-    dict set ::sizer::channels ch2 {lo_ghz 65 if_ghz 19.6 rf_ghz 84.6}
-    try {
-        ::sizer::conv_deck $sizes
-    } finally {
-        set ::sizer::channels $saved
-    }
+    set spec [::sizer::spec::read [file join $root spec ring_mixer.spec]]
+    dict set spec if_ghz {17.125 19.6}
+    dict set spec rf_ghz {72.125 84.6}
+    ::sizer::conv_deck $sizes $spec
 } -returnCodes error -match glob -result {*GHz is not a whole number of cycles in 8 ns}
 
 test conv-gain-multiplier {an ideal multiplier reads its hand-calculated gain} -body {

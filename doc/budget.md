@@ -38,5 +38,5 @@ Corners, samples and limits are not cut.
 ## This issue's CI
 
 The sign-off run of the first block runs conv at the seven corners and for 40 mismatch samples, which is 94 transients.
-On this machine's 8 cores `signoff run signoff/ring_mixer.toml` took 5 min 46 s of wall time and 42.7 CPU minutes, and the sizer's tests took 1.4 CPU minutes.
+On this machine's 8 cores `signoff run signoff/ring_mixer.toml` took 5 min 46 s of wall time and 42.7 CPU minutes, and `tclsh tests/all.tcl`, run alone afterwards with the spec reader, extraction and first-guess tests in it, took 1.4 CPU minutes.
 On 2 cores the same run would take about 22 minutes.

@@ -11,7 +11,7 @@ It is run from a folder holding a copy of the kit's .spiceinit and of cells/ring
 
 VBIAS starts at 0.688 V, the operating point without LO.
 The bias bench gives 0.682 V at tt with the ring's quasi-static mean base current as load.
-In the tied bench VBIAS is still falling through the window, because the LO-driven base current discharges the 1.35 pF on VBIAS faster than the 6 MHz loop responds, and it falls about 16 mV further when the step is halved.
+In the tied bench VBIAS is still falling through the window, because the LO-driven base current discharges the 1.35 pF on VBIAS faster than the loop, whose unity gain lies at 6.1 MHz at tt (tests/cases/bias/loop_break.sp), responds, and it falls about 16 mV further when the step is halved.
 
 phase_sweep_tied.sp is the plan's supply-current bench, a DC sweep of LO phase over 64 points with the centre tap tied to VBIAS, so that the generator supplies each instantaneous base current.
 It reads the corner's model sections, temperature and supply from corner.inc in its run folder, in the form that tests/cases/bias/README.md shows, and cells/ring_mixer.spice beside it.
