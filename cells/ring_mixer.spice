@@ -23,7 +23,10 @@ XQR replica replica VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQD1 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQD2 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XR1 replica vref VSS rppd w=0.5u l=10u m=1 b=0
-XR2 vref VSS VSS rppd w=0.5u l=200u m=1 b=0
+XR2_1 vref xr2_1 VSS rppd w=0.5u l=50u m=1 b=0
+XR2_2 xr2_1 xr2_2 VSS rppd w=0.5u l=50u m=1 b=0
+XR2_3 xr2_2 xr2_3 VSS rppd w=0.5u l=50u m=1 b=0
+XR2_4 xr2_3 VSS VSS rppd w=0.5u l=50u m=1 b=0
 XMP4 vref gate_p VDD VDD sg13_lv_pmos w=1.76u l=1u ng=1 m=1
 * error amplifier
 XMN3 tail gate_n VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
@@ -34,9 +37,10 @@ XMP7 drive sense VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 * current limit and pass device
 XMP5 limit gate_p VDD VDD sg13_lv_pmos w=60u l=1u ng=4 m=4
 XMP8 VBIAS drive limit VDD sg13_lv_pmos w=40u l=0.2u ng=2 m=1
-XMN6 VBIAS gate_n VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
-* compensation and decoupling
-XCC drive VDD cap_cmim w=20u l=20u m=1
+XMN6 VBIAS gate_n VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
+* miller compensation and decoupling
+XRZ drive miller VSS rppd w=0.5u l=20u m=1 b=0
+XCC miller VBIAS cap_cmim w=25u l=25u m=1
 XCD VBIAS VSS cap_cmim w=30u l=30u m=1
 .ends core_bias
 

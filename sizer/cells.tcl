@@ -13,6 +13,7 @@
 ::sizer::require bias_rep_feed_m integer 1 16
 ::sizer::require bias_div_top_l_um geometry rppd l_um
 ::sizer::require bias_div_bottom_l_um geometry rppd l_um
+::sizer::require bias_div_bottom_segments integer 1 8
 ::sizer::require bias_ptat_w_um geometry sg13_lv_pmos w_um
 ::sizer::require bias_tail_m integer 1 16
 ::sizer::require bias_pair_w_um geometry sg13_lv_nmos w_um
@@ -28,6 +29,7 @@
 ::sizer::require bias_pass_l_um geometry sg13_lv_pmos l_um
 ::sizer::require bias_pass_ng geometry sg13_lv_pmos ng
 ::sizer::require bias_comp_side_um geometry cap_cmim w_um
+::sizer::require bias_null_l_um geometry rppd l_um
 ::sizer::require bias_decap_side_um geometry cap_cmim w_um
 ::sizer::require bias_bleed_m integer 1 8
 
@@ -49,6 +51,21 @@ proc ::sizer::cells::pmos {name drain gate source w l ng m} {
 
 proc ::sizer::cells::rppd {name plus minus w l} {
     return "$name $plus $minus VSS rppd w=[um $w] l=[um $l] m=1 b=0"
+}
+
+# one rppd drawn as equal segments in series, so that a long resistor folds in the layout
+proc ::sizer::cells::rppd_chain {name plus minus w l segments} {
+    if {$segments == 1} {
+        return [list [rppd $name $plus $minus $w $l]]
+    }
+    set lines {}
+    set top $plus
+    for {set segment 1} {$segment <= $segments} {incr segment} {
+        set bottom [expr {$segment == $segments ? $minus : "[string tolower $name]_$segment"}]
+        lappend lines [rppd ${name}_$segment $top $bottom $w [expr {double($l) / $segments}]]
+        set top $bottom
+    }
+    return $lines
 }
 
 proc ::sizer::cells::npn {name collector base emitter nx} {
@@ -97,9 +114,9 @@ proc ::sizer::cells::ring_core {sizes} {
 proc ::sizer::cells::core_bias {sizes} {
     foreach key {res_w_um ref_nmos_w_um ref_nmos_l_um ref_ratio ref_pmos_w_um ref_pmos_l_um
                  ref_res_l_um start_pull_w_um start_pull_l_um start_kick_w_um rep_nx rep_feed_m
-                 div_top_l_um div_bottom_l_um ptat_w_um tail_m pair_w_um pair_l_um pair_m
+                 div_top_l_um div_bottom_l_um div_bottom_segments ptat_w_um tail_m pair_w_um pair_l_um pair_m
                  load_w_um load_l_um limit_w_um limit_l_um limit_ng limit_m pass_w_um pass_l_um pass_ng
-                 comp_side_um decap_side_um bleed_m} {
+                 comp_side_um null_l_um decap_side_um bleed_m} {
         set $key [value $sizes bias_$key]
     }
     set nw $ref_nmos_w_um
@@ -127,7 +144,7 @@ proc ::sizer::cells::core_bias {sizes} {
     lappend lines [npn XQD1 VSS VSS VSS $rep_nx]
     lappend lines [npn XQD2 VSS VSS VSS $rep_nx]
     lappend lines [rppd XR1 replica vref $res_w_um $div_top_l_um]
-    lappend lines [rppd XR2 vref VSS $res_w_um $div_bottom_l_um]
+    lappend lines {*}[rppd_chain XR2 vref VSS $res_w_um $div_bottom_l_um $div_bottom_segments]
     lappend lines [pmos XMP4 vref gate_p VDD $ptat_w_um $pl 1 1]
 
     lappend lines "* error amplifier"
@@ -142,8 +159,9 @@ proc ::sizer::cells::core_bias {sizes} {
     lappend lines [pmos XMP8 VBIAS drive limit $pass_w_um $pass_l_um $pass_ng 1]
     lappend lines [nmos XMN6 VBIAS gate_n VSS $nw $nl 1 $bleed_m]
 
-    lappend lines "* compensation and decoupling"
-    lappend lines [cmim XCC drive VDD $comp_side_um]
+    lappend lines "* miller compensation and decoupling"
+    lappend lines [rppd XRZ drive miller $res_w_um $null_l_um]
+    lappend lines [cmim XCC miller VBIAS $comp_side_um]
     lappend lines [cmim XCD VBIAS VSS $decap_side_um]
 
     lappend lines ".ends core_bias"

@@ -215,7 +215,7 @@ test cells-bench-tt "at tt VBIAS is within 10 mV of the law, under 200 uA, with 
 
 test cells-short-divider "R2 shorted pulls VBIAS below 0.43 V at tt" -body {
     set cells [dict get [views $sizes] cells/ring_mixer.spice]
-    if {![regsub -line {^XR2 vref VSS VSS rppd .*$} $cells {Rshort vref VSS 1m} cells]} {
+    if {![regsub -line {^XR2(_1)? vref .*$} $cells "&\nRshort vref VSS 1m" cells]} {
         error "no XR2 line in the written netlist"
     }
     set found [bench_run short_divider $sizes $cells]

@@ -27,4 +27,4 @@ ring_load.inc is the block of Bphase, Vphase and Xphase lines with Bring, taken 
 The cells test builds both from the writer's output and runs loop_break.sp at tt.
 
 The DC figures at each corner (VBIAS, the law, the supply current, the ring load and the current limit) come from benches/bias.sp after the same header and the cells.
-The rppd short is run the same way, with the line of XR2 replaced by a 1 mohm resistor.
+The rppd short is run the same way, with a 1 mohm resistor from vref to VSS across the segments of XR2.
