@@ -4,19 +4,22 @@ SIZES := spec/ring_mixer.sizes
 SPEC := spec/ring_mixer.spec
 SIGNOFF := signoff/ring_mixer.toml
 
-.PHONY: all guess views layout check test signoff pending need-kit
+.PHONY: all guess loop views layout check test signoff pending need-kit
 
-all: guess views layout
+all: guess loop views layout
 	cp build/lef/ring_mixer.lef lef/ring_mixer.lef
 
 need-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -d "$(TECH)" || { echo "no kit at $(TECH)"; exit 1; }
 
+loop: need-kit
+	tclsh bin/sizer loop $(SIZES)
+
 guess: need-kit
 	tclsh bin/sizer guess $(SPEC)
 
-views: guess
+views: guess loop
 	tclsh bin/sizer views $(SIZES)
 
 # the layout is built from the committed scripts, so CI compares the committed views
@@ -26,7 +29,7 @@ layout: need-kit
 	magic -dnull -noconsole -rcfile $(TECH)/magic/ihp-sg13g2.magicrc layout/ring_mixer.tcl
 
 # views rebuilt from the sizes file, for the rebuilt check
-build/views: need-kit $(SIZES) $(SPEC) $(wildcard sizer/*.tcl)
+build/views: need-kit $(SIZES) $(SPEC) spec/bias_loop.table $(wildcard sizer/*.tcl)
 	rm -rf build/views
 	tclsh bin/sizer views $(SIZES) build/views
 	tclsh bin/sizer guess $(SPEC) build/views/spec/first_guess.sizes

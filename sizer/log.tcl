@@ -20,6 +20,8 @@ proc ::sizer::write_log {sizes} {
         append text "## $group\n\n" [join $rows \n] "\n\n"
     }
 
+    append text [loop_section]
+
     # the first guess beside the sizes in use
     set guess [read_sizes [file join $::sizer::root spec first_guess.sizes]]
     set rows [list [format "%-${width}s  %-10s  %-10s  %s" key "in use" guessed "equation, inputs and cache entry"]]
@@ -29,4 +31,27 @@ proc ::sizer::write_log {sizes} {
     }
     append text "## first guess\n\n" "Written by bin/sizer guess spec/ring_mixer.spec into spec/first_guess.sizes.\n\n" [join $rows \n] "\n"
     return [list doc/sizing.log $text]
+}
+
+proc ::sizer::loop_section {} {
+    set path [file join $::sizer::root spec bias_loop.table]
+    if {![file isfile $path]} {
+        fail "sizing log: $path is missing; bin/sizer loop writes it"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![string match "# made by bin/sizer loop *" [lindex $lines 0]] || [llength $lines] < 2} {
+        fail "sizing log: $path is not a table that bin/sizer loop wrote"
+    }
+
+    set text "## bias loop\n\n"
+    append text "The VBIAS loop is broken at the sense gate of XMN4 in benches/loop_break.sp, with the ring's quasi-static load, "
+    append text "at every corner and at LO amplitudes of [join [lrange $::sizer::loop::amplitudes 0 end-1] {, }] and [lindex $::sizer::loop::amplitudes end] V per side.\n"
+    append text "The table was written by [string range [lindex $lines 0] 10 end] into spec/bias_loop.table.\n"
+    append text "The project's least acceptable margins are $::sizer::loop::least_phase_margin_deg degrees of phase "
+    append text "and $::sizer::loop::least_gain_margin_db dB of gain at every point whose loop gain crosses 0 dB.\n"
+    append text "At 0.6 V the ring holds the pass device in its current limit, so the loop gain stays below 0 dB and no margin applies.\n\n"
+    append text [join [lrange $lines 1 end] \n] "\n\n"
+    return $text
 }

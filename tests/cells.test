@@ -231,41 +231,6 @@ test cells-short-reference "RS shorted raises VBIAS, so it is not the fault's re
     expr {[dict get $found vbias_error_mv] > 20.0}
 } -result 1
 
-# the loop broken at the sense gate of the written core_bias, with the bench's ring load
-proc loop_run {name sizes extra_decap} {
-    set written [views $sizes]
-    set bias [dict get $written cells/core_bias.spice]
-    set replaced 0
-    incr replaced [regsub -line {^\.subckt core_bias VBIAS VDD VSS$} $bias {.subckt core_bias_break VBIAS VDD VSS fb} bias]
-    incr replaced [regsub -line {^(XMN4 sense) VBIAS (tail .*)$} $bias {\1 fb \2} bias]
-    incr replaced [regsub -line {^\.ends core_bias$} $bias {.ends core_bias_break} bias]
-    if {$replaced != 3} { error "core_bias is not drawn as the loop break expects" }
-
-    set bench [split [dict get $written benches/bias.sp] \n]
-    set first [lsearch -glob $bench Bphase0*]
-    set last [lsearch -glob $bench Bring*]
-    if {$first < 0 || $last < $first} { error "no ring load in the bias bench" }
-
-    set folder [file join $::runs $name]
-    file mkdir $folder
-    foreach {file text} [list corner.inc [tt_header] core_bias_break.spice $bias \
-            ring_load.inc [join [lrange $bench $first $last] \n]] {
-        set channel [open [file join $folder $file] w]
-        puts $channel $text
-        close $channel
-    }
-    set channel [open [file join $::root tests cases bias loop_break.sp] r]
-    set deck [read $channel]
-    close $channel
-    regsub {extra_decap=0} $deck "extra_decap=$extra_decap" deck
-    return [figures [::sizer::spice_run $folder $deck] {vbias_v loop_dc_db unity_hz pm_deg}]
-}
-
-test cells-loop-tt "the bias loop has at least 60 degrees of phase margin at tt" -body {
-    set found [loop_run loop $sizes 0]
-    expr {[dict get $found pm_deg] >= 60.0 && [dict get $found loop_dc_db] > 10.0}
-} -result 1
-
 # the bench's twelve-phase ring load against a 256-phase DC sweep, at 0.68 V and tt
 test cells-ring-load "the bench's ring load is within 1 % of the swept mean at tt" -body {
     set bench [split [dict get [views $sizes] benches/bias.sp] \n]

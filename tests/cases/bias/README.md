@@ -20,11 +20,10 @@ Every run folder also holds a copy of the kit's .spiceinit and is run with PDK=i
 | --- | --- | --- |
 | ring_load.sp | the ring's mean base current over a 256-point DC sweep of LO phase, against VBIAS, at 0.2 V and 0.6 V LO | none |
 | startup.sp | ring_mixer powers up from all nodes at 0 V, for the ramp time tramp (10 ns and 20 us were run) | ring_mixer.spice, copied from cells |
-| loop_break.sp | loop gain, unity-gain frequency and phase margin of the VBIAS loop, opened at the gate of XMN4 | core_bias_break.spice, ring_load.inc |
+| lo_off_kick.sp | ring_mixer with no LO, kicked by 1 uA for 10 ns into VBIAS at 200 ns, with the peak-to-peak swing of VBIAS between 1 and 2 us and between 5 and 6 us | ring_mixer.spice |
 
-core_bias_break.spice is core_bias with the gate of XMN4 moved from VBIAS to a fourth port, fb.
-ring_load.inc is the block of Bphase, Vphase and Xphase lines with Bring, taken from benches/bias.sp.
-The cells test builds both from the writer's output and runs loop_break.sp at tt.
+The loop gain of the generator is no longer run from here. The sizer writes its deck as benches/loop_break.sp, and `bin/sizer loop spec/ring_mixer.sizes` runs it at every corner and LO amplitude (tests/loop.test).
+core_bias_first.spice is the generator of the first block, compensated from drive to VDD, which the LO-off kick case must find unstable at slow_cold.
 
 The DC figures at each corner (VBIAS, the law, the supply current, the ring load and the current limit) come from benches/bias.sp after the same header and the cells.
 The rppd short is run the same way, with a 1 mohm resistor from vref to VSS across the segments of XR2.
