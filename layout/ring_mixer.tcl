@@ -5,7 +5,7 @@ gds flatten false
 
 # Magic goes on after a failed command and ends with status 0, so every step runs inside one catch
 proc draw {} {
-    foreach kind {npn13G2_nx10 rppd_w0p5_l60 rppd_w0p5_l50 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 rppd_w0p5_l20 rppd_w0p5_l10 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w1p76_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 cmim_w25_l25 cmim_w30_l30} {
+    foreach kind {npn13G2_nx10 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w1p76_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 rppd_w0p5_l60 rppd_w0p5_l20 rppd_w0p5_l10 rppd_w0p5_l50 cmim_w25_l25 cmim_w30_l30} {
         if {![file exists build/pcells/$kind.gds]} { error "build/pcells/$kind.gds is missing" }
         gds read build/pcells/$kind.gds
         if {[cellname list exists $kind] eq 0} { error "build/pcells/$kind.gds holds no cell $kind" }
@@ -237,1810 +237,1842 @@ proc draw {} {
     paint via2
 
     # core_bias
-    # XRS body 30.060 -23.985 90.060 -23.485 um, clear of metal
     box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l60 90 child 0um 0um parent 30.060um -23.485um
-    identify XRS
-    box values 29.680um -23.835um 29.880um -23.635um
-    paint via1
-    box values 90.240um -23.835um 90.440um -23.635um
-    paint via1
-    # XR2_2 body 92.080 -23.985 142.080 -23.485 um, clear of metal
-    box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l50 90 child 0um 0um parent 92.080um -23.485um
-    identify XR2_2
-    box values 91.700um -23.835um 91.900um -23.635um
-    paint via1
-    box values 142.260um -23.835um 142.460um -23.635um
-    paint via1
-    # XR2_4 body 144.100 -23.985 194.100 -23.485 um, clear of metal
-    box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l50 90 child 0um 0um parent 144.100um -23.485um
-    identify XR2_4
-    box values 143.720um -23.835um 143.920um -23.635um
-    paint via1
-    box values 194.280um -23.835um 194.480um -23.635um
-    paint via1
-    box values 0um 0um 0um 0um
-    getcell npn13G2_nx1 child 0um 0um parent 198.860um -20.855um
+    getcell npn13G2_nx1 child 0um 0um parent 32.800um -28.805um
     identify XQD1
-    box values 197.935um -19.835um 198.535um -18.655um
+    box values 31.875um -27.785um 32.475um -26.605um
     paint metal1
-    box values 198.135um -19.155um 198.335um -18.955um
+    box values 32.075um -27.105um 32.275um -26.905um
     paint via1
-    box values 198.710um -22.755um 199.010um -21.875um
+    box values 32.650um -30.705um 32.950um -29.825um
     paint metal1
-    box values 198.760um -22.605um 198.960um -22.405um
+    box values 32.700um -30.555um 32.900um -30.355um
     paint via1
-    box values 195.710um -23.985um 202.010um -23.485um
+    box values 29.650um -31.935um 35.950um -31.435um
     paint psd
-    box values 195.710um -23.985um 202.010um -23.485um
+    box values 29.650um -31.935um 35.950um -31.435um
     paint metal1
-    box values 195.780um -23.915um 201.940um -23.555um
+    box values 29.720um -31.865um 35.880um -31.505um
     paint psc
-    box values 200.760um -23.835um 200.960um -23.635um
+    box values 34.700um -31.785um 34.900um -31.585um
     paint via1
     box values 0um 0um 0um 0um
-    getcell npn13G2_nx1 child 0um 0um parent 206.360um -20.855um
+    getcell npn13G2_nx1 child 0um 0um parent 40.300um -28.805um
     identify XQR
-    box values 205.435um -19.835um 206.035um -18.655um
+    box values 39.375um -27.785um 39.975um -26.605um
     paint metal1
-    box values 205.635um -19.155um 205.835um -18.955um
+    box values 39.575um -27.105um 39.775um -26.905um
     paint via1
-    box values 206.210um -22.755um 206.510um -21.875um
+    box values 40.150um -30.705um 40.450um -29.825um
     paint metal1
-    box values 206.260um -22.605um 206.460um -22.405um
+    box values 40.200um -30.555um 40.400um -30.355um
     paint via1
-    box values 203.210um -23.985um 209.510um -23.485um
+    box values 37.150um -31.935um 43.450um -31.435um
     paint psd
-    box values 203.210um -23.985um 209.510um -23.485um
+    box values 37.150um -31.935um 43.450um -31.435um
     paint metal1
-    box values 203.280um -23.915um 209.440um -23.555um
+    box values 37.220um -31.865um 43.380um -31.505um
     paint psc
-    box values 208.260um -23.835um 208.460um -23.635um
+    box values 42.200um -31.785um 42.400um -31.585um
     paint via1
     box values 0um 0um 0um 0um
-    getcell npn13G2_nx1 child 0um 0um parent 213.860um -20.855um
+    getcell npn13G2_nx1 child 0um 0um parent 47.800um -28.805um
     identify XQD2
-    box values 212.935um -19.835um 213.535um -18.655um
+    box values 46.875um -27.785um 47.475um -26.605um
     paint metal1
-    box values 213.135um -19.155um 213.335um -18.955um
+    box values 47.075um -27.105um 47.275um -26.905um
     paint via1
-    box values 213.710um -22.755um 214.010um -21.875um
+    box values 47.650um -30.705um 47.950um -29.825um
     paint metal1
-    box values 213.760um -22.605um 213.960um -22.405um
+    box values 47.700um -30.555um 47.900um -30.355um
     paint via1
-    box values 210.710um -23.985um 217.010um -23.485um
+    box values 44.650um -31.935um 50.950um -31.435um
     paint psd
-    box values 210.710um -23.985um 217.010um -23.485um
+    box values 44.650um -31.935um 50.950um -31.435um
     paint metal1
-    box values 210.780um -23.915um 216.940um -23.555um
+    box values 44.720um -31.865um 50.880um -31.505um
     paint psc
-    box values 215.760um -23.835um 215.960um -23.635um
+    box values 49.700um -31.785um 49.900um -31.585um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ptap1_1u child 0um 0um parent 218.040um -24.155um
+    getcell ptap1_1u child 0um 0um parent 51.980um -32.105um
     identify ptap_1
-    box values 218.440um -23.605um 218.640um -23.405um
+    box values 52.380um -31.555um 52.580um -31.355um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 219.920um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 53.860um -31.285um
     identify XMN1
-    box values 219.920um -19.435um 220.220um -18.835um
+    box values 53.860um -27.385um 54.160um -26.785um
     paint metal1
-    box values 219.970um -19.135um 220.170um -18.935um
+    box values 53.910um -27.085um 54.110um -26.885um
     paint via1
-    box values 221.300um -19.435um 221.600um -18.835um
+    box values 55.240um -27.385um 55.540um -26.785um
     paint metal1
-    box values 221.350um -19.135um 221.550um -18.935um
+    box values 55.290um -27.085um 55.490um -26.885um
     paint via1
-    box values 220.260um -23.955um 221.260um -23.495um
+    box values 54.200um -31.905um 55.200um -31.445um
     paint poly
-    box values 220.260um -23.955um 221.260um -23.655um
+    box values 54.200um -31.905um 55.200um -31.605um
     paint poly
-    box values 220.610um -24.135um 220.910um -23.575um
+    box values 54.550um -32.085um 54.850um -31.525um
     paint metal1
-    box values 220.680um -23.885um 220.840um -23.725um
+    box values 54.620um -31.835um 54.780um -31.675um
     paint pc
-    box values 220.660um -24.095um 220.860um -23.895um
+    box values 54.600um -32.045um 54.800um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 222.500um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 56.440um -31.285um
     identify XMN2_1
-    box values 222.500um -19.435um 222.800um -18.835um
+    box values 56.440um -27.385um 56.740um -26.785um
     paint metal1
-    box values 222.550um -19.135um 222.750um -18.935um
+    box values 56.490um -27.085um 56.690um -26.885um
     paint via1
-    box values 223.880um -19.435um 224.180um -18.835um
+    box values 57.820um -27.385um 58.120um -26.785um
     paint metal1
-    box values 223.930um -19.135um 224.130um -18.935um
+    box values 57.870um -27.085um 58.070um -26.885um
     paint via1
-    box values 222.840um -23.955um 223.840um -23.495um
+    box values 56.780um -31.905um 57.780um -31.445um
     paint poly
-    box values 222.840um -23.955um 223.840um -23.655um
+    box values 56.780um -31.905um 57.780um -31.605um
     paint poly
-    box values 223.190um -24.135um 223.490um -23.575um
+    box values 57.130um -32.085um 57.430um -31.525um
     paint metal1
-    box values 223.260um -23.885um 223.420um -23.725um
+    box values 57.200um -31.835um 57.360um -31.675um
     paint pc
-    box values 223.240um -24.095um 223.440um -23.895um
+    box values 57.180um -32.045um 57.380um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 225.080um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 59.020um -31.285um
     identify XMN2_2
-    box values 225.080um -19.435um 225.380um -18.835um
+    box values 59.020um -27.385um 59.320um -26.785um
     paint metal1
-    box values 225.130um -19.135um 225.330um -18.935um
+    box values 59.070um -27.085um 59.270um -26.885um
     paint via1
-    box values 226.460um -19.435um 226.760um -18.835um
+    box values 60.400um -27.385um 60.700um -26.785um
     paint metal1
-    box values 226.510um -19.135um 226.710um -18.935um
+    box values 60.450um -27.085um 60.650um -26.885um
     paint via1
-    box values 225.420um -23.955um 226.420um -23.495um
+    box values 59.360um -31.905um 60.360um -31.445um
     paint poly
-    box values 225.420um -23.955um 226.420um -23.655um
+    box values 59.360um -31.905um 60.360um -31.605um
     paint poly
-    box values 225.770um -24.135um 226.070um -23.575um
+    box values 59.710um -32.085um 60.010um -31.525um
     paint metal1
-    box values 225.840um -23.885um 226.000um -23.725um
+    box values 59.780um -31.835um 59.940um -31.675um
     paint pc
-    box values 225.820um -24.095um 226.020um -23.895um
+    box values 59.760um -32.045um 59.960um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 227.660um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 61.600um -31.285um
     identify XMN2_3
-    box values 227.660um -19.435um 227.960um -18.835um
+    box values 61.600um -27.385um 61.900um -26.785um
     paint metal1
-    box values 227.710um -19.135um 227.910um -18.935um
+    box values 61.650um -27.085um 61.850um -26.885um
     paint via1
-    box values 229.040um -19.435um 229.340um -18.835um
+    box values 62.980um -27.385um 63.280um -26.785um
     paint metal1
-    box values 229.090um -19.135um 229.290um -18.935um
+    box values 63.030um -27.085um 63.230um -26.885um
     paint via1
-    box values 228.000um -23.955um 229.000um -23.495um
+    box values 61.940um -31.905um 62.940um -31.445um
     paint poly
-    box values 228.000um -23.955um 229.000um -23.655um
+    box values 61.940um -31.905um 62.940um -31.605um
     paint poly
-    box values 228.350um -24.135um 228.650um -23.575um
+    box values 62.290um -32.085um 62.590um -31.525um
     paint metal1
-    box values 228.420um -23.885um 228.580um -23.725um
+    box values 62.360um -31.835um 62.520um -31.675um
     paint pc
-    box values 228.400um -24.095um 228.600um -23.895um
+    box values 62.340um -32.045um 62.540um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ptap1_1u child 0um 0um parent 230.220um -24.155um
+    getcell ptap1_1u child 0um 0um parent 64.160um -32.105um
     identify ptap_2
-    box values 230.620um -23.605um 230.820um -23.405um
+    box values 64.560um -31.555um 64.760um -31.355um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 232.100um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 66.040um -31.285um
     identify XMN2_4
-    box values 232.100um -19.435um 232.400um -18.835um
+    box values 66.040um -27.385um 66.340um -26.785um
     paint metal1
-    box values 232.150um -19.135um 232.350um -18.935um
+    box values 66.090um -27.085um 66.290um -26.885um
     paint via1
-    box values 233.480um -19.435um 233.780um -18.835um
+    box values 67.420um -27.385um 67.720um -26.785um
     paint metal1
-    box values 233.530um -19.135um 233.730um -18.935um
+    box values 67.470um -27.085um 67.670um -26.885um
     paint via1
-    box values 232.440um -23.955um 233.440um -23.495um
+    box values 66.380um -31.905um 67.380um -31.445um
     paint poly
-    box values 232.440um -23.955um 233.440um -23.655um
+    box values 66.380um -31.905um 67.380um -31.605um
     paint poly
-    box values 232.790um -24.135um 233.090um -23.575um
+    box values 66.730um -32.085um 67.030um -31.525um
     paint metal1
-    box values 232.860um -23.885um 233.020um -23.725um
+    box values 66.800um -31.835um 66.960um -31.675um
     paint pc
-    box values 232.840um -24.095um 233.040um -23.895um
+    box values 66.780um -32.045um 66.980um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 234.680um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 68.620um -31.285um
     identify XMN2_5
-    box values 234.680um -19.435um 234.980um -18.835um
+    box values 68.620um -27.385um 68.920um -26.785um
     paint metal1
-    box values 234.730um -19.135um 234.930um -18.935um
+    box values 68.670um -27.085um 68.870um -26.885um
     paint via1
-    box values 236.060um -19.435um 236.360um -18.835um
+    box values 70.000um -27.385um 70.300um -26.785um
     paint metal1
-    box values 236.110um -19.135um 236.310um -18.935um
+    box values 70.050um -27.085um 70.250um -26.885um
     paint via1
-    box values 235.020um -23.955um 236.020um -23.495um
+    box values 68.960um -31.905um 69.960um -31.445um
     paint poly
-    box values 235.020um -23.955um 236.020um -23.655um
+    box values 68.960um -31.905um 69.960um -31.605um
     paint poly
-    box values 235.370um -24.135um 235.670um -23.575um
+    box values 69.310um -32.085um 69.610um -31.525um
     paint metal1
-    box values 235.440um -23.885um 235.600um -23.725um
+    box values 69.380um -31.835um 69.540um -31.675um
     paint pc
-    box values 235.420um -24.095um 235.620um -23.895um
+    box values 69.360um -32.045um 69.560um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 237.260um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 71.200um -31.285um
     identify XMN2_6
-    box values 237.260um -19.435um 237.560um -18.835um
+    box values 71.200um -27.385um 71.500um -26.785um
     paint metal1
-    box values 237.310um -19.135um 237.510um -18.935um
+    box values 71.250um -27.085um 71.450um -26.885um
     paint via1
-    box values 238.640um -19.435um 238.940um -18.835um
+    box values 72.580um -27.385um 72.880um -26.785um
     paint metal1
-    box values 238.690um -19.135um 238.890um -18.935um
+    box values 72.630um -27.085um 72.830um -26.885um
     paint via1
-    box values 237.600um -23.955um 238.600um -23.495um
+    box values 71.540um -31.905um 72.540um -31.445um
     paint poly
-    box values 237.600um -23.955um 238.600um -23.655um
+    box values 71.540um -31.905um 72.540um -31.605um
     paint poly
-    box values 237.950um -24.135um 238.250um -23.575um
+    box values 71.890um -32.085um 72.190um -31.525um
     paint metal1
-    box values 238.020um -23.885um 238.180um -23.725um
+    box values 71.960um -31.835um 72.120um -31.675um
     paint pc
-    box values 238.000um -24.095um 238.200um -23.895um
+    box values 71.940um -32.045um 72.140um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 239.840um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 73.780um -31.285um
     identify XMN2_7
-    box values 239.840um -19.435um 240.140um -18.835um
+    box values 73.780um -27.385um 74.080um -26.785um
     paint metal1
-    box values 239.890um -19.135um 240.090um -18.935um
+    box values 73.830um -27.085um 74.030um -26.885um
     paint via1
-    box values 241.220um -19.435um 241.520um -18.835um
+    box values 75.160um -27.385um 75.460um -26.785um
     paint metal1
-    box values 241.270um -19.135um 241.470um -18.935um
+    box values 75.210um -27.085um 75.410um -26.885um
     paint via1
-    box values 240.180um -23.955um 241.180um -23.495um
+    box values 74.120um -31.905um 75.120um -31.445um
     paint poly
-    box values 240.180um -23.955um 241.180um -23.655um
+    box values 74.120um -31.905um 75.120um -31.605um
     paint poly
-    box values 240.530um -24.135um 240.830um -23.575um
+    box values 74.470um -32.085um 74.770um -31.525um
     paint metal1
-    box values 240.600um -23.885um 240.760um -23.725um
+    box values 74.540um -31.835um 74.700um -31.675um
     paint pc
-    box values 240.580um -24.095um 240.780um -23.895um
+    box values 74.520um -32.045um 74.720um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ptap1_1u child 0um 0um parent 242.400um -24.155um
+    getcell ptap1_1u child 0um 0um parent 76.340um -32.105um
     identify ptap_3
-    box values 242.800um -23.605um 243.000um -23.405um
+    box values 76.740um -31.555um 76.940um -31.355um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 244.280um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 78.220um -31.285um
     identify XMN2_8
-    box values 244.280um -19.435um 244.580um -18.835um
+    box values 78.220um -27.385um 78.520um -26.785um
     paint metal1
-    box values 244.330um -19.135um 244.530um -18.935um
+    box values 78.270um -27.085um 78.470um -26.885um
     paint via1
-    box values 245.660um -19.435um 245.960um -18.835um
+    box values 79.600um -27.385um 79.900um -26.785um
     paint metal1
-    box values 245.710um -19.135um 245.910um -18.935um
+    box values 79.650um -27.085um 79.850um -26.885um
     paint via1
-    box values 244.620um -23.955um 245.620um -23.495um
+    box values 78.560um -31.905um 79.560um -31.445um
     paint poly
-    box values 244.620um -23.955um 245.620um -23.655um
+    box values 78.560um -31.905um 79.560um -31.605um
     paint poly
-    box values 244.970um -24.135um 245.270um -23.575um
+    box values 78.910um -32.085um 79.210um -31.525um
     paint metal1
-    box values 245.040um -23.885um 245.200um -23.725um
+    box values 78.980um -31.835um 79.140um -31.675um
     paint pc
-    box values 245.020um -24.095um 245.220um -23.895um
+    box values 78.960um -32.045um 79.160um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 246.860um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 80.800um -31.285um
     identify XMS2
-    box values 246.860um -19.435um 247.160um -18.835um
+    box values 80.800um -27.385um 81.100um -26.785um
     paint metal1
-    box values 246.910um -19.135um 247.110um -18.935um
+    box values 80.850um -27.085um 81.050um -26.885um
     paint via1
-    box values 248.240um -19.435um 248.540um -18.835um
+    box values 82.180um -27.385um 82.480um -26.785um
     paint metal1
-    box values 248.290um -19.135um 248.490um -18.935um
+    box values 82.230um -27.085um 82.430um -26.885um
     paint via1
-    box values 247.200um -23.955um 248.200um -23.495um
+    box values 81.140um -31.905um 82.140um -31.445um
     paint poly
-    box values 247.200um -23.955um 248.200um -23.655um
+    box values 81.140um -31.905um 82.140um -31.605um
     paint poly
-    box values 247.550um -24.135um 247.850um -23.575um
+    box values 81.490um -32.085um 81.790um -31.525um
     paint metal1
-    box values 247.620um -23.885um 247.780um -23.725um
+    box values 81.560um -31.835um 81.720um -31.675um
     paint pc
-    box values 247.600um -24.095um 247.800um -23.895um
+    box values 81.540um -32.045um 81.740um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w0p5_l1_ng1 child 0um 0um parent 249.440um -23.335um
+    getcell nmos_w0p5_l1_ng1 child 0um 0um parent 83.380um -31.285um
     identify XMS3
-    box values 249.440um -22.935um 249.740um -22.335um
+    box values 83.380um -30.885um 83.680um -30.285um
     paint metal1
-    box values 249.490um -22.635um 249.690um -22.435um
+    box values 83.430um -30.585um 83.630um -30.385um
     paint via1
-    box values 250.820um -22.935um 251.120um -22.335um
+    box values 84.760um -30.885um 85.060um -30.285um
     paint metal1
-    box values 250.870um -22.635um 251.070um -22.435um
+    box values 84.810um -30.585um 85.010um -30.385um
     paint via1
-    box values 249.780um -23.955um 250.780um -23.495um
+    box values 83.720um -31.905um 84.720um -31.445um
     paint poly
-    box values 249.780um -23.955um 250.780um -23.655um
+    box values 83.720um -31.905um 84.720um -31.605um
     paint poly
-    box values 250.130um -24.135um 250.430um -23.575um
+    box values 84.070um -32.085um 84.370um -31.525um
     paint metal1
-    box values 250.200um -23.885um 250.360um -23.725um
+    box values 84.140um -31.835um 84.300um -31.675um
     paint pc
-    box values 250.180um -24.095um 250.380um -23.895um
+    box values 84.120um -32.045um 84.320um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 252.020um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 85.960um -31.285um
     identify XMN3_1
-    box values 252.020um -19.435um 252.320um -18.835um
+    box values 85.960um -27.385um 86.260um -26.785um
     paint metal1
-    box values 252.070um -19.135um 252.270um -18.935um
+    box values 86.010um -27.085um 86.210um -26.885um
     paint via1
-    box values 253.400um -19.435um 253.700um -18.835um
+    box values 87.340um -27.385um 87.640um -26.785um
     paint metal1
-    box values 253.450um -19.135um 253.650um -18.935um
+    box values 87.390um -27.085um 87.590um -26.885um
     paint via1
-    box values 252.360um -23.955um 253.360um -23.495um
+    box values 86.300um -31.905um 87.300um -31.445um
     paint poly
-    box values 252.360um -23.955um 253.360um -23.655um
+    box values 86.300um -31.905um 87.300um -31.605um
     paint poly
-    box values 252.710um -24.135um 253.010um -23.575um
+    box values 86.650um -32.085um 86.950um -31.525um
     paint metal1
-    box values 252.780um -23.885um 252.940um -23.725um
+    box values 86.720um -31.835um 86.880um -31.675um
     paint pc
-    box values 252.760um -24.095um 252.960um -23.895um
+    box values 86.700um -32.045um 86.900um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ptap1_1u child 0um 0um parent 254.580um -24.155um
+    getcell ptap1_1u child 0um 0um parent 88.520um -32.105um
     identify ptap_4
-    box values 254.980um -23.605um 255.180um -23.405um
+    box values 88.920um -31.555um 89.120um -31.355um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 256.460um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 90.400um -31.285um
     identify XMN3_2
-    box values 256.460um -19.435um 256.760um -18.835um
+    box values 90.400um -27.385um 90.700um -26.785um
     paint metal1
-    box values 256.510um -19.135um 256.710um -18.935um
+    box values 90.450um -27.085um 90.650um -26.885um
     paint via1
-    box values 257.840um -19.435um 258.140um -18.835um
+    box values 91.780um -27.385um 92.080um -26.785um
     paint metal1
-    box values 257.890um -19.135um 258.090um -18.935um
+    box values 91.830um -27.085um 92.030um -26.885um
     paint via1
-    box values 256.800um -23.955um 257.800um -23.495um
+    box values 90.740um -31.905um 91.740um -31.445um
     paint poly
-    box values 256.800um -23.955um 257.800um -23.655um
+    box values 90.740um -31.905um 91.740um -31.605um
     paint poly
-    box values 257.150um -24.135um 257.450um -23.575um
+    box values 91.090um -32.085um 91.390um -31.525um
     paint metal1
-    box values 257.220um -23.885um 257.380um -23.725um
+    box values 91.160um -31.835um 91.320um -31.675um
     paint pc
-    box values 257.200um -24.095um 257.400um -23.895um
+    box values 91.140um -32.045um 91.340um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 259.040um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 92.980um -31.285um
     identify XMN4_1
-    box values 259.040um -19.435um 259.340um -18.835um
+    box values 92.980um -27.385um 93.280um -26.785um
     paint metal1
-    box values 259.090um -19.135um 259.290um -18.935um
+    box values 93.030um -27.085um 93.230um -26.885um
     paint via1
-    box values 260.420um -19.435um 260.720um -18.835um
+    box values 94.360um -27.385um 94.660um -26.785um
     paint metal1
-    box values 260.470um -19.135um 260.670um -18.935um
+    box values 94.410um -27.085um 94.610um -26.885um
     paint via1
-    box values 259.380um -23.955um 260.380um -23.495um
+    box values 93.320um -31.905um 94.320um -31.445um
     paint poly
-    box values 259.380um -23.955um 260.380um -23.655um
+    box values 93.320um -31.905um 94.320um -31.605um
     paint poly
-    box values 259.730um -24.135um 260.030um -23.575um
+    box values 93.670um -32.085um 93.970um -31.525um
     paint metal1
-    box values 259.800um -23.885um 259.960um -23.725um
+    box values 93.740um -31.835um 93.900um -31.675um
     paint pc
-    box values 259.780um -24.095um 259.980um -23.895um
+    box values 93.720um -32.045um 93.920um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 261.620um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 95.560um -31.285um
     identify XMN4_2
-    box values 261.620um -19.435um 261.920um -18.835um
+    box values 95.560um -27.385um 95.860um -26.785um
     paint metal1
-    box values 261.670um -19.135um 261.870um -18.935um
+    box values 95.610um -27.085um 95.810um -26.885um
     paint via1
-    box values 263.000um -19.435um 263.300um -18.835um
+    box values 96.940um -27.385um 97.240um -26.785um
     paint metal1
-    box values 263.050um -19.135um 263.250um -18.935um
+    box values 96.990um -27.085um 97.190um -26.885um
     paint via1
-    box values 261.960um -23.955um 262.960um -23.495um
+    box values 95.900um -31.905um 96.900um -31.445um
     paint poly
-    box values 261.960um -23.955um 262.960um -23.655um
+    box values 95.900um -31.905um 96.900um -31.605um
     paint poly
-    box values 262.310um -24.135um 262.610um -23.575um
+    box values 96.250um -32.085um 96.550um -31.525um
     paint metal1
-    box values 262.380um -23.885um 262.540um -23.725um
+    box values 96.320um -31.835um 96.480um -31.675um
     paint pc
-    box values 262.360um -24.095um 262.560um -23.895um
+    box values 96.300um -32.045um 96.500um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 264.200um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 98.140um -31.285um
     identify XMN5_1
-    box values 264.200um -19.435um 264.500um -18.835um
+    box values 98.140um -27.385um 98.440um -26.785um
     paint metal1
-    box values 264.250um -19.135um 264.450um -18.935um
+    box values 98.190um -27.085um 98.390um -26.885um
     paint via1
-    box values 265.580um -19.435um 265.880um -18.835um
+    box values 99.520um -27.385um 99.820um -26.785um
     paint metal1
-    box values 265.630um -19.135um 265.830um -18.935um
+    box values 99.570um -27.085um 99.770um -26.885um
     paint via1
-    box values 264.540um -23.955um 265.540um -23.495um
+    box values 98.480um -31.905um 99.480um -31.445um
     paint poly
-    box values 264.540um -23.955um 265.540um -23.655um
+    box values 98.480um -31.905um 99.480um -31.605um
     paint poly
-    box values 264.890um -24.135um 265.190um -23.575um
+    box values 98.830um -32.085um 99.130um -31.525um
     paint metal1
-    box values 264.960um -23.885um 265.120um -23.725um
+    box values 98.900um -31.835um 99.060um -31.675um
     paint pc
-    box values 264.940um -24.095um 265.140um -23.895um
+    box values 98.880um -32.045um 99.080um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ptap1_1u child 0um 0um parent 266.760um -24.155um
+    getcell ptap1_1u child 0um 0um parent 100.700um -32.105um
     identify ptap_5
-    box values 267.160um -23.605um 267.360um -23.405um
+    box values 101.100um -31.555um 101.300um -31.355um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 268.640um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 102.580um -31.285um
     identify XMN5_2
-    box values 268.640um -19.435um 268.940um -18.835um
+    box values 102.580um -27.385um 102.880um -26.785um
     paint metal1
-    box values 268.690um -19.135um 268.890um -18.935um
+    box values 102.630um -27.085um 102.830um -26.885um
     paint via1
-    box values 270.020um -19.435um 270.320um -18.835um
+    box values 103.960um -27.385um 104.260um -26.785um
     paint metal1
-    box values 270.070um -19.135um 270.270um -18.935um
+    box values 104.010um -27.085um 104.210um -26.885um
     paint via1
-    box values 268.980um -23.955um 269.980um -23.495um
+    box values 102.920um -31.905um 103.920um -31.445um
     paint poly
-    box values 268.980um -23.955um 269.980um -23.655um
+    box values 102.920um -31.905um 103.920um -31.605um
     paint poly
-    box values 269.330um -24.135um 269.630um -23.575um
+    box values 103.270um -32.085um 103.570um -31.525um
     paint metal1
-    box values 269.400um -23.885um 269.560um -23.725um
+    box values 103.340um -31.835um 103.500um -31.675um
     paint pc
-    box values 269.380um -24.095um 269.580um -23.895um
+    box values 103.320um -32.045um 103.520um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 271.220um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 105.160um -31.285um
     identify XMN6_1
-    box values 271.220um -19.435um 271.520um -18.835um
+    box values 105.160um -27.385um 105.460um -26.785um
     paint metal1
-    box values 271.270um -19.135um 271.470um -18.935um
+    box values 105.210um -27.085um 105.410um -26.885um
     paint via1
-    box values 272.600um -19.435um 272.900um -18.835um
+    box values 106.540um -27.385um 106.840um -26.785um
     paint metal1
-    box values 272.650um -19.135um 272.850um -18.935um
+    box values 106.590um -27.085um 106.790um -26.885um
     paint via1
-    box values 271.560um -23.955um 272.560um -23.495um
+    box values 105.500um -31.905um 106.500um -31.445um
     paint poly
-    box values 271.560um -23.955um 272.560um -23.655um
+    box values 105.500um -31.905um 106.500um -31.605um
     paint poly
-    box values 271.910um -24.135um 272.210um -23.575um
+    box values 105.850um -32.085um 106.150um -31.525um
     paint metal1
-    box values 271.980um -23.885um 272.140um -23.725um
+    box values 105.920um -31.835um 106.080um -31.675um
     paint pc
-    box values 271.960um -24.095um 272.160um -23.895um
+    box values 105.900um -32.045um 106.100um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell nmos_w4_l1_ng1 child 0um 0um parent 273.800um -23.335um
+    getcell nmos_w4_l1_ng1 child 0um 0um parent 107.740um -31.285um
     identify XMN6_2
-    box values 273.800um -19.435um 274.100um -18.835um
+    box values 107.740um -27.385um 108.040um -26.785um
     paint metal1
-    box values 273.850um -19.135um 274.050um -18.935um
+    box values 107.790um -27.085um 107.990um -26.885um
     paint via1
-    box values 275.180um -19.435um 275.480um -18.835um
+    box values 109.120um -27.385um 109.420um -26.785um
     paint metal1
-    box values 275.230um -19.135um 275.430um -18.935um
+    box values 109.170um -27.085um 109.370um -26.885um
     paint via1
-    box values 274.140um -23.955um 275.140um -23.495um
+    box values 108.080um -31.905um 109.080um -31.445um
     paint poly
-    box values 274.140um -23.955um 275.140um -23.655um
+    box values 108.080um -31.905um 109.080um -31.605um
     paint poly
-    box values 274.490um -24.135um 274.790um -23.575um
+    box values 108.430um -32.085um 108.730um -31.525um
     paint metal1
-    box values 274.560um -23.885um 274.720um -23.725um
+    box values 108.500um -31.835um 108.660um -31.675um
     paint pc
-    box values 274.540um -24.095um 274.740um -23.895um
+    box values 108.480um -32.045um 108.680um -31.845um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ptap1_1u child 0um 0um parent 276.360um -24.155um
+    getcell ptap1_1u child 0um 0um parent 110.300um -32.105um
     identify ptap_6
-    box values 276.760um -23.605um 276.960um -23.405um
-    paint via1
-    # XR2_1 body 30.060 4.325 80.060 4.825 um, clear of metal
-    box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l50 90 child 0um 0um parent 30.060um 4.825um
-    identify XR2_1
-    box values 29.680um 4.475um 29.880um 4.675um
-    paint via1
-    box values 80.240um 4.475um 80.440um 4.675um
-    paint via1
-    # XR2_3 body 82.080 4.325 132.080 4.825 um, clear of metal
-    box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l50 90 child 0um 0um parent 82.080um 4.825um
-    identify XR2_3
-    box values 81.700um 4.475um 81.900um 4.675um
-    paint via1
-    box values 132.260um 4.475um 132.460um 4.675um
-    paint via1
-    # XRZ body 134.100 4.325 154.100 4.825 um, clear of metal
-    box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l20 90 child 0um 0um parent 134.100um 4.825um
-    identify XRZ
-    box values 133.720um 4.475um 133.920um 4.675um
-    paint via1
-    box values 154.280um 4.475um 154.480um 4.675um
-    paint via1
-    # XR1 body 156.120 4.325 166.120 4.825 um, clear of metal
-    box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l10 90 child 0um 0um parent 156.120um 4.825um
-    identify XR1
-    box values 155.740um 4.475um 155.940um 4.675um
-    paint via1
-    box values 166.300um 4.475um 166.500um 4.675um
+    box values 110.700um -31.555um 110.900um -31.355um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 169.370um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 29.690um -5.785um
     identify ntap_VDD_1
-    box values 169.770um 4.615um 169.970um 4.815um
+    box values 30.090um -6.535um 30.290um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2_l1_ng1 v child 0um 0um parent 171.770um 6.625um
+    getcell pmos_w2_l1_ng1 v child 0um 0um parent 32.090um -4.525um
     identify XMP1
-    box values 171.770um 4.125um 172.070um 4.725um
+    box values 32.090um -7.025um 32.390um -6.425um
     paint metal1
-    box values 171.820um 4.225um 172.020um 4.425um
+    box values 32.140um -6.925um 32.340um -6.725um
     paint via1
-    box values 173.150um 4.125um 173.450um 4.725um
+    box values 33.470um -7.025um 33.770um -6.425um
     paint metal1
-    box values 173.200um 4.225um 173.400um 4.425um
+    box values 33.520um -6.925um 33.720um -6.725um
     paint via1
-    box values 172.110um 6.785um 173.110um 7.245um
+    box values 32.430um -4.365um 33.430um -3.905um
     paint poly
-    box values 172.110um 6.945um 173.110um 7.245um
+    box values 32.430um -4.205um 33.430um -3.905um
     paint poly
-    box values 172.460um 6.865um 172.760um 7.425um
+    box values 32.780um -4.285um 33.080um -3.725um
     paint metal1
-    box values 172.530um 7.015um 172.690um 7.175um
+    box values 32.850um -4.135um 33.010um -3.975um
     paint pc
-    box values 172.510um 7.185um 172.710um 7.385um
+    box values 32.830um -3.965um 33.030um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2_l1_ng1 v child 0um 0um parent 174.970um 6.625um
+    getcell pmos_w2_l1_ng1 v child 0um 0um parent 35.290um -4.525um
     identify XMP2
-    box values 174.970um 4.125um 175.270um 4.725um
+    box values 35.290um -7.025um 35.590um -6.425um
     paint metal1
-    box values 175.020um 4.225um 175.220um 4.425um
+    box values 35.340um -6.925um 35.540um -6.725um
     paint via1
-    box values 176.350um 4.125um 176.650um 4.725um
+    box values 36.670um -7.025um 36.970um -6.425um
     paint metal1
-    box values 176.400um 4.225um 176.600um 4.425um
+    box values 36.720um -6.925um 36.920um -6.725um
     paint via1
-    box values 175.310um 6.785um 176.310um 7.245um
+    box values 35.630um -4.365um 36.630um -3.905um
     paint poly
-    box values 175.310um 6.945um 176.310um 7.245um
+    box values 35.630um -4.205um 36.630um -3.905um
     paint poly
-    box values 175.660um 6.865um 175.960um 7.425um
+    box values 35.980um -4.285um 36.280um -3.725um
     paint metal1
-    box values 175.730um 7.015um 175.890um 7.175um
+    box values 36.050um -4.135um 36.210um -3.975um
     paint pc
-    box values 175.710um 7.185um 175.910um 7.385um
+    box values 36.030um -3.965um 36.230um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 178.050um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 38.370um -5.785um
     identify ntap_VDD_2
-    box values 178.450um 4.615um 178.650um 4.815um
+    box values 38.770um -6.535um 38.970um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w0p15_l20_ng1 v child 0um 0um parent 180.450um 4.905um
+    getcell pmos_w0p15_l20_ng1 v child 0um 0um parent 40.770um -6.245um
     identify XMS1
-    box values 180.450um 4.125um 180.750um 4.725um
+    box values 40.770um -7.025um 41.070um -6.425um
     paint metal1
-    box values 180.500um 4.225um 180.700um 4.425um
+    box values 40.820um -6.925um 41.020um -6.725um
     paint via1
-    box values 200.890um 4.125um 201.190um 4.725um
+    box values 61.210um -7.025um 61.510um -6.425um
     paint metal1
-    box values 200.940um 4.225um 201.140um 4.425um
+    box values 61.260um -6.925um 61.460um -6.725um
     paint via1
-    box values 180.820um 4.990um 200.820um 5.525um
+    box values 41.140um -6.160um 61.140um -5.625um
     paint poly
-    box values 180.820um 5.225um 200.820um 5.525um
+    box values 41.140um -5.925um 61.140um -5.625um
     paint poly
-    box values 190.670um 5.145um 190.970um 5.705um
+    box values 50.990um -6.005um 51.290um -5.445um
     paint metal1
-    box values 190.740um 5.295um 190.900um 5.455um
+    box values 51.060um -5.855um 51.220um -5.695um
     paint pc
-    box values 190.720um 5.465um 190.920um 5.665um
+    box values 51.040um -5.685um 51.240um -5.485um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 202.590um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 62.910um -5.785um
     identify ntap_VDD_3
-    box values 202.990um 4.615um 203.190um 4.815um
+    box values 63.310um -6.535um 63.510um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2_l1_ng1 v child 0um 0um parent 204.990um 6.625um
+    getcell pmos_w2_l1_ng1 v child 0um 0um parent 65.310um -4.525um
     identify XMP3_1
-    box values 204.990um 4.125um 205.290um 4.725um
+    box values 65.310um -7.025um 65.610um -6.425um
     paint metal1
-    box values 205.040um 4.225um 205.240um 4.425um
+    box values 65.360um -6.925um 65.560um -6.725um
     paint via1
-    box values 206.370um 4.125um 206.670um 4.725um
+    box values 66.690um -7.025um 66.990um -6.425um
     paint metal1
-    box values 206.420um 4.225um 206.620um 4.425um
+    box values 66.740um -6.925um 66.940um -6.725um
     paint via1
-    box values 205.330um 6.785um 206.330um 7.245um
+    box values 65.650um -4.365um 66.650um -3.905um
     paint poly
-    box values 205.330um 6.945um 206.330um 7.245um
+    box values 65.650um -4.205um 66.650um -3.905um
     paint poly
-    box values 205.680um 6.865um 205.980um 7.425um
+    box values 66.000um -4.285um 66.300um -3.725um
     paint metal1
-    box values 205.750um 7.015um 205.910um 7.175um
+    box values 66.070um -4.135um 66.230um -3.975um
     paint pc
-    box values 205.730um 7.185um 205.930um 7.385um
+    box values 66.050um -3.965um 66.250um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2_l1_ng1 v child 0um 0um parent 208.190um 6.625um
+    getcell pmos_w2_l1_ng1 v child 0um 0um parent 68.510um -4.525um
     identify XMP3_2
-    box values 208.190um 4.125um 208.490um 4.725um
+    box values 68.510um -7.025um 68.810um -6.425um
     paint metal1
-    box values 208.240um 4.225um 208.440um 4.425um
+    box values 68.560um -6.925um 68.760um -6.725um
     paint via1
-    box values 209.570um 4.125um 209.870um 4.725um
+    box values 69.890um -7.025um 70.190um -6.425um
     paint metal1
-    box values 209.620um 4.225um 209.820um 4.425um
+    box values 69.940um -6.925um 70.140um -6.725um
     paint via1
-    box values 208.530um 6.785um 209.530um 7.245um
+    box values 68.850um -4.365um 69.850um -3.905um
     paint poly
-    box values 208.530um 6.945um 209.530um 7.245um
+    box values 68.850um -4.205um 69.850um -3.905um
     paint poly
-    box values 208.880um 6.865um 209.180um 7.425um
+    box values 69.200um -4.285um 69.500um -3.725um
     paint metal1
-    box values 208.950um 7.015um 209.110um 7.175um
+    box values 69.270um -4.135um 69.430um -3.975um
     paint pc
-    box values 208.930um 7.185um 209.130um 7.385um
+    box values 69.250um -3.965um 69.450um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2_l1_ng1 v child 0um 0um parent 211.390um 6.625um
+    getcell pmos_w2_l1_ng1 v child 0um 0um parent 71.710um -4.525um
     identify XMP3_3
-    box values 211.390um 4.125um 211.690um 4.725um
+    box values 71.710um -7.025um 72.010um -6.425um
     paint metal1
-    box values 211.440um 4.225um 211.640um 4.425um
+    box values 71.760um -6.925um 71.960um -6.725um
     paint via1
-    box values 212.770um 4.125um 213.070um 4.725um
+    box values 73.090um -7.025um 73.390um -6.425um
     paint metal1
-    box values 212.820um 4.225um 213.020um 4.425um
+    box values 73.140um -6.925um 73.340um -6.725um
     paint via1
-    box values 211.730um 6.785um 212.730um 7.245um
+    box values 72.050um -4.365um 73.050um -3.905um
     paint poly
-    box values 211.730um 6.945um 212.730um 7.245um
+    box values 72.050um -4.205um 73.050um -3.905um
     paint poly
-    box values 212.080um 6.865um 212.380um 7.425um
+    box values 72.400um -4.285um 72.700um -3.725um
     paint metal1
-    box values 212.150um 7.015um 212.310um 7.175um
+    box values 72.470um -4.135um 72.630um -3.975um
     paint pc
-    box values 212.130um 7.185um 212.330um 7.385um
+    box values 72.450um -3.965um 72.650um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w1p76_l1_ng1 v child 0um 0um parent 214.590um 6.385um
+    getcell pmos_w1p76_l1_ng1 v child 0um 0um parent 74.910um -4.765um
     identify XMP4
-    box values 214.590um 4.125um 214.890um 4.725um
+    box values 74.910um -7.025um 75.210um -6.425um
     paint metal1
-    box values 214.640um 4.225um 214.840um 4.425um
+    box values 74.960um -6.925um 75.160um -6.725um
     paint via1
-    box values 215.970um 4.125um 216.270um 4.725um
+    box values 76.290um -7.025um 76.590um -6.425um
     paint metal1
-    box values 216.020um 4.225um 216.220um 4.425um
+    box values 76.340um -6.925um 76.540um -6.725um
     paint via1
-    box values 214.930um 6.545um 215.930um 7.005um
+    box values 75.250um -4.605um 76.250um -4.145um
     paint poly
-    box values 214.930um 6.705um 215.930um 7.005um
+    box values 75.250um -4.445um 76.250um -4.145um
     paint poly
-    box values 215.280um 6.625um 215.580um 7.185um
+    box values 75.600um -4.525um 75.900um -3.965um
     paint metal1
-    box values 215.350um 6.775um 215.510um 6.935um
+    box values 75.670um -4.375um 75.830um -4.215um
     paint pc
-    box values 215.330um 6.945um 215.530um 7.145um
+    box values 75.650um -4.205um 75.850um -4.005um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 217.670um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 77.990um -5.785um
     identify ntap_VDD_4
-    box values 218.070um 4.615um 218.270um 4.815um
+    box values 78.390um -6.535um 78.590um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2_l1_ng1 v child 0um 0um parent 220.070um 6.625um
+    getcell pmos_w2_l1_ng1 v child 0um 0um parent 80.390um -4.525um
     identify XMP6
-    box values 220.070um 4.125um 220.370um 4.725um
+    box values 80.390um -7.025um 80.690um -6.425um
     paint metal1
-    box values 220.120um 4.225um 220.320um 4.425um
+    box values 80.440um -6.925um 80.640um -6.725um
     paint via1
-    box values 221.450um 4.125um 221.750um 4.725um
+    box values 81.770um -7.025um 82.070um -6.425um
     paint metal1
-    box values 221.500um 4.225um 221.700um 4.425um
+    box values 81.820um -6.925um 82.020um -6.725um
     paint via1
-    box values 220.410um 6.785um 221.410um 7.245um
+    box values 80.730um -4.365um 81.730um -3.905um
     paint poly
-    box values 220.410um 6.945um 221.410um 7.245um
+    box values 80.730um -4.205um 81.730um -3.905um
     paint poly
-    box values 220.760um 6.865um 221.060um 7.425um
+    box values 81.080um -4.285um 81.380um -3.725um
     paint metal1
-    box values 220.830um 7.015um 220.990um 7.175um
+    box values 81.150um -4.135um 81.310um -3.975um
     paint pc
-    box values 220.810um 7.185um 221.010um 7.385um
+    box values 81.130um -3.965um 81.330um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2_l1_ng1 v child 0um 0um parent 223.270um 6.625um
+    getcell pmos_w2_l1_ng1 v child 0um 0um parent 83.590um -4.525um
     identify XMP7
-    box values 223.270um 4.125um 223.570um 4.725um
+    box values 83.590um -7.025um 83.890um -6.425um
     paint metal1
-    box values 223.320um 4.225um 223.520um 4.425um
+    box values 83.640um -6.925um 83.840um -6.725um
     paint via1
-    box values 224.650um 4.125um 224.950um 4.725um
+    box values 84.970um -7.025um 85.270um -6.425um
     paint metal1
-    box values 224.700um 4.225um 224.900um 4.425um
+    box values 85.020um -6.925um 85.220um -6.725um
     paint via1
-    box values 223.610um 6.785um 224.610um 7.245um
+    box values 83.930um -4.365um 84.930um -3.905um
     paint poly
-    box values 223.610um 6.945um 224.610um 7.245um
+    box values 83.930um -4.205um 84.930um -3.905um
     paint poly
-    box values 223.960um 6.865um 224.260um 7.425um
+    box values 84.280um -4.285um 84.580um -3.725um
     paint metal1
-    box values 224.030um 7.015um 224.190um 7.175um
+    box values 84.350um -4.135um 84.510um -3.975um
     paint pc
-    box values 224.010um 7.185um 224.210um 7.385um
+    box values 84.330um -3.965um 84.530um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 226.350um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 86.670um -5.785um
     identify ntap_VDD_5
-    box values 226.750um 4.615um 226.950um 4.815um
+    box values 87.070um -6.535um 87.270um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w60_l1_ng4 v child 0um 0um parent 228.750um 19.625um
+    getcell pmos_w60_l1_ng4 v child 0um 0um parent 89.070um 8.475um
     identify XMP5_1
-    box values 228.750um 4.125um 229.050um 4.725um
+    box values 89.070um -7.025um 89.370um -6.425um
     paint metal1
-    box values 228.800um 4.225um 229.000um 4.425um
+    box values 89.120um -6.925um 89.320um -6.725um
     paint via1
-    box values 230.130um 4.125um 230.430um 4.725um
+    box values 90.450um -7.025um 90.750um -6.425um
     paint metal1
-    box values 230.180um 4.225um 230.380um 4.425um
+    box values 90.500um -6.925um 90.700um -6.725um
     paint via1
-    box values 231.510um 4.125um 231.810um 4.725um
+    box values 91.830um -7.025um 92.130um -6.425um
     paint metal1
-    box values 231.560um 4.225um 231.760um 4.425um
+    box values 91.880um -6.925um 92.080um -6.725um
     paint via1
-    box values 232.890um 4.125um 233.190um 4.725um
+    box values 93.210um -7.025um 93.510um -6.425um
     paint metal1
-    box values 232.940um 4.225um 233.140um 4.425um
+    box values 93.260um -6.925um 93.460um -6.725um
     paint via1
-    box values 234.270um 4.125um 234.570um 4.725um
+    box values 94.590um -7.025um 94.890um -6.425um
     paint metal1
-    box values 234.320um 4.225um 234.520um 4.425um
+    box values 94.640um -6.925um 94.840um -6.725um
     paint via1
-    box values 229.090um 19.785um 230.090um 20.245um
+    box values 89.410um 8.635um 90.410um 9.095um
     paint poly
-    box values 230.470um 19.785um 231.470um 20.245um
+    box values 90.790um 8.635um 91.790um 9.095um
     paint poly
-    box values 231.850um 19.785um 232.850um 20.245um
+    box values 92.170um 8.635um 93.170um 9.095um
     paint poly
-    box values 233.230um 19.785um 234.230um 20.245um
+    box values 93.550um 8.635um 94.550um 9.095um
     paint poly
-    box values 229.090um 19.945um 234.230um 20.245um
+    box values 89.410um 8.795um 94.550um 9.095um
     paint poly
-    box values 231.510um 19.865um 231.810um 20.425um
+    box values 91.830um 8.715um 92.130um 9.275um
     paint metal1
-    box values 231.580um 20.015um 231.740um 20.175um
+    box values 91.900um 8.865um 92.060um 9.025um
     paint pc
-    box values 231.560um 20.185um 231.760um 20.385um
+    box values 91.880um 9.035um 92.080um 9.235um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 235.970um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 96.290um -5.785um
     identify ntap_VDD_6
-    box values 236.370um 4.615um 236.570um 4.815um
+    box values 96.690um -6.535um 96.890um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w60_l1_ng4 v child 0um 0um parent 238.370um 19.625um
+    getcell pmos_w60_l1_ng4 v child 0um 0um parent 98.690um 8.475um
     identify XMP5_2
-    box values 238.370um 4.125um 238.670um 4.725um
+    box values 98.690um -7.025um 98.990um -6.425um
     paint metal1
-    box values 238.420um 4.225um 238.620um 4.425um
+    box values 98.740um -6.925um 98.940um -6.725um
     paint via1
-    box values 239.750um 4.125um 240.050um 4.725um
+    box values 100.070um -7.025um 100.370um -6.425um
     paint metal1
-    box values 239.800um 4.225um 240.000um 4.425um
+    box values 100.120um -6.925um 100.320um -6.725um
     paint via1
-    box values 241.130um 4.125um 241.430um 4.725um
+    box values 101.450um -7.025um 101.750um -6.425um
     paint metal1
-    box values 241.180um 4.225um 241.380um 4.425um
+    box values 101.500um -6.925um 101.700um -6.725um
     paint via1
-    box values 242.510um 4.125um 242.810um 4.725um
+    box values 102.830um -7.025um 103.130um -6.425um
     paint metal1
-    box values 242.560um 4.225um 242.760um 4.425um
+    box values 102.880um -6.925um 103.080um -6.725um
     paint via1
-    box values 243.890um 4.125um 244.190um 4.725um
+    box values 104.210um -7.025um 104.510um -6.425um
     paint metal1
-    box values 243.940um 4.225um 244.140um 4.425um
+    box values 104.260um -6.925um 104.460um -6.725um
     paint via1
-    box values 238.710um 19.785um 239.710um 20.245um
+    box values 99.030um 8.635um 100.030um 9.095um
     paint poly
-    box values 240.090um 19.785um 241.090um 20.245um
+    box values 100.410um 8.635um 101.410um 9.095um
     paint poly
-    box values 241.470um 19.785um 242.470um 20.245um
+    box values 101.790um 8.635um 102.790um 9.095um
     paint poly
-    box values 242.850um 19.785um 243.850um 20.245um
+    box values 103.170um 8.635um 104.170um 9.095um
     paint poly
-    box values 238.710um 19.945um 243.850um 20.245um
+    box values 99.030um 8.795um 104.170um 9.095um
     paint poly
-    box values 241.130um 19.865um 241.430um 20.425um
+    box values 101.450um 8.715um 101.750um 9.275um
     paint metal1
-    box values 241.200um 20.015um 241.360um 20.175um
+    box values 101.520um 8.865um 101.680um 9.025um
     paint pc
-    box values 241.180um 20.185um 241.380um 20.385um
+    box values 101.500um 9.035um 101.700um 9.235um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 245.590um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 105.910um -5.785um
     identify ntap_VDD_7
-    box values 245.990um 4.615um 246.190um 4.815um
+    box values 106.310um -6.535um 106.510um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w60_l1_ng4 v child 0um 0um parent 247.990um 19.625um
+    getcell pmos_w60_l1_ng4 v child 0um 0um parent 108.310um 8.475um
     identify XMP5_3
-    box values 247.990um 4.125um 248.290um 4.725um
+    box values 108.310um -7.025um 108.610um -6.425um
     paint metal1
-    box values 248.040um 4.225um 248.240um 4.425um
+    box values 108.360um -6.925um 108.560um -6.725um
     paint via1
-    box values 249.370um 4.125um 249.670um 4.725um
+    box values 109.690um -7.025um 109.990um -6.425um
     paint metal1
-    box values 249.420um 4.225um 249.620um 4.425um
+    box values 109.740um -6.925um 109.940um -6.725um
     paint via1
-    box values 250.750um 4.125um 251.050um 4.725um
+    box values 111.070um -7.025um 111.370um -6.425um
     paint metal1
-    box values 250.800um 4.225um 251.000um 4.425um
+    box values 111.120um -6.925um 111.320um -6.725um
     paint via1
-    box values 252.130um 4.125um 252.430um 4.725um
+    box values 112.450um -7.025um 112.750um -6.425um
     paint metal1
-    box values 252.180um 4.225um 252.380um 4.425um
+    box values 112.500um -6.925um 112.700um -6.725um
     paint via1
-    box values 253.510um 4.125um 253.810um 4.725um
+    box values 113.830um -7.025um 114.130um -6.425um
     paint metal1
-    box values 253.560um 4.225um 253.760um 4.425um
+    box values 113.880um -6.925um 114.080um -6.725um
     paint via1
-    box values 248.330um 19.785um 249.330um 20.245um
+    box values 108.650um 8.635um 109.650um 9.095um
     paint poly
-    box values 249.710um 19.785um 250.710um 20.245um
+    box values 110.030um 8.635um 111.030um 9.095um
     paint poly
-    box values 251.090um 19.785um 252.090um 20.245um
+    box values 111.410um 8.635um 112.410um 9.095um
     paint poly
-    box values 252.470um 19.785um 253.470um 20.245um
+    box values 112.790um 8.635um 113.790um 9.095um
     paint poly
-    box values 248.330um 19.945um 253.470um 20.245um
+    box values 108.650um 8.795um 113.790um 9.095um
     paint poly
-    box values 250.750um 19.865um 251.050um 20.425um
+    box values 111.070um 8.715um 111.370um 9.275um
     paint metal1
-    box values 250.820um 20.015um 250.980um 20.175um
+    box values 111.140um 8.865um 111.300um 9.025um
     paint pc
-    box values 250.800um 20.185um 251.000um 20.385um
+    box values 111.120um 9.035um 111.320um 9.235um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 255.210um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 115.530um -5.785um
     identify ntap_VDD_8
-    box values 255.610um 4.615um 255.810um 4.815um
+    box values 115.930um -6.535um 116.130um -6.335um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w60_l1_ng4 v child 0um 0um parent 257.610um 19.625um
+    getcell pmos_w60_l1_ng4 v child 0um 0um parent 117.930um 8.475um
     identify XMP5_4
-    box values 257.610um 4.125um 257.910um 4.725um
+    box values 117.930um -7.025um 118.230um -6.425um
     paint metal1
-    box values 257.660um 4.225um 257.860um 4.425um
+    box values 117.980um -6.925um 118.180um -6.725um
     paint via1
-    box values 258.990um 4.125um 259.290um 4.725um
+    box values 119.310um -7.025um 119.610um -6.425um
     paint metal1
-    box values 259.040um 4.225um 259.240um 4.425um
+    box values 119.360um -6.925um 119.560um -6.725um
     paint via1
-    box values 260.370um 4.125um 260.670um 4.725um
+    box values 120.690um -7.025um 120.990um -6.425um
     paint metal1
-    box values 260.420um 4.225um 260.620um 4.425um
+    box values 120.740um -6.925um 120.940um -6.725um
     paint via1
-    box values 261.750um 4.125um 262.050um 4.725um
+    box values 122.070um -7.025um 122.370um -6.425um
     paint metal1
-    box values 261.800um 4.225um 262.000um 4.425um
+    box values 122.120um -6.925um 122.320um -6.725um
     paint via1
-    box values 263.130um 4.125um 263.430um 4.725um
+    box values 123.450um -7.025um 123.750um -6.425um
     paint metal1
-    box values 263.180um 4.225um 263.380um 4.425um
+    box values 123.500um -6.925um 123.700um -6.725um
     paint via1
-    box values 257.950um 19.785um 258.950um 20.245um
+    box values 118.270um 8.635um 119.270um 9.095um
     paint poly
-    box values 259.330um 19.785um 260.330um 20.245um
+    box values 119.650um 8.635um 120.650um 9.095um
     paint poly
-    box values 260.710um 19.785um 261.710um 20.245um
+    box values 121.030um 8.635um 122.030um 9.095um
     paint poly
-    box values 262.090um 19.785um 263.090um 20.245um
+    box values 122.410um 8.635um 123.410um 9.095um
     paint poly
-    box values 257.950um 19.945um 263.090um 20.245um
+    box values 118.270um 8.795um 123.410um 9.095um
     paint poly
-    box values 260.370um 19.865um 260.670um 20.425um
+    box values 120.690um 8.715um 120.990um 9.275um
     paint metal1
-    box values 260.440um 20.015um 260.600um 20.175um
+    box values 120.760um 8.865um 120.920um 9.025um
     paint pc
-    box values 260.420um 20.185um 260.620um 20.385um
+    box values 120.740um 9.035um 120.940um 9.235um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w40_l0p2_ng2 v child 0um 0um parent 264.950um 24.625um
+    getcell pmos_w40_l0p2_ng2 v child 0um 0um parent 125.270um 13.475um
     identify XMP8
-    box values 264.950um 4.125um 265.250um 4.725um
+    box values 125.270um -7.025um 125.570um -6.425um
     paint metal1
-    box values 265.000um 4.225um 265.200um 4.425um
+    box values 125.320um -6.925um 125.520um -6.725um
     paint via1
-    box values 265.530um 4.125um 265.830um 4.725um
+    box values 125.850um -7.025um 126.150um -6.425um
     paint metal1
-    box values 265.580um 4.225um 265.780um 4.425um
+    box values 125.900um -6.925um 126.100um -6.725um
     paint via1
-    box values 266.110um 4.125um 266.410um 4.725um
+    box values 126.430um -7.025um 126.730um -6.425um
     paint metal1
-    box values 266.160um 4.225um 266.360um 4.425um
+    box values 126.480um -6.925um 126.680um -6.725um
     paint via1
-    box values 265.290um 24.785um 265.490um 25.245um
+    box values 125.610um 13.635um 125.810um 14.095um
     paint poly
-    box values 265.870um 24.785um 266.070um 25.245um
+    box values 126.190um 13.635um 126.390um 14.095um
     paint poly
-    box values 265.290um 24.945um 266.070um 25.245um
+    box values 125.610um 13.795um 126.390um 14.095um
     paint poly
-    box values 265.530um 24.865um 265.830um 25.425um
+    box values 125.850um 13.715um 126.150um 14.275um
     paint metal1
-    box values 265.600um 25.015um 265.760um 25.175um
+    box values 125.920um 13.865um 126.080um 14.025um
     paint pc
-    box values 265.580um 25.185um 265.780um 25.385um
+    box values 125.900um 14.035um 126.100um 14.235um
     paint via1
     box values 0um 0um 0um 0um
-    getcell ntap1_1u v child 0um 0um parent 267.810um 5.365um
+    getcell ntap1_1u v child 0um 0um parent 128.130um -5.785um
     identify ntap_VDD_9
-    box values 268.210um 4.615um 268.410um 4.815um
+    box values 128.530um -6.535um 128.730um -6.335um
     paint via1
-    box values 169.130um 4.125um 269.050um 25.785um
+    # XRS body 30.060 20.035 90.060 20.535 um, clear of metal
+    box values 0um 0um 0um 0um
+    getcell rppd_w0p5_l60 90 child 0um 0um parent 30.060um 20.535um
+    identify XRS
+    box values 29.680um 20.185um 29.880um 20.385um
+    paint via1
+    box values 90.240um 20.185um 90.440um 20.385um
+    paint via1
+    # XRZ body 92.080 20.035 112.080 20.535 um, clear of metal
+    box values 0um 0um 0um 0um
+    getcell rppd_w0p5_l20 90 child 0um 0um parent 92.080um 20.535um
+    identify XRZ
+    box values 91.700um 20.185um 91.900um 20.385um
+    paint via1
+    box values 112.260um 20.185um 112.460um 20.385um
+    paint via1
+    # XR1 body 114.100 20.035 124.100 20.535 um, clear of metal
+    box values 0um 0um 0um 0um
+    getcell rppd_w0p5_l10 90 child 0um 0um parent 114.100um 20.535um
+    identify XR1
+    box values 113.720um 20.185um 113.920um 20.385um
+    paint via1
+    box values 124.280um 20.185um 124.480um 20.385um
+    paint via1
+    # XR2_1 body 30.060 28.535 80.060 29.035 um, clear of metal
+    box values 0um 0um 0um 0um
+    getcell rppd_w0p5_l50 90 child 0um 0um parent 30.060um 29.035um
+    identify XR2_1
+    box values 29.680um 28.685um 29.880um 28.885um
+    paint via1
+    box values 80.240um 28.685um 80.440um 28.885um
+    paint via1
+    # XR2_2 body 82.080 28.535 132.080 29.035 um, clear of metal
+    box values 0um 0um 0um 0um
+    getcell rppd_w0p5_l50 90 child 0um 0um parent 82.080um 29.035um
+    identify XR2_2
+    box values 81.700um 28.685um 81.900um 28.885um
+    paint via1
+    box values 132.260um 28.685um 132.460um 28.885um
+    paint via1
+    # XR2_3 body 30.060 33.035 80.060 33.535 um, clear of metal
+    box values 0um 0um 0um 0um
+    getcell rppd_w0p5_l50 90 child 0um 0um parent 30.060um 33.535um
+    identify XR2_3
+    box values 29.680um 33.185um 29.880um 33.385um
+    paint via1
+    box values 80.240um 33.185um 80.440um 33.385um
+    paint via1
+    # XR2_4 body 82.080 33.035 132.080 33.535 um, clear of metal
+    box values 0um 0um 0um 0um
+    getcell rppd_w0p5_l50 90 child 0um 0um parent 82.080um 33.535um
+    identify XR2_4
+    box values 81.700um 33.185um 81.900um 33.385um
+    paint via1
+    box values 132.260um 33.185um 132.460um 33.385um
+    paint via1
+    box values 29.450um -7.025um 129.370um 14.635um
     paint nwell
 
     # core_bias stubs and tracks
-    box values 27.250um -25.385um 216.210um -24.985um
+    box values 27.250um -24.225um 112.090um -23.825um
     paint metal3
-    box values 206.010um -26.185um 282.740um -25.785um
+    box values 39.325um -23.425um 138.840um -23.025um
     paint metal3
-    box values 220.410um -25.385um 281.140um -24.985um
+    box values 55.040um -22.625um 136.440um -22.225um
     paint metal3
-    box values 249.930um -26.985um 284.340um -26.585um
+    box values 56.240um -21.825um 140.440um -21.425um
     paint metal3
-    box values 259.530um -27.785um 279.540um -27.385um
+    box values 57.620um -21.025um 137.240um -20.625um
     paint metal3
-    box values 264.690um -28.585um 285.140um -28.185um
+    box values 81.980um -20.225um 141.240um -19.825um
     paint metal3
-    box values 27.250um -16.275um 277.210um -15.875um
+    box values 87.140um -19.425um 103.080um -19.025um
     paint metal3
-    box values 29.430um -15.475um 244.780um -15.075um
+    box values 94.160um -18.625um 139.640um -18.225um
     paint metal3
-    box values 91.450um -14.675um 285.940um -14.275um
+    box values 99.320um -17.825um 135.640um -17.425um
     paint metal3
-    box values 142.010um -13.875um 286.740um -13.475um
+    box values 106.340um -19.425um 134.840um -19.025um
     paint metal3
-    box values 143.470um -13.075um 287.540um -12.675um
+    box values 27.250um -33.335um 50.150um -32.935um
     paint metal3
-    box values 205.385um -12.275um 282.740um -11.875um
+    box values 39.950um -34.135um 138.840um -33.735um
     paint metal3
-    box values 221.100um -11.475um 281.140um -11.075um
+    box values 54.350um -33.335um 136.440um -32.935um
     paint metal3
-    box values 223.680um -10.675um 281.940um -10.275um
+    box values 83.870um -34.935um 141.240um -34.535um
     paint metal3
-    box values 248.040um -15.475um 284.340um -15.075um
+    box values 93.470um -35.735um 134.840um -35.335um
     paint metal3
-    box values 253.200um -9.875um 269.140um -9.475um
+    box values 98.630um -36.535um 142.040um -36.135um
     paint metal3
-    box values 260.220um -9.075um 283.540um -8.675um
+    box values 29.840um -8.225um 128.980um -7.825um
     paint metal3
-    box values 265.380um -8.275um 280.340um -7.875um
+    box values 33.270um -9.025um 136.440um -8.625um
     paint metal3
-    box values 272.400um -9.875um 279.540um -9.475um
+    box values 36.470um -9.825um 137.240um -9.425um
     paint metal3
-    box values 29.430um 2.925um 285.140um 3.325um
+    box values 61.010um -10.625um 141.240um -10.225um
     paint metal3
-    box values 79.990um 2.125um 285.940um 2.525um
+    box values 66.490um -11.425um 138.840um -11.025um
     paint metal3
-    box values 81.450um 1.325um 286.740um 1.725um
+    box values 76.090um -12.225um 142.040um -11.825um
     paint metal3
-    box values 132.010um 0.525um 287.540um 0.925um
+    box values 79.390um -13.025um 138.040um -12.625um
     paint metal3
-    box values 133.470um -0.275um 280.340um 0.125um
+    box values 80.890um -13.825um 134.840um -13.425um
     paint metal3
-    box values 154.030um -1.075um 225.090um -0.675um
+    box values 81.570um -14.625um 139.640um -14.225um
     paint metal3
-    box values 155.490um -1.875um 282.740um -1.475um
+    box values 84.770um -15.425um 135.640um -15.025um
     paint metal3
-    box values 169.520um -2.675um 268.660um -2.275um
+    box values 90.250um -16.225um 126.930um -15.825um
     paint metal3
-    box values 172.950um -3.475um 281.140um -3.075um
+    box values 27.250um 15.435um 51.490um 15.835um
     paint metal3
-    box values 176.150um -4.275um 281.940um -3.875um
+    box values 32.580um 16.235um 137.240um 16.635um
     paint metal3
-    box values 200.690um -5.075um 284.340um -4.675um
+    box values 80.880um 15.435um 139.640um 15.835um
     paint metal3
-    box values 221.250um -5.875um 283.540um -5.475um
+    box values 125.650um 17.035um 135.640um 17.435um
     paint metal3
-    box values 225.590um -1.075um 279.540um -0.675um
+    box values 27.250um 21.535um 90.690um 21.935um
     paint metal3
-    box values 229.930um -6.675um 266.610um -6.275um
+    box values 29.430um 22.335um 140.440um 22.735um
     paint metal3
-    box values 27.250um 26.585um 191.170um 26.985um
+    box values 91.450um 21.535um 135.640um 21.935um
     paint metal3
-    box values 172.260um 27.385um 281.940um 27.785um
+    box values 112.010um 23.135um 138.040um 23.535um
     paint metal3
-    box values 220.560um 26.585um 283.540um 26.985um
+    box values 113.470um 23.935um 138.840um 24.335um
     paint metal3
-    box values 265.330um 28.185um 280.340um 28.585um
+    box values 124.030um 24.735um 142.040um 25.135um
     paint metal3
-    box values 29.630um -23.885um 29.930um -15.075um
+    box values 29.430um 27.135um 142.040um 27.535um
+    paint metal3
+    box values 79.990um 26.335um 82.150um 26.735um
+    paint metal3
+    box values 132.010um 26.335um 142.840um 26.735um
+    paint metal3
+    box values 27.250um 34.535um 132.710um 34.935um
+    paint metal3
+    box values 29.430um 35.335um 142.840um 35.735um
+    paint metal3
+    box values 79.990um 36.135um 82.150um 36.535um
+    paint metal3
+    box values 32.025um -27.155um 32.325um -23.825um
     paint metal2
-    box values 29.680um -15.375um 29.880um -15.175um
+    box values 32.075um -24.125um 32.275um -23.925um
     paint via2
-    box values 90.190um -23.885um 90.490um -15.875um
+    box values 33.150um -28.305um 33.450um -23.825um
     paint metal2
-    box values 90.240um -16.175um 90.440um -15.975um
+    box values 33.200um -24.125um 33.400um -23.925um
     paint via2
-    box values 91.650um -23.885um 91.950um -14.275um
+    box values 32.650um -33.335um 32.950um -30.305um
     paint metal2
-    box values 91.700um -14.575um 91.900um -14.375um
+    box values 32.700um -33.235um 32.900um -33.035um
     paint via2
-    box values 142.210um -23.885um 142.510um -13.475um
+    box values 34.650um -33.335um 34.950um -31.535um
     paint metal2
-    box values 142.260um -13.775um 142.460um -13.575um
+    box values 34.700um -33.235um 34.900um -33.035um
     paint via2
-    box values 143.670um -23.885um 143.970um -12.675um
+    box values 39.525um -27.155um 39.825um -23.025um
     paint metal2
-    box values 143.720um -12.975um 143.920um -12.775um
+    box values 39.575um -23.325um 39.775um -23.125um
     paint via2
-    box values 194.230um -23.885um 194.530um -15.875um
+    box values 40.650um -28.305um 40.950um -23.825um
     paint metal2
-    box values 194.280um -16.175um 194.480um -15.975um
+    box values 40.700um -24.125um 40.900um -23.925um
     paint via2
-    box values 198.085um -19.205um 198.385um -15.875um
+    box values 40.150um -34.135um 40.450um -30.305um
     paint metal2
-    box values 198.135um -16.175um 198.335um -15.975um
+    box values 40.200um -34.035um 40.400um -33.835um
     paint via2
-    box values 199.210um -20.355um 199.510um -15.875um
+    box values 42.150um -33.335um 42.450um -31.535um
     paint metal2
-    box values 199.260um -16.175um 199.460um -15.975um
+    box values 42.200um -33.235um 42.400um -33.035um
     paint via2
-    box values 198.710um -25.385um 199.010um -22.355um
+    box values 47.025um -27.155um 47.325um -23.825um
     paint metal2
-    box values 198.760um -25.285um 198.960um -25.085um
+    box values 47.075um -24.125um 47.275um -23.925um
     paint via2
-    box values 200.710um -25.385um 201.010um -23.585um
+    box values 48.150um -28.305um 48.450um -23.825um
     paint metal2
-    box values 200.760um -25.285um 200.960um -25.085um
+    box values 48.200um -24.125um 48.400um -23.925um
     paint via2
-    box values 205.585um -19.205um 205.885um -11.875um
+    box values 47.650um -33.335um 47.950um -30.305um
     paint metal2
-    box values 205.635um -12.175um 205.835um -11.975um
+    box values 47.700um -33.235um 47.900um -33.035um
     paint via2
-    box values 206.710um -20.355um 207.010um -15.875um
+    box values 49.650um -33.335um 49.950um -31.535um
     paint metal2
-    box values 206.760um -16.175um 206.960um -15.975um
+    box values 49.700um -33.235um 49.900um -33.035um
     paint via2
-    box values 206.210um -26.185um 206.510um -22.355um
+    box values 52.330um -31.605um 52.630um -23.825um
     paint metal2
-    box values 206.260um -26.085um 206.460um -25.885um
+    box values 52.380um -24.125um 52.580um -23.925um
     paint via2
-    box values 208.210um -25.385um 208.510um -23.585um
+    box values 53.860um -27.135um 54.160um -23.825um
     paint metal2
-    box values 208.260um -25.285um 208.460um -25.085um
+    box values 53.910um -24.125um 54.110um -23.925um
     paint via2
-    box values 213.085um -19.205um 213.385um -15.875um
+    box values 55.240um -27.135um 55.540um -22.225um
     paint metal2
-    box values 213.135um -16.175um 213.335um -15.975um
+    box values 55.290um -22.525um 55.490um -22.325um
     paint via2
-    box values 214.210um -20.355um 214.510um -15.875um
+    box values 54.550um -33.335um 54.850um -31.795um
     paint metal2
-    box values 214.260um -16.175um 214.460um -15.975um
+    box values 54.600um -33.235um 54.800um -33.035um
     paint via2
-    box values 213.710um -25.385um 214.010um -22.355um
+    box values 56.440um -27.135um 56.740um -21.425um
     paint metal2
-    box values 213.760um -25.285um 213.960um -25.085um
+    box values 56.490um -21.725um 56.690um -21.525um
     paint via2
-    box values 215.710um -25.385um 216.010um -23.585um
+    box values 57.820um -27.135um 58.120um -20.625um
     paint metal2
-    box values 215.760um -25.285um 215.960um -25.085um
+    box values 57.870um -20.925um 58.070um -20.725um
     paint via2
-    box values 218.390um -23.655um 218.690um -15.875um
+    box values 57.130um -33.335um 57.430um -31.795um
     paint metal2
-    box values 218.440um -16.175um 218.640um -15.975um
+    box values 57.180um -33.235um 57.380um -33.035um
     paint via2
-    box values 219.920um -19.185um 220.220um -15.875um
+    box values 59.020um -27.135um 59.320um -21.425um
     paint metal2
-    box values 219.970um -16.175um 220.170um -15.975um
+    box values 59.070um -21.725um 59.270um -21.525um
     paint via2
-    box values 221.300um -19.185um 221.600um -11.075um
+    box values 60.400um -27.135um 60.700um -20.625um
     paint metal2
-    box values 221.350um -11.375um 221.550um -11.175um
+    box values 60.450um -20.925um 60.650um -20.725um
     paint via2
-    box values 220.610um -25.385um 220.910um -23.845um
+    box values 59.710um -33.335um 60.010um -31.795um
     paint metal2
-    box values 220.660um -25.285um 220.860um -25.085um
+    box values 59.760um -33.235um 59.960um -33.035um
     paint via2
-    box values 222.500um -19.185um 222.800um -15.075um
+    box values 61.600um -27.135um 61.900um -21.425um
     paint metal2
-    box values 222.550um -15.375um 222.750um -15.175um
+    box values 61.650um -21.725um 61.850um -21.525um
     paint via2
-    box values 223.880um -19.185um 224.180um -10.275um
+    box values 62.980um -27.135um 63.280um -20.625um
     paint metal2
-    box values 223.930um -10.575um 224.130um -10.375um
+    box values 63.030um -20.925um 63.230um -20.725um
     paint via2
-    box values 223.190um -25.385um 223.490um -23.845um
+    box values 62.290um -33.335um 62.590um -31.795um
     paint metal2
-    box values 223.240um -25.285um 223.440um -25.085um
+    box values 62.340um -33.235um 62.540um -33.035um
     paint via2
-    box values 225.080um -19.185um 225.380um -15.075um
+    box values 64.510um -31.605um 64.810um -23.825um
     paint metal2
-    box values 225.130um -15.375um 225.330um -15.175um
+    box values 64.560um -24.125um 64.760um -23.925um
     paint via2
-    box values 226.460um -19.185um 226.760um -10.275um
+    box values 66.040um -27.135um 66.340um -21.425um
     paint metal2
-    box values 226.510um -10.575um 226.710um -10.375um
+    box values 66.090um -21.725um 66.290um -21.525um
     paint via2
-    box values 225.770um -25.385um 226.070um -23.845um
+    box values 67.420um -27.135um 67.720um -20.625um
     paint metal2
-    box values 225.820um -25.285um 226.020um -25.085um
+    box values 67.470um -20.925um 67.670um -20.725um
     paint via2
-    box values 227.660um -19.185um 227.960um -15.075um
+    box values 66.730um -33.335um 67.030um -31.795um
     paint metal2
-    box values 227.710um -15.375um 227.910um -15.175um
+    box values 66.780um -33.235um 66.980um -33.035um
     paint via2
-    box values 229.040um -19.185um 229.340um -10.275um
+    box values 68.620um -27.135um 68.920um -21.425um
     paint metal2
-    box values 229.090um -10.575um 229.290um -10.375um
+    box values 68.670um -21.725um 68.870um -21.525um
     paint via2
-    box values 228.350um -25.385um 228.650um -23.845um
+    box values 70.000um -27.135um 70.300um -20.625um
     paint metal2
-    box values 228.400um -25.285um 228.600um -25.085um
+    box values 70.050um -20.925um 70.250um -20.725um
     paint via2
-    box values 230.570um -23.655um 230.870um -15.875um
+    box values 69.310um -33.335um 69.610um -31.795um
     paint metal2
-    box values 230.620um -16.175um 230.820um -15.975um
+    box values 69.360um -33.235um 69.560um -33.035um
     paint via2
-    box values 232.100um -19.185um 232.400um -15.075um
+    box values 71.200um -27.135um 71.500um -21.425um
     paint metal2
-    box values 232.150um -15.375um 232.350um -15.175um
+    box values 71.250um -21.725um 71.450um -21.525um
     paint via2
-    box values 233.480um -19.185um 233.780um -10.275um
+    box values 72.580um -27.135um 72.880um -20.625um
     paint metal2
-    box values 233.530um -10.575um 233.730um -10.375um
+    box values 72.630um -20.925um 72.830um -20.725um
     paint via2
-    box values 232.790um -25.385um 233.090um -23.845um
+    box values 71.890um -33.335um 72.190um -31.795um
     paint metal2
-    box values 232.840um -25.285um 233.040um -25.085um
+    box values 71.940um -33.235um 72.140um -33.035um
     paint via2
-    box values 234.680um -19.185um 234.980um -15.075um
+    box values 73.780um -27.135um 74.080um -21.425um
     paint metal2
-    box values 234.730um -15.375um 234.930um -15.175um
+    box values 73.830um -21.725um 74.030um -21.525um
     paint via2
-    box values 236.060um -19.185um 236.360um -10.275um
+    box values 75.160um -27.135um 75.460um -20.625um
     paint metal2
-    box values 236.110um -10.575um 236.310um -10.375um
+    box values 75.210um -20.925um 75.410um -20.725um
     paint via2
-    box values 235.370um -25.385um 235.670um -23.845um
+    box values 74.470um -33.335um 74.770um -31.795um
     paint metal2
-    box values 235.420um -25.285um 235.620um -25.085um
+    box values 74.520um -33.235um 74.720um -33.035um
     paint via2
-    box values 237.260um -19.185um 237.560um -15.075um
+    box values 76.690um -31.605um 76.990um -23.825um
     paint metal2
-    box values 237.310um -15.375um 237.510um -15.175um
+    box values 76.740um -24.125um 76.940um -23.925um
     paint via2
-    box values 238.640um -19.185um 238.940um -10.275um
+    box values 78.220um -27.135um 78.520um -21.425um
     paint metal2
-    box values 238.690um -10.575um 238.890um -10.375um
+    box values 78.270um -21.725um 78.470um -21.525um
     paint via2
-    box values 237.950um -25.385um 238.250um -23.845um
+    box values 79.600um -27.135um 79.900um -20.625um
     paint metal2
-    box values 238.000um -25.285um 238.200um -25.085um
+    box values 79.650um -20.925um 79.850um -20.725um
     paint via2
-    box values 239.840um -19.185um 240.140um -15.075um
+    box values 78.910um -33.335um 79.210um -31.795um
     paint metal2
-    box values 239.890um -15.375um 240.090um -15.175um
+    box values 78.960um -33.235um 79.160um -33.035um
     paint via2
-    box values 241.220um -19.185um 241.520um -10.275um
+    box values 80.800um -27.135um 81.100um -23.825um
     paint metal2
-    box values 241.270um -10.575um 241.470um -10.375um
+    box values 80.850um -24.125um 81.050um -23.925um
     paint via2
-    box values 240.530um -25.385um 240.830um -23.845um
+    box values 82.180um -27.135um 82.480um -19.825um
     paint metal2
-    box values 240.580um -25.285um 240.780um -25.085um
+    box values 82.230um -20.125um 82.430um -19.925um
     paint via2
-    box values 242.750um -23.655um 243.050um -15.875um
+    box values 81.490um -33.335um 81.790um -31.795um
     paint metal2
-    box values 242.800um -16.175um 243.000um -15.975um
+    box values 81.540um -33.235um 81.740um -33.035um
     paint via2
-    box values 244.280um -19.185um 244.580um -15.075um
+    box values 83.380um -30.635um 83.680um -22.225um
     paint metal2
-    box values 244.330um -15.375um 244.530um -15.175um
+    box values 83.430um -22.525um 83.630um -22.325um
     paint via2
-    box values 245.660um -19.185um 245.960um -10.275um
+    box values 84.760um -30.635um 85.060um -20.625um
     paint metal2
-    box values 245.710um -10.575um 245.910um -10.375um
+    box values 84.810um -20.925um 85.010um -20.725um
     paint via2
-    box values 244.970um -25.385um 245.270um -23.845um
+    box values 84.070um -34.935um 84.370um -31.795um
     paint metal2
-    box values 245.020um -25.285um 245.220um -25.085um
+    box values 84.120um -34.835um 84.320um -34.635um
     paint via2
-    box values 246.860um -19.185um 247.160um -15.875um
+    box values 85.960um -27.135um 86.260um -23.825um
     paint metal2
-    box values 246.910um -16.175um 247.110um -15.975um
+    box values 86.010um -24.125um 86.210um -23.925um
     paint via2
-    box values 248.240um -19.185um 248.540um -15.075um
+    box values 87.340um -27.135um 87.640um -19.025um
     paint metal2
-    box values 248.290um -15.375um 248.490um -15.175um
+    box values 87.390um -19.325um 87.590um -19.125um
     paint via2
-    box values 247.550um -25.385um 247.850um -23.845um
+    box values 86.650um -33.335um 86.950um -31.795um
     paint metal2
-    box values 247.600um -25.285um 247.800um -25.085um
+    box values 86.700um -33.235um 86.900um -33.035um
     paint via2
-    box values 249.440um -22.685um 249.740um -11.075um
+    box values 88.870um -31.605um 89.170um -23.825um
     paint metal2
-    box values 249.490um -11.375um 249.690um -11.175um
+    box values 88.920um -24.125um 89.120um -23.925um
     paint via2
-    box values 250.820um -22.685um 251.120um -10.275um
+    box values 90.400um -27.135um 90.700um -23.825um
     paint metal2
-    box values 250.870um -10.575um 251.070um -10.375um
+    box values 90.450um -24.125um 90.650um -23.925um
     paint via2
-    box values 250.130um -26.985um 250.430um -23.845um
+    box values 91.780um -27.135um 92.080um -19.025um
     paint metal2
-    box values 250.180um -26.885um 250.380um -26.685um
+    box values 91.830um -19.325um 92.030um -19.125um
     paint via2
-    box values 252.020um -19.185um 252.320um -15.875um
+    box values 91.090um -33.335um 91.390um -31.795um
     paint metal2
-    box values 252.070um -16.175um 252.270um -15.975um
+    box values 91.140um -33.235um 91.340um -33.035um
     paint via2
-    box values 253.400um -19.185um 253.700um -9.475um
+    box values 92.980um -27.135um 93.280um -19.025um
     paint metal2
-    box values 253.450um -9.775um 253.650um -9.575um
+    box values 93.030um -19.325um 93.230um -19.125um
     paint via2
-    box values 252.710um -25.385um 253.010um -23.845um
+    box values 94.360um -27.135um 94.660um -18.225um
     paint metal2
-    box values 252.760um -25.285um 252.960um -25.085um
+    box values 94.410um -18.525um 94.610um -18.325um
     paint via2
-    box values 254.930um -23.655um 255.230um -15.875um
+    box values 93.670um -35.735um 93.970um -31.795um
     paint metal2
-    box values 254.980um -16.175um 255.180um -15.975um
+    box values 93.720um -35.635um 93.920um -35.435um
     paint via2
-    box values 256.460um -19.185um 256.760um -15.875um
+    box values 95.560um -27.135um 95.860um -19.025um
     paint metal2
-    box values 256.510um -16.175um 256.710um -15.975um
+    box values 95.610um -19.325um 95.810um -19.125um
     paint via2
-    box values 257.840um -19.185um 258.140um -9.475um
+    box values 96.940um -27.135um 97.240um -18.225um
     paint metal2
-    box values 257.890um -9.775um 258.090um -9.575um
+    box values 96.990um -18.525um 97.190um -18.325um
     paint via2
-    box values 257.150um -25.385um 257.450um -23.845um
+    box values 96.250um -35.735um 96.550um -31.795um
     paint metal2
-    box values 257.200um -25.285um 257.400um -25.085um
+    box values 96.300um -35.635um 96.500um -35.435um
     paint via2
-    box values 259.040um -19.185um 259.340um -9.475um
+    box values 98.140um -27.135um 98.440um -19.025um
     paint metal2
-    box values 259.090um -9.775um 259.290um -9.575um
+    box values 98.190um -19.325um 98.390um -19.125um
     paint via2
-    box values 260.420um -19.185um 260.720um -8.675um
+    box values 99.520um -27.135um 99.820um -17.425um
     paint metal2
-    box values 260.470um -8.975um 260.670um -8.775um
+    box values 99.570um -17.725um 99.770um -17.525um
     paint via2
-    box values 259.730um -27.785um 260.030um -23.845um
+    box values 98.830um -36.535um 99.130um -31.795um
     paint metal2
-    box values 259.780um -27.685um 259.980um -27.485um
+    box values 98.880um -36.435um 99.080um -36.235um
     paint via2
-    box values 261.620um -19.185um 261.920um -9.475um
+    box values 101.050um -31.605um 101.350um -23.825um
     paint metal2
-    box values 261.670um -9.775um 261.870um -9.575um
+    box values 101.100um -24.125um 101.300um -23.925um
     paint via2
-    box values 263.000um -19.185um 263.300um -8.675um
+    box values 102.580um -27.135um 102.880um -19.025um
     paint metal2
-    box values 263.050um -8.975um 263.250um -8.775um
+    box values 102.630um -19.325um 102.830um -19.125um
     paint via2
-    box values 262.310um -27.785um 262.610um -23.845um
+    box values 103.960um -27.135um 104.260um -17.425um
     paint metal2
-    box values 262.360um -27.685um 262.560um -27.485um
+    box values 104.010um -17.725um 104.210um -17.525um
     paint via2
-    box values 264.200um -19.185um 264.500um -9.475um
+    box values 103.270um -36.535um 103.570um -31.795um
     paint metal2
-    box values 264.250um -9.775um 264.450um -9.575um
+    box values 103.320um -36.435um 103.520um -36.235um
     paint via2
-    box values 265.580um -19.185um 265.880um -7.875um
+    box values 105.160um -27.135um 105.460um -23.825um
     paint metal2
-    box values 265.630um -8.175um 265.830um -7.975um
+    box values 105.210um -24.125um 105.410um -23.925um
     paint via2
-    box values 264.890um -28.585um 265.190um -23.845um
+    box values 106.540um -27.135um 106.840um -19.025um
     paint metal2
-    box values 264.940um -28.485um 265.140um -28.285um
+    box values 106.590um -19.325um 106.790um -19.125um
     paint via2
-    box values 267.110um -23.655um 267.410um -15.875um
+    box values 105.850um -33.335um 106.150um -31.795um
     paint metal2
-    box values 267.160um -16.175um 267.360um -15.975um
+    box values 105.900um -33.235um 106.100um -33.035um
     paint via2
-    box values 268.640um -19.185um 268.940um -9.475um
+    box values 107.740um -27.135um 108.040um -23.825um
     paint metal2
-    box values 268.690um -9.775um 268.890um -9.575um
+    box values 107.790um -24.125um 107.990um -23.925um
     paint via2
-    box values 270.020um -19.185um 270.320um -7.875um
+    box values 109.120um -27.135um 109.420um -19.025um
     paint metal2
-    box values 270.070um -8.175um 270.270um -7.975um
+    box values 109.170um -19.325um 109.370um -19.125um
     paint via2
-    box values 269.330um -28.585um 269.630um -23.845um
+    box values 108.430um -33.335um 108.730um -31.795um
     paint metal2
-    box values 269.380um -28.485um 269.580um -28.285um
+    box values 108.480um -33.235um 108.680um -33.035um
     paint via2
-    box values 271.220um -19.185um 271.520um -15.875um
+    box values 110.650um -31.605um 110.950um -23.825um
     paint metal2
-    box values 271.270um -16.175um 271.470um -15.975um
+    box values 110.700um -24.125um 110.900um -23.925um
     paint via2
-    box values 272.600um -19.185um 272.900um -9.475um
+    box values 30.040um -8.225um 30.340um -6.285um
     paint metal2
-    box values 272.650um -9.775um 272.850um -9.575um
+    box values 30.090um -8.125um 30.290um -7.925um
     paint via2
-    box values 271.910um -25.385um 272.210um -23.845um
+    box values 32.090um -8.225um 32.390um -6.675um
     paint metal2
-    box values 271.960um -25.285um 272.160um -25.085um
+    box values 32.140um -8.125um 32.340um -7.925um
     paint via2
-    box values 273.800um -19.185um 274.100um -15.875um
+    box values 33.470um -9.025um 33.770um -6.675um
     paint metal2
-    box values 273.850um -16.175um 274.050um -15.975um
+    box values 33.520um -8.925um 33.720um -8.725um
     paint via2
-    box values 275.180um -19.185um 275.480um -9.475um
+    box values 32.780um -4.015um 33.080um 16.635um
     paint metal2
-    box values 275.230um -9.775um 275.430um -9.575um
+    box values 32.830um 16.335um 33.030um 16.535um
     paint via2
-    box values 274.490um -25.385um 274.790um -23.845um
+    box values 35.290um -8.225um 35.590um -6.675um
     paint metal2
-    box values 274.540um -25.285um 274.740um -25.085um
+    box values 35.340um -8.125um 35.540um -7.925um
     paint via2
-    box values 276.710um -23.655um 277.010um -15.875um
+    box values 36.670um -9.825um 36.970um -6.675um
     paint metal2
-    box values 276.760um -16.175um 276.960um -15.975um
+    box values 36.720um -9.725um 36.920um -9.525um
     paint via2
-    box values 29.630um 2.925um 29.930um 4.725um
+    box values 35.980um -4.015um 36.280um 16.635um
     paint metal2
-    box values 29.680um 3.025um 29.880um 3.225um
+    box values 36.030um 16.335um 36.230um 16.535um
     paint via2
-    box values 80.190um 2.125um 80.490um 4.725um
+    box values 38.720um -8.225um 39.020um -6.285um
     paint metal2
-    box values 80.240um 2.225um 80.440um 2.425um
+    box values 38.770um -8.125um 38.970um -7.925um
     paint via2
-    box values 81.650um 1.325um 81.950um 4.725um
+    box values 40.770um -8.225um 41.070um -6.675um
     paint metal2
-    box values 81.700um 1.425um 81.900um 1.625um
+    box values 40.820um -8.125um 41.020um -7.925um
     paint via2
-    box values 132.210um 0.525um 132.510um 4.725um
+    box values 61.210um -10.625um 61.510um -6.675um
     paint metal2
-    box values 132.260um 0.625um 132.460um 0.825um
+    box values 61.260um -10.525um 61.460um -10.325um
     paint via2
-    box values 133.670um -0.275um 133.970um 4.725um
+    box values 50.990um -5.735um 51.290um 15.835um
     paint metal2
-    box values 133.720um -0.175um 133.920um 0.025um
+    box values 51.040um 15.535um 51.240um 15.735um
     paint via2
-    box values 154.230um -1.075um 154.530um 4.725um
+    box values 63.260um -8.225um 63.560um -6.285um
     paint metal2
-    box values 154.280um -0.975um 154.480um -0.775um
+    box values 63.310um -8.125um 63.510um -7.925um
     paint via2
-    box values 155.690um -1.875um 155.990um 4.725um
+    box values 65.310um -8.225um 65.610um -6.675um
     paint metal2
-    box values 155.740um -1.775um 155.940um -1.575um
+    box values 65.360um -8.125um 65.560um -7.925um
     paint via2
-    box values 166.250um 2.925um 166.550um 4.725um
+    box values 66.690um -11.425um 66.990um -6.675um
     paint metal2
-    box values 166.300um 3.025um 166.500um 3.225um
+    box values 66.740um -11.325um 66.940um -11.125um
     paint via2
-    box values 169.720um -2.675um 170.020um 4.865um
+    box values 66.000um -4.015um 66.300um 16.635um
     paint metal2
-    box values 169.770um -2.575um 169.970um -2.375um
+    box values 66.050um 16.335um 66.250um 16.535um
     paint via2
-    box values 171.770um -2.675um 172.070um 4.475um
+    box values 68.510um -8.225um 68.810um -6.675um
     paint metal2
-    box values 171.820um -2.575um 172.020um -2.375um
+    box values 68.560um -8.125um 68.760um -7.925um
     paint via2
-    box values 173.150um -3.475um 173.450um 4.475um
+    box values 69.890um -11.425um 70.190um -6.675um
     paint metal2
-    box values 173.200um -3.375um 173.400um -3.175um
+    box values 69.940um -11.325um 70.140um -11.125um
     paint via2
-    box values 172.460um 7.135um 172.760um 27.785um
+    box values 69.200um -4.015um 69.500um 16.635um
     paint metal2
-    box values 172.510um 27.485um 172.710um 27.685um
+    box values 69.250um 16.335um 69.450um 16.535um
     paint via2
-    box values 174.970um -2.675um 175.270um 4.475um
+    box values 71.710um -8.225um 72.010um -6.675um
     paint metal2
-    box values 175.020um -2.575um 175.220um -2.375um
+    box values 71.760um -8.125um 71.960um -7.925um
     paint via2
-    box values 176.350um -4.275um 176.650um 4.475um
+    box values 73.090um -11.425um 73.390um -6.675um
     paint metal2
-    box values 176.400um -4.175um 176.600um -3.975um
+    box values 73.140um -11.325um 73.340um -11.125um
     paint via2
-    box values 175.660um 7.135um 175.960um 27.785um
+    box values 72.400um -4.015um 72.700um 16.635um
     paint metal2
-    box values 175.710um 27.485um 175.910um 27.685um
+    box values 72.450um 16.335um 72.650um 16.535um
     paint via2
-    box values 178.400um -2.675um 178.700um 4.865um
+    box values 74.910um -8.225um 75.210um -6.675um
     paint metal2
-    box values 178.450um -2.575um 178.650um -2.375um
+    box values 74.960um -8.125um 75.160um -7.925um
     paint via2
-    box values 180.450um -2.675um 180.750um 4.475um
+    box values 76.290um -12.225um 76.590um -6.675um
     paint metal2
-    box values 180.500um -2.575um 180.700um -2.375um
+    box values 76.340um -12.125um 76.540um -11.925um
     paint via2
-    box values 200.890um -5.075um 201.190um 4.475um
+    box values 75.600um -4.255um 75.900um 16.635um
     paint metal2
-    box values 200.940um -4.975um 201.140um -4.775um
+    box values 75.650um 16.335um 75.850um 16.535um
     paint via2
-    box values 190.670um 5.415um 190.970um 26.985um
+    box values 78.340um -8.225um 78.640um -6.285um
     paint metal2
-    box values 190.720um 26.685um 190.920um 26.885um
+    box values 78.390um -8.125um 78.590um -7.925um
     paint via2
-    box values 202.940um -2.675um 203.240um 4.865um
+    box values 80.390um -8.225um 80.690um -6.675um
     paint metal2
-    box values 202.990um -2.575um 203.190um -2.375um
+    box values 80.440um -8.125um 80.640um -7.925um
     paint via2
-    box values 204.990um -2.675um 205.290um 4.475um
+    box values 81.770um -14.625um 82.070um -6.675um
     paint metal2
-    box values 205.040um -2.575um 205.240um -2.375um
+    box values 81.820um -14.525um 82.020um -14.325um
     paint via2
-    box values 206.370um -1.875um 206.670um 4.475um
+    box values 81.080um -4.015um 81.380um 15.835um
     paint metal2
-    box values 206.420um -1.775um 206.620um -1.575um
+    box values 81.130um 15.535um 81.330um 15.735um
     paint via2
-    box values 205.680um 7.135um 205.980um 27.785um
+    box values 83.590um -8.225um 83.890um -6.675um
     paint metal2
-    box values 205.730um 27.485um 205.930um 27.685um
+    box values 83.640um -8.125um 83.840um -7.925um
     paint via2
-    box values 208.190um -2.675um 208.490um 4.475um
+    box values 84.970um -15.425um 85.270um -6.675um
     paint metal2
-    box values 208.240um -2.575um 208.440um -2.375um
+    box values 85.020um -15.325um 85.220um -15.125um
     paint via2
-    box values 209.570um -1.875um 209.870um 4.475um
+    box values 84.280um -4.015um 84.580um 15.835um
     paint metal2
-    box values 209.620um -1.775um 209.820um -1.575um
+    box values 84.330um 15.535um 84.530um 15.735um
     paint via2
-    box values 208.880um 7.135um 209.180um 27.785um
+    box values 87.020um -8.225um 87.320um -6.285um
     paint metal2
-    box values 208.930um 27.485um 209.130um 27.685um
+    box values 87.070um -8.125um 87.270um -7.925um
     paint via2
-    box values 211.390um -2.675um 211.690um 4.475um
+    box values 89.070um -8.225um 89.370um -6.675um
     paint metal2
-    box values 211.440um -2.575um 211.640um -2.375um
+    box values 89.120um -8.125um 89.320um -7.925um
     paint via2
-    box values 212.770um -1.875um 213.070um 4.475um
+    box values 90.450um -16.225um 90.750um -6.675um
     paint metal2
-    box values 212.820um -1.775um 213.020um -1.575um
+    box values 90.500um -16.125um 90.700um -15.925um
     paint via2
-    box values 212.080um 7.135um 212.380um 27.785um
+    box values 91.830um -8.225um 92.130um -6.675um
     paint metal2
-    box values 212.130um 27.485um 212.330um 27.685um
+    box values 91.880um -8.125um 92.080um -7.925um
     paint via2
-    box values 214.590um -2.675um 214.890um 4.475um
+    box values 93.210um -16.225um 93.510um -6.675um
     paint metal2
-    box values 214.640um -2.575um 214.840um -2.375um
+    box values 93.260um -16.125um 93.460um -15.925um
     paint via2
-    box values 215.970um 2.925um 216.270um 4.475um
+    box values 94.590um -8.225um 94.890um -6.675um
     paint metal2
-    box values 216.020um 3.025um 216.220um 3.225um
+    box values 94.640um -8.125um 94.840um -7.925um
     paint via2
-    box values 215.280um 6.895um 215.580um 27.785um
+    box values 91.830um 8.985um 92.130um 16.635um
     paint metal2
-    box values 215.330um 27.485um 215.530um 27.685um
+    box values 91.880um 16.335um 92.080um 16.535um
     paint via2
-    box values 218.020um -2.675um 218.320um 4.865um
+    box values 96.640um -8.225um 96.940um -6.285um
     paint metal2
-    box values 218.070um -2.575um 218.270um -2.375um
+    box values 96.690um -8.125um 96.890um -7.925um
     paint via2
-    box values 220.070um -2.675um 220.370um 4.475um
+    box values 98.690um -8.225um 98.990um -6.675um
     paint metal2
-    box values 220.120um -2.575um 220.320um -2.375um
+    box values 98.740um -8.125um 98.940um -7.925um
     paint via2
-    box values 221.450um -5.875um 221.750um 4.475um
+    box values 100.070um -16.225um 100.370um -6.675um
     paint metal2
-    box values 221.500um -5.775um 221.700um -5.575um
+    box values 100.120um -16.125um 100.320um -15.925um
     paint via2
-    box values 220.760um 7.135um 221.060um 26.985um
+    box values 101.450um -8.225um 101.750um -6.675um
     paint metal2
-    box values 220.810um 26.685um 221.010um 26.885um
+    box values 101.500um -8.125um 101.700um -7.925um
     paint via2
-    box values 223.270um -2.675um 223.570um 4.475um
+    box values 102.830um -16.225um 103.130um -6.675um
     paint metal2
-    box values 223.320um -2.575um 223.520um -2.375um
+    box values 102.880um -16.125um 103.080um -15.925um
     paint via2
-    box values 224.650um -0.275um 224.950um 4.475um
+    box values 104.210um -8.225um 104.510um -6.675um
     paint metal2
-    box values 224.700um -0.175um 224.900um 0.025um
+    box values 104.260um -8.125um 104.460um -7.925um
     paint via2
-    box values 223.960um 7.135um 224.260um 26.985um
+    box values 101.450um 8.985um 101.750um 16.635um
     paint metal2
-    box values 224.010um 26.685um 224.210um 26.885um
+    box values 101.500um 16.335um 101.700um 16.535um
     paint via2
-    box values 226.700um -2.675um 227.000um 4.865um
+    box values 106.260um -8.225um 106.560um -6.285um
     paint metal2
-    box values 226.750um -2.575um 226.950um -2.375um
+    box values 106.310um -8.125um 106.510um -7.925um
     paint via2
-    box values 228.750um -2.675um 229.050um 4.475um
+    box values 108.310um -8.225um 108.610um -6.675um
     paint metal2
-    box values 228.800um -2.575um 229.000um -2.375um
+    box values 108.360um -8.125um 108.560um -7.925um
     paint via2
-    box values 230.130um -6.675um 230.430um 4.475um
+    box values 109.690um -16.225um 109.990um -6.675um
     paint metal2
-    box values 230.180um -6.575um 230.380um -6.375um
+    box values 109.740um -16.125um 109.940um -15.925um
     paint via2
-    box values 231.510um -2.675um 231.810um 4.475um
+    box values 111.070um -8.225um 111.370um -6.675um
     paint metal2
-    box values 231.560um -2.575um 231.760um -2.375um
+    box values 111.120um -8.125um 111.320um -7.925um
     paint via2
-    box values 232.890um -6.675um 233.190um 4.475um
+    box values 112.450um -16.225um 112.750um -6.675um
     paint metal2
-    box values 232.940um -6.575um 233.140um -6.375um
+    box values 112.500um -16.125um 112.700um -15.925um
     paint via2
-    box values 234.270um -2.675um 234.570um 4.475um
+    box values 113.830um -8.225um 114.130um -6.675um
     paint metal2
-    box values 234.320um -2.575um 234.520um -2.375um
+    box values 113.880um -8.125um 114.080um -7.925um
     paint via2
-    box values 231.510um 20.135um 231.810um 27.785um
+    box values 111.070um 8.985um 111.370um 16.635um
     paint metal2
-    box values 231.560um 27.485um 231.760um 27.685um
+    box values 111.120um 16.335um 111.320um 16.535um
     paint via2
-    box values 236.320um -2.675um 236.620um 4.865um
+    box values 115.880um -8.225um 116.180um -6.285um
     paint metal2
-    box values 236.370um -2.575um 236.570um -2.375um
+    box values 115.930um -8.125um 116.130um -7.925um
     paint via2
-    box values 238.370um -2.675um 238.670um 4.475um
+    box values 117.930um -8.225um 118.230um -6.675um
     paint metal2
-    box values 238.420um -2.575um 238.620um -2.375um
+    box values 117.980um -8.125um 118.180um -7.925um
     paint via2
-    box values 239.750um -6.675um 240.050um 4.475um
+    box values 119.310um -16.225um 119.610um -6.675um
     paint metal2
-    box values 239.800um -6.575um 240.000um -6.375um
+    box values 119.360um -16.125um 119.560um -15.925um
     paint via2
-    box values 241.130um -2.675um 241.430um 4.475um
+    box values 120.690um -8.225um 120.990um -6.675um
     paint metal2
-    box values 241.180um -2.575um 241.380um -2.375um
+    box values 120.740um -8.125um 120.940um -7.925um
     paint via2
-    box values 242.510um -6.675um 242.810um 4.475um
+    box values 122.070um -16.225um 122.370um -6.675um
     paint metal2
-    box values 242.560um -6.575um 242.760um -6.375um
+    box values 122.120um -16.125um 122.320um -15.925um
     paint via2
-    box values 243.890um -2.675um 244.190um 4.475um
+    box values 123.450um -8.225um 123.750um -6.675um
     paint metal2
-    box values 243.940um -2.575um 244.140um -2.375um
+    box values 123.500um -8.125um 123.700um -7.925um
     paint via2
-    box values 241.130um 20.135um 241.430um 27.785um
+    box values 120.690um 8.985um 120.990um 16.635um
     paint metal2
-    box values 241.180um 27.485um 241.380um 27.685um
+    box values 120.740um 16.335um 120.940um 16.535um
     paint via2
-    box values 245.940um -2.675um 246.240um 4.865um
+    box values 125.270um -16.225um 125.570um -6.675um
     paint metal2
-    box values 245.990um -2.575um 246.190um -2.375um
+    box values 125.320um -16.125um 125.520um -15.925um
     paint via2
-    box values 247.990um -2.675um 248.290um 4.475um
+    box values 125.850um -13.825um 126.150um -6.675um
     paint metal2
-    box values 248.040um -2.575um 248.240um -2.375um
+    box values 125.900um -13.725um 126.100um -13.525um
     paint via2
-    box values 249.370um -6.675um 249.670um 4.475um
+    box values 126.430um -16.225um 126.730um -6.675um
     paint metal2
-    box values 249.420um -6.575um 249.620um -6.375um
+    box values 126.480um -16.125um 126.680um -15.925um
     paint via2
-    box values 250.750um -2.675um 251.050um 4.475um
+    box values 125.850um 13.985um 126.150um 17.435um
     paint metal2
-    box values 250.800um -2.575um 251.000um -2.375um
+    box values 125.900um 17.135um 126.100um 17.335um
     paint via2
-    box values 252.130um -6.675um 252.430um 4.475um
+    box values 128.480um -8.225um 128.780um -6.285um
     paint metal2
-    box values 252.180um -6.575um 252.380um -6.375um
+    box values 128.530um -8.125um 128.730um -7.925um
     paint via2
-    box values 253.510um -2.675um 253.810um 4.475um
+    box values 29.630um 20.135um 29.930um 22.735um
     paint metal2
-    box values 253.560um -2.575um 253.760um -2.375um
+    box values 29.680um 22.435um 29.880um 22.635um
     paint via2
-    box values 250.750um 20.135um 251.050um 27.785um
+    box values 90.190um 20.135um 90.490um 21.935um
     paint metal2
-    box values 250.800um 27.485um 251.000um 27.685um
+    box values 90.240um 21.635um 90.440um 21.835um
     paint via2
-    box values 255.560um -2.675um 255.860um 4.865um
+    box values 91.650um 20.135um 91.950um 21.935um
     paint metal2
-    box values 255.610um -2.575um 255.810um -2.375um
+    box values 91.700um 21.635um 91.900um 21.835um
     paint via2
-    box values 257.610um -2.675um 257.910um 4.475um
+    box values 112.210um 20.135um 112.510um 23.535um
     paint metal2
-    box values 257.660um -2.575um 257.860um -2.375um
+    box values 112.260um 23.235um 112.460um 23.435um
     paint via2
-    box values 258.990um -6.675um 259.290um 4.475um
+    box values 113.670um 20.135um 113.970um 24.335um
     paint metal2
-    box values 259.040um -6.575um 259.240um -6.375um
+    box values 113.720um 24.035um 113.920um 24.235um
     paint via2
-    box values 260.370um -2.675um 260.670um 4.475um
+    box values 124.230um 20.135um 124.530um 25.135um
     paint metal2
-    box values 260.420um -2.575um 260.620um -2.375um
+    box values 124.280um 24.835um 124.480um 25.035um
     paint via2
-    box values 261.750um -6.675um 262.050um 4.475um
+    box values 29.630um 27.135um 29.930um 28.935um
     paint metal2
-    box values 261.800um -6.575um 262.000um -6.375um
+    box values 29.680um 27.235um 29.880um 27.435um
     paint via2
-    box values 263.130um -2.675um 263.430um 4.475um
+    box values 80.190um 26.335um 80.490um 28.935um
     paint metal2
-    box values 263.180um -2.575um 263.380um -2.375um
+    box values 80.240um 26.435um 80.440um 26.635um
     paint via2
-    box values 260.370um 20.135um 260.670um 27.785um
+    box values 81.650um 26.335um 81.950um 28.935um
     paint metal2
-    box values 260.420um 27.485um 260.620um 27.685um
+    box values 81.700um 26.435um 81.900um 26.635um
     paint via2
-    box values 264.950um -6.675um 265.250um 4.475um
+    box values 132.210um 26.335um 132.510um 28.935um
     paint metal2
-    box values 265.000um -6.575um 265.200um -6.375um
+    box values 132.260um 26.435um 132.460um 26.635um
     paint via2
-    box values 265.530um -1.075um 265.830um 4.475um
+    box values 29.630um 33.135um 29.930um 35.735um
     paint metal2
-    box values 265.580um -0.975um 265.780um -0.775um
+    box values 29.680um 35.435um 29.880um 35.635um
     paint via2
-    box values 266.110um -6.675um 266.410um 4.475um
+    box values 80.190um 33.135um 80.490um 36.535um
     paint metal2
-    box values 266.160um -6.575um 266.360um -6.375um
+    box values 80.240um 36.235um 80.440um 36.435um
     paint via2
-    box values 265.530um 25.135um 265.830um 28.585um
+    box values 81.650um 33.135um 81.950um 36.535um
     paint metal2
-    box values 265.580um 28.285um 265.780um 28.485um
+    box values 81.700um 36.235um 81.900um 36.435um
     paint via2
-    box values 268.160um -2.675um 268.460um 4.865um
+    box values 132.210um 33.135um 132.510um 34.935um
     paint metal2
-    box values 268.210um -2.575um 268.410um -2.375um
+    box values 132.260um 34.635um 132.460um 34.835um
     paint via2
 
     # jumpers
-    box values 279.090um -27.685um 279.290um -27.485um
+    box values 134.390um -35.635um 134.590um -35.435um
     paint via2
-    box values 279.090um -9.775um 279.290um -9.575um
+    box values 134.390um -19.325um 134.590um -19.125um
     paint via2
-    box values 279.090um -0.975um 279.290um -0.775um
+    box values 134.390um -13.725um 134.590um -13.525um
     paint via2
-    box values 279.040um -27.785um 279.340um -0.675um
+    box values 134.340um -35.735um 134.640um -13.425um
     paint metal2
-    box values 279.890um -8.175um 280.090um -7.975um
+    box values 135.190um -17.725um 135.390um -17.525um
     paint via2
-    box values 279.890um -0.175um 280.090um 0.025um
+    box values 135.190um -15.325um 135.390um -15.125um
     paint via2
-    box values 279.890um 28.285um 280.090um 28.485um
+    box values 135.190um 17.135um 135.390um 17.335um
     paint via2
-    box values 279.840um -8.275um 280.140um 28.585um
+    box values 135.190um 21.635um 135.390um 21.835um
+    paint via2
+    box values 135.140um -17.825um 135.440um 21.935um
     paint metal2
-    box values 280.690um -25.285um 280.890um -25.085um
+    box values 135.990um -33.235um 136.190um -33.035um
     paint via2
-    box values 280.690um -11.375um 280.890um -11.175um
+    box values 135.990um -22.525um 136.190um -22.325um
     paint via2
-    box values 280.690um -3.375um 280.890um -3.175um
+    box values 135.990um -8.925um 136.190um -8.725um
     paint via2
-    box values 280.640um -25.385um 280.940um -3.075um
+    box values 135.940um -33.335um 136.240um -8.625um
     paint metal2
-    box values 281.490um -10.575um 281.690um -10.375um
+    box values 136.790um -20.925um 136.990um -20.725um
     paint via2
-    box values 281.490um -4.175um 281.690um -3.975um
+    box values 136.790um -9.725um 136.990um -9.525um
     paint via2
-    box values 281.490um 27.485um 281.690um 27.685um
+    box values 136.790um 16.335um 136.990um 16.535um
     paint via2
-    box values 281.440um -10.675um 281.740um 27.785um
+    box values 136.740um -21.025um 137.040um 16.635um
     paint metal2
-    box values 282.290um -26.085um 282.490um -25.885um
+    box values 137.590um 23.235um 137.790um 23.435um
     paint via2
-    box values 282.290um -12.175um 282.490um -11.975um
+    box values 137.590um -12.925um 137.790um -12.725um
     paint via2
-    box values 282.290um -1.775um 282.490um -1.575um
-    paint via2
-    box values 282.240um -26.185um 282.540um -1.475um
+    box values 137.540um -13.025um 137.840um 23.535um
     paint metal2
-    box values 283.090um -8.975um 283.290um -8.775um
+    box values 138.390um -34.035um 138.590um -33.835um
     paint via2
-    box values 283.090um -5.775um 283.290um -5.575um
+    box values 138.390um -23.325um 138.590um -23.125um
     paint via2
-    box values 283.090um 26.685um 283.290um 26.885um
+    box values 138.390um -11.325um 138.590um -11.125um
     paint via2
-    box values 283.040um -9.075um 283.340um 26.985um
+    box values 138.390um 24.035um 138.590um 24.235um
+    paint via2
+    box values 138.340um -34.135um 138.640um 24.335um
     paint metal2
-    box values 283.890um -26.885um 284.090um -26.685um
+    box values 139.190um -18.525um 139.390um -18.325um
     paint via2
-    box values 283.890um -15.375um 284.090um -15.175um
+    box values 139.190um -14.525um 139.390um -14.325um
     paint via2
-    box values 283.890um -4.975um 284.090um -4.775um
+    box values 139.190um 15.535um 139.390um 15.735um
     paint via2
-    box values 283.840um -26.985um 284.140um -4.675um
+    box values 139.140um -18.625um 139.440um 15.835um
     paint metal2
-    box values 284.690um -28.485um 284.890um -28.285um
+    box values 139.990um -21.725um 140.190um -21.525um
     paint via2
-    box values 284.690um 3.025um 284.890um 3.225um
+    box values 139.990um 22.435um 140.190um 22.635um
     paint via2
-    box values 284.640um -28.585um 284.940um 3.325um
+    box values 139.940um -21.825um 140.240um 22.735um
     paint metal2
-    box values 285.490um -14.575um 285.690um -14.375um
+    box values 140.790um -34.835um 140.990um -34.635um
     paint via2
-    box values 285.490um 2.225um 285.690um 2.425um
+    box values 140.790um -20.125um 140.990um -19.925um
     paint via2
-    box values 285.440um -14.675um 285.740um 2.525um
+    box values 140.790um -10.525um 140.990um -10.325um
+    paint via2
+    box values 140.740um -34.935um 141.040um -10.225um
     paint metal2
-    box values 286.290um -13.775um 286.490um -13.575um
+    box values 141.590um -36.435um 141.790um -36.235um
     paint via2
-    box values 286.290um 1.425um 286.490um 1.625um
+    box values 141.590um -12.125um 141.790um -11.925um
     paint via2
-    box values 286.240um -13.875um 286.540um 1.725um
+    box values 141.590um 24.835um 141.790um 25.035um
+    paint via2
+    box values 141.590um 27.235um 141.790um 27.435um
+    paint via2
+    box values 141.540um -36.535um 141.840um 27.535um
     paint metal2
-    box values 287.090um -12.975um 287.290um -12.775um
+    box values 142.390um 26.435um 142.590um 26.635um
     paint via2
-    box values 287.090um 0.625um 287.290um 0.825um
+    box values 142.390um 35.435um 142.590um 35.635um
     paint via2
-    box values 287.040um -13.075um 287.340um 0.925um
+    box values 142.340um 26.335um 142.640um 35.735um
     paint metal2
 
     # substrate tap bar, VSS
-    box values 27.450um -28.985um 28.050um 28.985um
+    box values 27.450um -36.935um 28.050um 36.935um
     paint psd
-    box values 27.450um -28.985um 28.050um 28.985um
+    box values 27.450um -36.935um 28.050um 36.935um
     paint metal1
-    box values 27.520um -28.915um 27.980um 28.915um
+    box values 27.520um -36.865um 27.980um 36.865um
     paint psc
-    box values 27.450um -25.385um 28.050um -24.985um
+    box values 27.450um -24.225um 28.050um -23.825um
     paint metal2
-    box values 27.650um -25.285um 27.850um -25.085um
+    box values 27.650um -24.125um 27.850um -23.925um
     paint via1
-    box values 27.650um -25.285um 27.850um -25.085um
+    box values 27.650um -24.125um 27.850um -23.925um
     paint via2
-    box values 27.450um -16.275um 28.050um -15.875um
+    box values 27.450um -33.335um 28.050um -32.935um
     paint metal2
-    box values 27.650um -16.175um 27.850um -15.975um
+    box values 27.650um -33.235um 27.850um -33.035um
     paint via1
-    box values 27.650um -16.175um 27.850um -15.975um
+    box values 27.650um -33.235um 27.850um -33.035um
     paint via2
-    box values 27.450um 26.585um 28.050um 26.985um
+    box values 27.450um 15.435um 28.050um 15.835um
     paint metal2
-    box values 27.650um 26.685um 27.850um 26.885um
+    box values 27.650um 15.535um 27.850um 15.735um
     paint via1
-    box values 27.650um 26.685um 27.850um 26.885um
+    box values 27.650um 15.535um 27.850um 15.735um
+    paint via2
+    box values 27.450um 21.535um 28.050um 21.935um
+    paint metal2
+    box values 27.650um 21.635um 27.850um 21.835um
+    paint via1
+    box values 27.650um 21.635um 27.850um 21.835um
+    paint via2
+    box values 27.450um 34.535um 28.050um 34.935um
+    paint metal2
+    box values 27.650um 34.635um 27.850um 34.835um
+    paint via1
+    box values 27.650um 34.635um 27.850um 34.835um
     paint via2
 
     # capacitors
     box values 0um 0um 0um 0um
-    getcell cmim_w25_l25 child 0um 0um parent 227.190um -27.985um
+    getcell cmim_w25_l25 child 0um 0um parent 82.490um -35.935um
     identify XCC
-    box values 223.690um -5.385um 229.690um -3.585um
+    box values 78.990um -13.725um 84.990um -11.925um
     paint metal6
-    box values 224.090um -4.985um 225.090um -3.985um
+    box values 79.390um -13.325um 80.390um -12.325um
     paint metal5
-    box values 224.280um -4.795um 224.900um -4.175um
+    box values 79.580um -13.135um 80.200um -12.515um
     paint via5
-    box values 224.290um -4.785um 224.890um -0.575um
+    box values 79.590um -13.125um 80.190um -12.525um
     paint metal4
-    box values 224.490um -4.585um 224.690um -4.385um
+    box values 79.790um -12.925um 79.990um -12.725um
     paint via4
-    box values 224.490um -0.975um 224.690um -0.775um
+    box values 79.790um -12.925um 79.990um -12.725um
     paint via3
-    box values 225.590um -4.885um 226.690um -4.085um
+    box values 80.890um -14.025um 81.990um -13.225um
     paint metal5
-    box values 225.790um -4.785um 226.390um -0.575um
+    box values 81.090um -13.925um 81.690um -13.325um
     paint metal4
-    box values 225.990um -4.585um 226.190um -4.385um
+    box values 81.290um -13.725um 81.490um -13.525um
     paint via4
-    box values 225.990um -0.975um 226.190um -0.775um
+    box values 81.290um -13.725um 81.490um -13.525um
     paint via3
     box values 0um 0um 0um 0um
-    getcell cmim_w30_l30 child 0um 0um parent 257.390um -27.985um
+    getcell cmim_w30_l30 child 0um 0um parent 112.690um -35.935um
     identify XCD
-    box values 253.890um -1.775um 259.890um 0.025um
+    box values 109.190um -14.525um 115.190um -12.725um
     paint metal6
-    box values 254.290um -1.375um 255.290um -0.375um
+    box values 109.590um -14.125um 110.590um -13.125um
     paint metal5
-    box values 254.480um -1.185um 255.100um -0.565um
+    box values 109.780um -13.935um 110.400um -13.315um
     paint via5
-    box values 254.490um -1.175um 255.090um -0.575um
+    box values 109.790um -13.925um 110.390um -13.325um
     paint metal4
-    box values 254.690um -0.975um 254.890um -0.775um
+    box values 109.990um -13.725um 110.190um -13.525um
     paint via4
-    box values 254.690um -0.975um 254.890um -0.775um
+    box values 109.990um -13.725um 110.190um -13.525um
     paint via3
-    box values 255.790um -16.475um 256.890um -15.675um
+    box values 111.090um -24.425um 112.190um -23.625um
     paint metal5
-    box values 255.990um -16.375um 256.590um -15.775um
+    box values 111.290um -24.325um 111.890um -23.725um
     paint metal4
-    box values 256.190um -16.175um 256.390um -15.975um
+    box values 111.490um -24.125um 111.690um -23.925um
     paint via4
-    box values 256.190um -16.175um 256.390um -15.975um
+    box values 111.490um -24.125um 111.690um -23.925um
     paint via3
 
     # VSS from the ring's taps to the bias tap bar
@@ -2074,10 +2106,10 @@ proc draw {} {
     box values -11.675um -0.900um -11.075um -0.500um
     label LOM c metal3
     port make 4
-    box values 225.890um -1.075um 226.490um -0.675um
+    box values 81.190um -13.825um 81.790um -13.425um
     label VBIAS c metal3
     port make 7
-    box values 169.820um -2.675um 170.420um -2.275um
+    box values 30.140um -8.225um 30.740um -7.825um
     label VDD c metal3
     port make 8
     box values -0.500um 6.410um 0.500um 6.910um
@@ -2085,7 +2117,7 @@ proc draw {} {
     port make 9
 
     # outline and views
-    box values -28.050um -29.185um 288.590um 29.185um
+    box values -28.050um -37.135um 143.890um 37.135um
     property FIXED_BBOX [box values]
     file mkdir build/gds build/lef build/mag
     gds write build/gds/ring_mixer.gds

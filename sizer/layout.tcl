@@ -14,6 +14,10 @@ namespace eval ::sizer::layout {
     }
 
     variable ports {IFP IFM LOP LOM RFP RFM VBIAS VDD VSS}
+
+    # metal3 tracks of the generator's channels, and the metal2 jumpers between them
+    variable track_width 0.4
+    variable track_pitch 0.8
 }
 
 proc ::sizer::layout::snap {value} {
@@ -703,160 +707,195 @@ proc ::sizer::layout::bias_units {devices} {
     }
     dict set rows 2 $group
 
-    # longest resistor first, each into the shorter row
-    set widths {}
+    # resistors go in rows of their own above the device rows, so the capacitors over the device rows clear every body
+    set widest 0.0
     foreach row {1 2} {
-        set width 0.0
-        foreach unit [dict get $rows $row] {
-            lassign [dict get $unit outline] x1 y1 x2 y2
-            set width [expr {$width + $x2 - $x1 + 0.8}]
-        }
-        dict set widths $row $width
+        set widest [expr {max($widest, [lindex [row_offsets [dict get $rows $row]] 1])}]
     }
-    set ordered {}
-    foreach unit $resistors {
-        lappend ordered [list [lindex [dict get $unit size] 1] $unit]
-    }
-    # resistors lead their rows, so the capacitors at the right end never cover a resistor's body
-    set leading [dict create 1 {} 2 {}]
-    foreach pair [lsort -decreasing -real -index 0 $ordered] {
-        set unit [lindex $pair 1]
-        set row [expr {[dict get $widths 1] <= [dict get $widths 2] ? 1 : 2}]
-        dict lappend leading $row $unit
-        lassign [dict get $unit outline] x1 y1 x2 y2
-        dict set widths $row [expr {[dict get $widths $row] + $x2 - $x1 + 2.0}]
-    }
-    foreach row {1 2} {
-        dict set rows $row [concat [dict get $leading $row] [dict get $rows $row]]
+    set row 3
+    foreach units [resistor_rows $resistors $widest] {
+        dict set rows $row $units
+        incr row
     }
     return [list $rows $capacitors]
 }
 
-# rows of units with a channel of metal3 tracks on each side, jumpers at the right, capacitors above the rows
-proc ::sizer::layout::draw_bias {rows capacitors left middle} {
-    set track_width 0.4
-    set track_pitch 0.8
-    set start [expr {$left + 2.0}]
+# x of each unit from the row's start and the row's length: units 0.8 um apart,
+# 1.6 um more where a well starts or ends and 3.0 um more between the wells of two nets
+proc ::sizer::layout::row_offsets {units} {
+    set x 0.0
+    set previous ""
+    set offsets {}
+    foreach unit $units {
+        set well [expr {[dict exists $unit well] ? [dict get $unit well] : ""}]
+        if {[llength $offsets] && $previous ne $well} {
+            set x [expr {$x + ($previous ne "" && $well ne "" ? 3.0 : 1.6)}]
+        }
+        lappend offsets $x
+        set x [expr {$x + [unit_width $unit] + 0.8}]
+        set previous $well
+    }
+    return [list $offsets $x]
+}
 
-    # x placement
+# longest first, each into the first row it fits
+proc ::sizer::layout::first_fit {ordered limit} {
+    set rows {}
+    set lengths {}
+    foreach pair $ordered {
+        lassign $pair width unit
+        set index 0
+        while {$index < [llength $rows] && [lindex $lengths $index] + $width + 0.8 > $limit + 1e-9} {
+            incr index
+        }
+        if {$index == [llength $rows]} {
+            lappend rows [list $unit]
+            lappend lengths [expr {$width + 0.8}]
+        } else {
+            lset rows $index [concat [lindex $rows $index] [list $unit]]
+            lset lengths $index [expr {[lindex $lengths $index] + $width + 0.8}]
+        }
+    }
+    return $rows
+}
+
+# a resistor row may run up to a tenth past the widest device row where that saves a row,
+# since a row of resistors costs more area than the extra length
+proc ::sizer::layout::resistor_rows {resistors widest} {
+    if {![llength $resistors]} { return {} }
+    set ordered {}
+    foreach unit $resistors {
+        lappend ordered [list [unit_width $unit] $unit]
+    }
+    set ordered [lsort -decreasing -real -index 0 $ordered]
+    set least [expr {max($widest, [lindex $ordered 0 0] + 0.8)}]
+    set best {}
+    for {set step 0} {$step <= 20} {incr step} {
+        set rows [first_fit $ordered [expr {$least * (1.0 + 0.005 * $step)}]]
+        if {![llength $best] || [llength $rows] < [llength $best]} { set best $rows }
+    }
+    return $best
+}
+
+# rows pair into bands; in a band the odd row faces up and the even row down, with a channel of tracks on each side.
+# Band b holds channels 4b to 4b + 3 from the bottom, and a pin goes to the channel its role faces
+proc ::sizer::layout::pin_channel {row role} {
+    set band [expr {($row - 1) / 2}]
+    set side [expr {$row % 2 ? 1 : 2}]
+    return [expr {4 * $band + [dict get {1,in 0 1,out 1 2,out 2 2,in 3} $side,$role]}]
+}
+
+proc ::sizer::layout::place_columns {rows start} {
     set placed {}
     set right $start
-    set resistor_end $start
-    foreach row {1 2} {
-        set x $start
-        set previous ""
-        foreach unit [dict get $rows $row] {
+    foreach row [lsort -integer [dict keys $rows]] {
+        lassign [row_offsets [dict get $rows $row]] offsets length
+        foreach unit [dict get $rows $row] offset $offsets {
             lassign [dict get $unit outline] x1 y1 x2 y2
-            set model [dict get $unit model]
-            set well [expr {[dict exists $unit well] ? [dict get $unit well] : ""}]
-            if {$x > $start && $previous ne $well} {
-                set x [expr {$x + ($previous ne "" && $well ne "" ? 3.0 : 1.6)}]
-            }
-            if {$model eq "rppd"} {
-                set resistor_end [expr {max($resistor_end, $x + $x2 - $x1)}]
-            }
             dict set unit row $row
-            dict set unit ux [expr {$x - $x1}]
+            dict set unit ux [expr {$start + $offset - $x1}]
             lappend placed $unit
-            set x [expr {$x + $x2 - $x1 + 0.8}]
-            set previous $well
         }
-        set right [expr {max($right, $x)}]
+        set right [expr {max($right, $start + $length)}]
     }
+    return [list $placed $right]
+}
 
-    # pins per channel: row 1 faces channel 0 (in) and 1 (out), row 2 faces 2 (out) and 3 (in)
-    set channels [dict create 0 {} 1 {} 2 {} 3 {}]
+# pins by channel, each as net and x span
+proc ::sizer::layout::channel_pins {placed} {
+    set channels {}
     foreach unit $placed {
-        set row [dict get $unit row]
         foreach pin [dict get $unit pins] {
-            set channel [dict get {1,in 0 1,out 1 2,out 2 2,in 3} $row,[dict get $pin role]]
+            set channel [pin_channel [dict get $unit row] [dict get $pin role]]
             lassign [dict get $pin rect] x1 y1 x2 y2
             dict lappend channels $channel [list [dict get $pin net] [expr {[dict get $unit ux] + $x1}] [expr {[dict get $unit ux] + $x2}]]
         }
     }
+    return $channels
+}
 
-    # nets in more than one channel meet on a jumper; VSS meets on the tap bar at the left
-    set seen {}
-    dict for {channel pins} $channels {
-        foreach pin $pins {
-            set net [lindex $pin 0]
-            if {![dict exists $seen $net] || $channel ni [dict get $seen $net]} {
-                dict lappend seen $net $channel
-            }
-        }
-    }
+# capacitors over the device rows on metal5 and TopMetal1, right-aligned to the jumpers;
+# each plate reaches its net on the first of channels 2 1 3 0 that holds it, else on a track of channel 2 with a jumper
+proc ::sizer::layout::capacitor_channels {capacitors seen} {
+    set links {}
     foreach capacitor $capacitors {
-        foreach net [list [dict get $capacitor top] [dict get $capacitor bottom]] {
+        foreach plate {top bottom} {
+            set net [dict get $capacitor $plate]
             if {![dict exists $seen $net]} {
                 ::sizer::fail "layout: [dict get $capacitor name] reaches net $net, which no other device of core_bias has"
             }
+            set channel 2
+            foreach candidate {2 1 3 0} {
+                if {$candidate in [dict get $seen $net]} { set channel $candidate ; break }
+            }
+            dict set links [dict get $capacitor name],$plate [list $net $channel]
         }
     }
-    set jumpers {}
-    set jumper_x [expr {$right + 1.0}]
-    foreach net [lsort [dict keys $seen]] {
-        if {$net ne "VSS" && [llength [dict get $seen $net]] > 1} {
-            dict set jumpers $net $jumper_x
-            set jumper_x [expr {$jumper_x + $track_pitch}]
-        }
-    }
+    return $links
+}
 
-    # capacitors over the rows on metal5 and TopMetal1, right-aligned to the jumpers and clear of the resistors;
-    # each plate reaches one channel's track through metal4
+proc ::sizer::layout::place_capacitors {capacitors channels jumper_x start} {
     set total 0.0
     foreach capacitor $capacitors {
         set total [expr {$total + [lindex [dict get $capacitor size] 0] + 5.2}]
     }
-    set capacitor_x [expr {max($resistor_end + 3.6, $jumper_x + 4.6 - $total)}]
+    set capacitor_x [expr {max($start + 3.6, $jumper_x + 4.6 - $total)}]
     set reach {}
     set links {}
-    set placed_capacitors {}
+    set placed {}
     foreach capacitor $capacitors {
         lassign [dict get $capacitor size] w l
-        set bottom_x [expr {$capacitor_x - 1.1}]
-        set top_x [expr {$capacitor_x - 2.6}]
-        foreach {plate x} [list top $top_x bottom $bottom_x] {
-            set net [dict get $capacitor $plate]
-            set channel ""
-            foreach candidate {2 1 3 0} {
-                if {$candidate in [dict get $seen $net]} { set channel $candidate ; break }
-            }
+        foreach {plate x} [list top [expr {$capacitor_x - 2.6}] bottom [expr {$capacitor_x - 1.1}]] {
+            lassign [dict get $channels [dict get $capacitor name],$plate] net channel
             dict lappend reach $channel,$net $x
             lappend links [list [dict get $capacitor name] $plate $net $channel $x]
         }
         dict set capacitor x $capacitor_x
-        lappend placed_capacitors $capacitor
+        lappend placed $capacitor
         set capacitor_x [expr {$capacitor_x + $w + 0.6 + 4.6}]
     }
+    return [list $placed $links $reach]
+}
 
-    # one track per net and channel, packed from the row outward by left edge
-    set tracks {}
-    set counts {}
+# one track per net and channel, packed from the row outward by left edge
+proc ::sizer::layout::pack_tracks {channels jumpers reach left} {
+    set spans {}
     dict for {channel pins} $channels {
-        set spans {}
         foreach pin $pins {
             lassign $pin net x1 x2
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] a b
-                dict set spans $net [list [expr {min($a, $x1)}] [expr {max($b, $x2)}]]
+            if {[dict exists $spans $channel $net]} {
+                lassign [dict get $spans $channel $net] a b
+                dict set spans $channel $net [list [expr {min($a, $x1)}] [expr {max($b, $x2)}]]
             } else {
-                dict set spans $net [list $x1 $x2]
+                dict set spans $channel $net [list $x1 $x2]
             }
         }
-        dict for {net span} $spans {
+    }
+    dict for {key xs} $reach {
+        lassign [split $key ,] channel net
+        set a [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set b [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {[dict exists $spans $channel $net]} {
+            lassign [dict get $spans $channel $net] low high
+            set a [expr {min($a, $low)}]
+            set b [expr {max($b, $high)}]
+        }
+        dict set spans $channel $net [list $a $b]
+    }
+
+    set tracks {}
+    set counts {}
+    dict for {channel nets} $spans {
+        dict for {net span} $nets {
             lassign $span a b
             if {$net eq "VSS"} { set a $left }
             if {[dict exists $jumpers $net]} { set b [expr {max($b, [dict get $jumpers $net] + 0.15)}] }
-            if {[dict exists $reach $channel,$net]} {
-                set a [expr {min($a, [tcl::mathfunc::min {*}[dict get $reach $channel,$net]] - 0.3)}]
-                set b [expr {max($b, [tcl::mathfunc::max {*}[dict get $reach $channel,$net]] + 0.3)}]
-            }
-            dict set spans $net [list [expr {$a - 0.2}] [expr {$b + 0.2}]]
+            dict set nets $net [list [expr {$a - 0.2}] [expr {$b + 0.2}]]
         }
         set ends {}
-        foreach net [lsort -command [list apply {{spans a b} {
-                expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}}} $spans] [dict keys $spans]] {
-            lassign [dict get $spans $net] a b
+        foreach net [lsort -command [list apply {{nets a b} {
+                expr {[lindex [dict get $nets $a] 0] < [lindex [dict get $nets $b] 0] ? -1 : 1}}} $nets] [dict keys $nets]] {
+            lassign [dict get $nets $net] a b
             set slot 0
             while {$slot < [llength $ends] && [lindex $ends $slot] > $a - 0.4} { incr slot }
             if {$slot == [llength $ends]} { lappend ends $b } else { lset ends $slot $b }
@@ -864,71 +903,112 @@ proc ::sizer::layout::draw_bias {rows capacitors left middle} {
         }
         dict set counts $channel [llength $ends]
     }
+    return [list $tracks $counts]
+}
 
-    # y placement from the bottom: channel 0, row 1, channels 1 and 2, row 2, channel 3
+# y placement from the bottom, band by band: a channel, the odd row, two channels, the even row, a channel.
+# The first band is made at least rise tall, so the capacitors over it stay clear of the resistor rows above
+proc ::sizer::layout::stack_rows {rows placed counts middle rise} {
+    variable track_pitch
     set heights {}
-    foreach row {1 2} {
-        set height 0.0
-        foreach unit $placed {
-            if {[dict get $unit row] != $row} { continue }
-            lassign [dict get $unit outline] x1 y1 x2 y2
-            set height [expr {max($height, $y2 - $y1)}]
+    foreach row [dict keys $rows] { dict set heights $row 0.0 }
+    foreach unit $placed {
+        lassign [dict get $unit outline] x1 y1 x2 y2
+        set row [dict get $unit row]
+        dict set heights $row [expr {max([dict get $heights $row], $y2 - $y1)}]
+    }
+
+    # steps of each band as kind and index, with their heights
+    set last [tcl::mathfunc::max {*}[dict keys $rows]]
+    set bands {}
+    for {set band 0} {2 * $band + 1 <= $last} {incr band} {
+        set channel [expr {4 * $band}]
+        set row [expr {2 * $band + 1}]
+        set steps [list channel $channel row $row channel [expr {$channel + 1}]]
+        if {$row + 1 <= $last} {
+            lappend steps channel [expr {$channel + 2}] row [expr {$row + 1}] channel [expr {$channel + 3}]
         }
-        dict set heights $row $height
+        set sizes {}
+        foreach {kind index} $steps {
+            if {$kind eq "row"} {
+                lappend sizes [expr {[dict get $heights $index] + 1.2}]
+            } else {
+                set count [expr {[dict exists $counts $index] ? [dict get $counts $index] : 0}]
+                lappend sizes [expr {max(1, $count) * $track_pitch + 0.4}]
+            }
+        }
+        lappend bands $steps $sizes
     }
-    set channel_height {}
-    dict for {channel count} $counts {
-        dict set channel_height $channel [expr {max(1, $count) * $track_pitch + 0.4}]
+    lassign $bands steps sizes
+    set height [tcl::mathop::+ {*}$sizes]
+    if {$height < $rise} {
+        lset bands 1 end [expr {[lindex $sizes end] + $rise - $height}]
     }
-    set total [expr {[dict get $channel_height 0] + [dict get $heights 1] + [dict get $channel_height 1] + \
-        [dict get $channel_height 2] + [dict get $heights 2] + [dict get $channel_height 3] + 2.4}]
+    set total 0.0
+    foreach {steps sizes} $bands {
+        set total [expr {$total + [tcl::mathop::+ {*}$sizes]}]
+    }
+
     set bottom [snap [expr {$middle - $total / 2.0}]]
     set y $bottom
-    set edge [dict create 0 [expr {$y + [dict get $channel_height 0]}] ]
-    set row_base(1) [expr {$y + [dict get $channel_height 0] + 0.6}]
-    set y [expr {$row_base(1) + [dict get $heights 1] + 0.6}]
-    dict set edge 1 $y
-    set y [expr {$y + [dict get $channel_height 1] + [dict get $channel_height 2]}]
-    dict set edge 2 $y
-    set row_base(2) [expr {$y + 0.6}]
-    set y [expr {$row_base(2) + [dict get $heights 2] + 0.6}]
-    dict set edge 3 $y
-    set top [expr {$y + [dict get $channel_height 3]}]
+    set edges {}
+    set bases {}
+    foreach {steps sizes} $bands {
+        foreach {kind index} $steps size $sizes {
+            if {$kind eq "row"} {
+                dict set bases $index [expr {$y + 0.6}]
+            } else {
+                dict set edges $index [expr {$index % 2 ? $y : $y + $size}]
+            }
+            set y [expr {$y + $size}]
+        }
+    }
+    return [dict create bottom $bottom top $y edges $edges bases $bases]
+}
 
-    # track y: slot 0 next to its row
-    set track_rects {}
+# slot 0 next to its row
+proc ::sizer::layout::track_rects {tracks edges} {
+    variable track_width
+    variable track_pitch
+    set rects {}
     dict for {key track} $tracks {
         lassign [split $key ,] channel net
         lassign $track slot a b
+        set edge [dict get $edges $channel]
         set offset [expr {0.2 + $slot * $track_pitch}]
-        switch -- $channel {
-            0 { set y2 [expr {[dict get $edge 0] - $offset}] ; set y1 [expr {$y2 - $track_width}] }
-            1 { set y1 [expr {[dict get $edge 1] + $offset}] ; set y2 [expr {$y1 + $track_width}] }
-            2 { set y2 [expr {[dict get $edge 2] - $offset}] ; set y1 [expr {$y2 - $track_width}] }
-            3 { set y1 [expr {[dict get $edge 3] + $offset}] ; set y2 [expr {$y1 + $track_width}] }
+        if {$channel % 2} {
+            set y1 [expr {$edge + $offset}]
+            set y2 [expr {$y1 + $track_width}]
+        } else {
+            set y2 [expr {$edge - $offset}]
+            set y1 [expr {$y2 - $track_width}]
         }
-        dict set track_rects $key [list $a $y1 $b $y2]
+        dict set rects $key [list $a $y1 $b $y2]
     }
+    return $rects
+}
 
+proc ::sizer::layout::draw_units {placed bases} {
     emit ""
     emit "# core_bias"
     set wells {}
     set framed {}
     foreach unit $placed {
         set row [dict get $unit row]
+        set odd [expr {$row % 2}]
+        set base [dict get $bases $row]
         lassign [dict get $unit outline] x1 y1 x2 y2
-        if {$row == 1} {
-            set frame [dict create origin [list [dict get $unit ux] [expr {$row_base(1) - $y1}]] orientation R0]
+        if {$odd} {
+            set frame [dict create origin [list [dict get $unit ux] [expr {$base - $y1}]] orientation R0]
         } else {
-            set frame [dict create origin [list [dict get $unit ux] [expr {$row_base(2) + $y2}]] orientation v]
+            set frame [dict create origin [list [dict get $unit ux] [expr {$base + $y2}]] orientation v]
         }
         lassign [dict get $frame origin] fx fy
         if {[dict get $unit model] eq "rppd"} {
             lassign [dict get $unit size] w l
             lassign [place_rect $frame [list 0 0 $l $w]] bx1 by1 bx2 by2
             emit "# [dict get $unit name] body [format {%.3f %.3f %.3f %.3f} $bx1 $by1 $bx2 $by2] um, clear of metal"
-            set shift [expr {$row == 1 ? $w : 0.0}]
-            place [dict get $unit kind] [dict get $unit name] [list $fx [expr {$fy + ($row == 1 ? $shift : -$shift)}]] 90
+            place [dict get $unit kind] [dict get $unit name] [list $fx [expr {$odd ? $fy + $w : $fy}]] 90
         } else {
             place [dict get $unit kind] [dict get $unit name] [list $fx $fy] [dict get $frame orientation]
         }
@@ -936,28 +1016,28 @@ proc ::sizer::layout::draw_bias {rows capacitors left middle} {
             paint $layer [place_rect $frame $rect]
         }
         if {[dict exists $unit well]} {
-            dict lappend wells [dict get $unit well] [place_rect $frame [dict get $unit outline]]
+            dict lappend wells $row,[dict get $unit well] [place_rect $frame [dict get $unit outline]]
         }
         dict set unit frame $frame
         lappend framed $unit
     }
-    set placed $framed
-    dict for {net rects} $wells {
+    dict for {key rects} $wells {
         paint nwell [union {*}$rects]
     }
+    return $framed
+}
 
+proc ::sizer::layout::draw_routes {placed track_rects jumpers seen} {
     emit ""
     emit "# core_bias stubs and tracks"
     dict for {key rect} $track_rects {
         paint metal3 $rect
     }
     foreach unit $placed {
-        set row [dict get $unit row]
         foreach pin [dict get $unit pins] {
-            set channel [dict get {1,in 0 1,out 1 2,out 2 2,in 3} $row,[dict get $pin role]]
-            set net [dict get $pin net]
+            set channel [pin_channel [dict get $unit row] [dict get $pin role]]
             lassign [place_rect [dict get $unit frame] [dict get $pin rect]] px1 py1 px2 py2
-            lassign [dict get $track_rects $channel,$net] tx1 ty1 tx2 ty2
+            lassign [dict get $track_rects $channel,[dict get $pin net]] tx1 ty1 tx2 ty2
             paint metal2 [list $px1 [expr {min($py1, $ty1)}] $px2 [expr {max($py2, $ty2)}]]
             set cx [expr {($px1 + $px2) / 2.0}]
             set cy [expr {($ty1 + $ty2) / 2.0}]
@@ -977,7 +1057,9 @@ proc ::sizer::layout::draw_bias {rows capacitors left middle} {
         }
         paint metal2 [list [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]]
     }
+}
 
+proc ::sizer::layout::draw_tap_bar {track_rects left bottom top} {
     emit ""
     emit "# substrate tap bar, VSS"
     set bar [list $left [expr {$bottom + 0.2}] [expr {$left + 0.6}] [expr {$top - 0.2}]]
@@ -994,16 +1076,19 @@ proc ::sizer::layout::draw_bias {rows capacitors left middle} {
         paint via1 [list [expr {$left + 0.2}] [expr {$cy - 0.1}] [expr {$left + 0.4}] [expr {$cy + 0.1}]]
         paint via2 [list [expr {$left + 0.2}] [expr {$cy - 0.1}] [expr {$left + 0.4}] [expr {$cy + 0.1}]]
     }
+    return $bar
+}
 
+# each plate reaches its track through metal4; returns the capacitors' outline
+proc ::sizer::layout::draw_capacitors {capacitors links track_rects bottom} {
     emit ""
     emit "# capacitors"
-    foreach capacitor $placed_capacitors {
+    set outline {}
+    foreach capacitor $capacitors {
         lassign [dict get $capacitor size] w l
         set x [dict get $capacitor x]
         set y [expr {$bottom + 1.2}]
         place [dict get $capacitor kind] [dict get $capacitor name] [list $x $y] R0
-        set plate_bottom [expr {$y - 0.6}]
-        set plate_top [expr {$y + $l + 0.6}]
         foreach link $links {
             lassign $link name plate net channel lx
             if {$name ne [dict get $capacitor name]} { continue }
@@ -1021,12 +1106,63 @@ proc ::sizer::layout::draw_bias {rows capacitors left middle} {
             paint via4 [list [expr {$lx - 0.1}] [expr {$vy - 0.1}] [expr {$lx + 0.1}] [expr {$vy + 0.1}]]
             paint via3 [list [expr {$lx - 0.1}] [expr {$ty - 0.1}] [expr {$lx + 0.1}] [expr {$ty + 0.1}]]
         }
-        set right [expr {max($right, $x + $w + 0.6)}]
-        set top [expr {max($top, $y + $l + 0.6)}]
+        lappend outline [list [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]]
     }
-    set right [expr {max($right, $jumper_x + 0.6)}]
+    return $outline
+}
 
-    return [dict create outline [list $left $bottom $right $top] tracks $track_rects placed $placed bar $bar]
+# rows of units in bands with a channel of metal3 tracks on each side of a row, jumpers at the right,
+# capacitors over the device rows of the first band
+proc ::sizer::layout::draw_bias {rows capacitors left middle} {
+    variable track_pitch
+    set start [expr {$left + 2.0}]
+    lassign [place_columns $rows $start] placed right
+    set channels [channel_pins $placed]
+
+    # nets in more than one channel meet on a jumper; VSS meets on the tap bar at the left
+    set seen {}
+    foreach channel [lsort -integer [dict keys $channels]] {
+        foreach pin [dict get $channels $channel] {
+            set net [lindex $pin 0]
+            if {![dict exists $seen $net] || $channel ni [dict get $seen $net]} {
+                dict lappend seen $net $channel
+            }
+        }
+    }
+    set plates [capacitor_channels $capacitors $seen]
+    foreach {key plate} $plates {
+        lassign $plate net channel
+        if {$channel ni [dict get $seen $net]} { dict lappend seen $net $channel }
+    }
+    set jumpers {}
+    set jumper_x [expr {$right + 1.0}]
+    foreach net [lsort [dict keys $seen]] {
+        if {$net ne "VSS" && [llength [dict get $seen $net]] > 1} {
+            dict set jumpers $net $jumper_x
+            set jumper_x [expr {$jumper_x + $track_pitch}]
+        }
+    }
+
+    lassign [place_capacitors $capacitors $plates $jumper_x $start] capacitors links reach
+    lassign [pack_tracks $channels $jumpers $reach $left] tracks counts
+
+    set rise 0.0
+    foreach capacitor $capacitors {
+        set rise [expr {max($rise, [lindex [dict get $capacitor size] 1] + 1.8)}]
+    }
+    set levels [stack_rows $rows $placed $counts $middle $rise]
+    set bottom [dict get $levels bottom]
+    set top [dict get $levels top]
+    set track_rects [track_rects $tracks [dict get $levels edges]]
+
+    set placed [draw_units $placed [dict get $levels bases]]
+    draw_routes $placed $track_rects $jumpers $seen
+    set bar [draw_tap_bar $track_rects $left $bottom $top]
+    set outline [list $left $bottom [expr {max($right, $jumper_x + 0.6)}] $top]
+    foreach rect [draw_capacitors $capacitors $links $track_rects $bottom] {
+        set outline [union $outline $rect]
+    }
+    return [dict create outline $outline tracks $track_rects placed $placed bar $bar]
 }
 
 proc ::sizer::layout::pcell_script {kinds} {
@@ -1146,7 +1282,7 @@ proc ::sizer::layout::writer {sizes} {
 
     set lines {}
     set kinds [list [npn_kind $nx] npn13G2 [dict create Nx $nx] [npn_landings $nx]]
-    foreach unit [concat [dict get $rows 1] [dict get $rows 2] $capacitors] {
+    foreach unit [concat {*}[dict values $rows] $capacitors] {
         if {[dict get $unit kind] ni $kinds} {
             lappend kinds [dict get $unit kind] [dict get $unit pcell] [dict get $unit parameters] [dict get $unit landings]
         }

@@ -291,6 +291,132 @@ test layout-body-2 {the body check finds metal drawn across a body} -body {
     covering "box values 0.000um 0.000um 10.000um 0.500um\npaint metal1" {2 0 8 0.5}
 } -result {metal1 {0.000 0.000 10.000 0.500}}
 
+# generator rows
+
+proc bias_rows {sizes} {
+    set devices [::sizer::layout::parse_bias [::sizer::layout::bias_netlist $sizes]]
+    return [lindex [::sizer::layout::bias_units $devices] 0]
+}
+
+proc resistor_units {args} {
+    set units {}
+    foreach {name length} $args {
+        lappend units [dict create name $name model rppd outline [list -0.61 -0.2 [expr {$length - 0.61}] 0.7]]
+    }
+    return $units
+}
+
+proc names_by_row {rows} {
+    set result {}
+    foreach row $rows {
+        lappend result [lmap unit $row {dict get $unit name}]
+    }
+    return $result
+}
+
+test layout-rows-1 {every rppd of the generator is in a row above the device rows, and nothing else is} -body {
+    set misplaced {}
+    dict for {row units} [bias_rows $sizes] {
+        foreach unit $units {
+            if {([dict get $unit model] eq "rppd") != ($row > 2)} { lappend misplaced $row [dict get $unit name] }
+        }
+    }
+    set misplaced
+} -result {}
+
+test layout-rows-2 {the resistors take three rows, with the segments of R2 in pairs} -body {
+    set rows [bias_rows $sizes]
+    names_by_row [lmap row [lsort -integer [dict keys $rows]] {
+        if {$row < 3} { continue }
+        dict get $rows $row
+    }]
+} -result {{XRS XRZ XR1} {XR2_1 XR2_2} {XR2_3 XR2_4}}
+
+test layout-rows-3 {two resistors a tenth longer than the widest device row share a row} -body {
+    names_by_row [::sizer::layout::resistor_rows [resistor_units RA 54.2 RB 54.2] 100.0]
+} -result {{RA RB}}
+
+test layout-rows-4 {two resistors 0.1 um past that length take a row each} -body {
+    names_by_row [::sizer::layout::resistor_rows [resistor_units RA 54.25 RB 54.25] 100.0]
+} -result {RA RB}
+
+test layout-rows-5 {a resistor longer than the widest device row gets a row of its own, longest first} -body {
+    names_by_row [::sizer::layout::resistor_rows [resistor_units RS 10 RL 60] 20.0]
+} -result {RL RS}
+
+test layout-rows-6 {no resistors give no rows} -body {
+    ::sizer::layout::resistor_rows {} 100.0
+} -result {}
+
+test layout-channels-1 {each row's pins go to the channels on its two sides, four channels a band} -body {
+    set result {}
+    foreach row {1 2 3 4} {
+        lappend result [::sizer::layout::pin_channel $row in] [::sizer::layout::pin_channel $row out]
+    }
+    set result
+} -result {0 1 3 2 4 5 7 6}
+
+# capacitors against resistor bodies
+
+proc capacitor_rects {script} {
+    set rects {}
+    foreach {match name w l x y} [regexp -all -inline {getcell (cmim_w(\S+)_l(\S+)) child 0um 0um parent (\S+)um (\S+)um} $script] {
+        lassign [list [string map {p .} $w] [string map {p .} $l]] w l
+        lappend rects [list [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]]
+    }
+    return $rects
+}
+
+proc covered_bodies {script} {
+    set found {}
+    set rects [capacitor_rects $script]
+    if {![llength $rects]} { return "no capacitor placed" }
+    foreach {match name body} [regexp -all -inline -line {^\s*# (\S+) body (\S+ \S+ \S+ \S+) um} $script] {
+        lassign $body bx1 by1 bx2 by2
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 < $bx2 && $x2 > $bx1 && $y1 < $by2 && $y2 > $by1} { lappend found $name }
+        }
+    }
+    return $found
+}
+
+test layout-caps-1 {no capacitor covers an rppd body} -body {
+    covered_bodies [magic_script $sizes]
+} -result {}
+
+test layout-caps-2 {a decoupling capacitor taller than the device rows still clears every rppd body} -body {
+    covered_bodies [magic_script [with_size $sizes bias_decap_side_um 60]]
+} -result {}
+
+test layout-caps-3 {so does a Miller capacitor taller than the device rows} -body {
+    covered_bodies [magic_script [with_size $sizes bias_comp_side_um 60]]
+} -result {}
+
+test layout-caps-4 {the cover check finds a capacitor over a body} -body {
+    covered_bodies "# XR1 body 10.000 5.000 20.000 5.500 um, clear of metal\ngetcell cmim_w25_l25 child 0um 0um parent 0.000um 0.000um"
+} -result {XR1}
+
+# PCell kinds
+
+proc unwritten_kinds {script pcells} {
+    set missing {}
+    foreach {match kind} [regexp -all -inline {getcell (\S+)} $script] {
+        if {[string first "(\"$kind\"," $pcells] < 0} { lappend missing $kind }
+    }
+    return [lsort -unique $missing]
+}
+
+test layout-kinds-1 {every cell the Magic script places is one the PCell step writes} -body {
+    set outputs [::sizer::layout::writer $sizes]
+    unwritten_kinds [dict get $outputs layout/ring_mixer.tcl] [dict get $outputs layout/pcells.py]
+} -result {}
+
+test layout-kinds-2 {the kinds check finds a placed cell that the PCell step leaves out} -body {
+    unwritten_kinds "getcell rppd_w0p5_l60 90 child 0um 0um parent 1um 1um" \
+        "    (\"rppd_w0p5_l50\", \"rppd\", {\"w\": \"0.5u\", \"l\": \"50u\"},"
+} -result {rppd_w0p5_l60}
+
 # wells
 
 test layout-wells-1 {pmos bodies on two nets get two separate wells} -body {
