@@ -2,7 +2,7 @@ conv bench of ring_mixer
 * made by bin/sizer views spec/ring_mixer.sizes
 
 .param port_ohm=50 if_emf=0.02 lo_amp=0.2
-.param step_ps=0.98 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_passes=16 vbias_band_mv=1
+.param step_ps=0.98 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_passes=16 vbias_band_mv=1 tap_step_mv=1
 .csparam iso_min_db={iso_min_db}
 .csparam if_emf={if_emf}
 .csparam lo_amp={lo_amp}
@@ -12,12 +12,16 @@ conv bench of ring_mixer
 .csparam bias_tolerance_uv={bias_tolerance_uv}
 .csparam bias_passes={bias_passes}
 .csparam vbias_band_mv={vbias_band_mv}
+.csparam tap_step_mv={tap_step_mv}
 
 xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
 vdd vdd 0 {vdd}
 
 * ring load on the bias pin
+* The load carries the ring's swept mean current and its conductance about the
+* solved vbias, so the generator sees its real output pole.
 iload vbias 0 dc 0
+gload vbias 0 vbias 0 0
 
 * The nodeset starts each cold dc solution at the bias law's level. Without it
 * one tt mismatch sample in 40 failed to converge.
@@ -34,11 +38,13 @@ rif ifemf ifsource {port_ohm}
 xifbalun ifsource ifp ifm 0 balun
 
 * The LO centre tap copies vbias, so the ring's base current comes from the
-* bench and the pin carries only the quasi-static mean in iload. The kit's
-* npn13G2 adds a false base current in transients that would otherwise load
-* the current-limited generator.
+* bench and the pin carries only the quasi-static load in iload and gload.
+* The kit's npn13G2 adds a false base current in transients that would
+* otherwise load the current-limited generator. vtapstep moves the tap from
+* vbias in the sweeps that measure the ring's conductance.
 blo loemf 0 v = 2*{lo_amp}*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
-elotap lotap 0 vbias 0 1
+elotap lotapsource 0 vbias 0 1
+vtapstep lotap lotapsource dc 0
 xlobalun loemf lop lom lotap balun
 
 * RF port
@@ -145,14 +151,50 @@ while (pass lt bias_passes) & (converged eq 0)
 end
 set ring = "$&ring"
 
-* operating point under the mean load
+* ring conductance
+* Two more sweeps move the tap from vbias by the step either way, with the pin
+* still under the last pass's load, and g is the slope of the swept ring
+* current against the mean tap voltage. The pin is then loaded by I0 - g v0
+* in iload and g in gload, which carry the last pass's ring current I0 at its
+* vbias v0 with the ring's slope about it.
+setplot const
+let vbias_solved = vbias_now
+let ring_solved = ring
+let tap_step = tap_step_mv*1e-3
+
+alter vtapstep dc = tap_step
+dc vphase 0 $phase_last 1
+let tap_now = mean(v(lotap))
+let ring_now = -mean(i(elotap))
+set sweep = $curplot
+setplot const
+let tap_above = {$sweep}.tap_now
+let ring_above = {$sweep}.ring_now
+
+alter vtapstep dc = -tap_step
+dc vphase 0 $phase_last 1
+let tap_now = mean(v(lotap))
+let ring_now = -mean(i(elotap))
+set sweep = $curplot
+setplot const
+let tap_below = {$sweep}.tap_now
+let ring_below = {$sweep}.ring_now
+
+alter vtapstep dc = 0
+let conductance = (ring_above - ring_below)/(tap_above - tap_below)
+alter iload dc = ring_solved - conductance*vbias_solved
+alter gload gain = conductance
+echo "conv: ring conductance $&conductance S about vbias $&vbias_solved V, from taps $&tap_step_mv mV either side"
+
+* operating point under the ring load
 * The sweep holds no frequency, so this supply current serves both channels.
-alter iload dc = $ring
 op
 let idd = -i(vdd)*1e6
 let vbias_op = v(vbias)
+let op_held = abs(vbias_op - vbias_solved) lt bias_tolerance_uv*1e-6
 set idd = "$&idd"
 set vbias_op = "$&vbias_op"
+set op_held = "$&op_held"
 echo "conv: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
 
 echo "conv: ch1 at LO 55 GHz, IF 17.125 GHz, RF 72.125 GHz"
@@ -219,6 +261,10 @@ echo "conv: ch2 window $samples_ch2 points, vbias drift $drift_ch2 mV, cg $&cg d
 set fault = 0
 if converged eq 0
   echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
+  set fault = 1
+end
+if $op_held = 0
+  echo "Error: conv: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
   set fault = 1
 end
 

@@ -12,6 +12,7 @@ namespace eval ::sizer {
 ::sizer::require bench_bias_tolerance_uv number 1 1000
 ::sizer::require bench_bias_passes integer 2 30
 ::sizer::require bench_vbias_band_mv number 0.01 50
+::sizer::require bench_tap_step_mv number 0.1 10
 
 # tone bin in the coherent window
 proc ::sizer::conv_bin {ghz} {
@@ -77,143 +78,9 @@ proc ::sizer::conv_channels {spec} {
     return $channels
 }
 
-proc ::sizer::conv_deck {sizes {spec ""}} {
-    variable if_dbm
-    variable period_ns
-    variable window_points
-
-    if {$spec eq ""} {
-        set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
-    }
-    set channels [conv_channels $spec]
-    set port_ohm [dict get $spec port_ohm]
-    set if_emf [format %.6g [expr {sqrt(8.0 * $port_ohm * 1e-3 * pow(10.0, $if_dbm / 10.0))}]]
-    set settings {}
-    foreach key {bench_step_ps bench_settle_ns bench_phase_points bench_bias_tolerance_uv bench_bias_passes bench_vbias_band_mv} {
-        lappend settings "[string range $key 6 end]=[value $sizes $key]"
-    }
-
-    set channel_blocks {}
-    set checks {}
-    foreach {name channel} $channels {
-        append channel_blocks [conv_channel $name $channel]
-        append checks [string map [list @name@ $name] {
-if $samples_@name@ ne $&points
-  echo "Error: conv: the @name@ window holds $samples_@name@ points, not $&points"
-  set fault = 1
-end
-if $overshoot_@name@ gt 1.25
-  echo "Error: conv: the refilled @name@ window peaks at $overshoot_@name@ times the simulated peak"
-  set fault = 1
-end
-if $frequency_error_@name@ gt 1e-4
-  echo "Error: conv: bin of the @name@ RF tone is off its frequency by $frequency_error_@name@"
-  set fault = 1
-end
-if $drift_@name@ gt $&vbias_band_mv
-  echo "Error: conv: vbias moved $drift_@name@ mV from its operating point in the @name@ window"
-  set fault = 1
-end
-}]
-    }
-
-    return [string map [list \
-        @made_by@ [made_by] \
-        @settings@ [join $settings " "] \
-        @port_ohm@ $port_ohm \
-        @if_emf@ $if_emf \
-        @lo_amp@ [dict get $spec lo_amp_v] \
-        @period@ ${period_ns}e-9 \
-        @vbias_guess@ [value $sizes law_vbias_v] \
-        @points@ $window_points \
-        @lo_ghz@ [dict get [lindex $channels 1] lo_ghz] \
-        @if_ghz@ [dict get [lindex $channels 1] if_ghz] \
-        @channels@ $channel_blocks \
-        @checks@ $checks] {conv bench of ring_mixer
-* @made_by@
-
-.param port_ohm=@port_ohm@ if_emf=@if_emf@ lo_amp=@lo_amp@
-.param @settings@
-.csparam iso_min_db={iso_min_db}
-.csparam if_emf={if_emf}
-.csparam lo_amp={lo_amp}
-.csparam step_ps={step_ps}
-.csparam settle_ns={settle_ns}
-.csparam phase_points={phase_points}
-.csparam bias_tolerance_uv={bias_tolerance_uv}
-.csparam bias_passes={bias_passes}
-.csparam vbias_band_mv={vbias_band_mv}
-
-xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
-vdd vdd 0 {vdd}
-
-* ring load on the bias pin
-iload vbias 0 dc 0
-
-* The nodeset starts each cold dc solution at the bias law's level. Without it
-* one tt mismatch sample in 40 failed to converge.
-.nodeset v(vbias)=@vbias_guess@
-
-* tone frequencies in GHz and the LO phase in steps of the sweep
-vlofrequency lofrequency 0 dc @lo_ghz@
-viffrequency iffrequency 0 dc @if_ghz@
-vphase phase 0 dc 0
-
-* IF port
-bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
-rif ifemf ifsource {port_ohm}
-xifbalun ifsource ifp ifm 0 balun
-
-* The LO centre tap copies vbias, so the ring's base current comes from the
-* bench and the pin carries only the quasi-static mean in iload. The kit's
-* npn13G2 adds a false base current in transients that would otherwise load
-* the current-limited generator.
-blo loemf 0 v = 2*{lo_amp}*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
-elotap lotap 0 vbias 0 1
-xlobalun loemf lop lom lotap balun
-
-* RF port
-rrf rfload 0 {port_ohm}
-xrfbalun rfload rfp rfm 0 balun
-
-* ideal 1:1 balun
-.subckt balun single plus minus tap
-eplus plus_source tap single 0 0.5
-vplus plus_source plus 0
-eminus minus_source tap single 0 -0.5
-vminus minus_source minus 0
-fplus single 0 vplus 0.5
-fminus single 0 vminus -0.5
-.ends
-
-.control
-set num_threads=1
-set specwindow=none
-
-* window
-* The window is refilled by cubic interpolation on a grid of its own, since
-* linearize interpolates linearly and reads an 85 GHz tone 0.2 dB low at a
-* 1 ps step. The run reaches four steps past each end of the window because
-* the interpolation fails at the ends of its data. A refilled peak above 1.25
-* times the largest simulated point marks a failed interpolation, which the
-* true waveform between time points cannot reach at this step.
-set polydegree=3
-let period = @period@
-let points = @points@
-let dt = period/points
-let tstop = settle_ns*1e-9 + period
-let tstart = tstop - (points - 1)*dt
-let tmax = step_ps*1e-12
-let phase_last = phase_points - 1
-set dt = "$&dt"
-let run_start = tstart - 4*tmax
-let run_stop = tstop + 4*tmax
-set run_start = "$&run_start"
-set run_stop = "$&run_stop"
-set tmax = "$&tmax"
-set phase_last = "$&phase_last"
-
-* quasi-static ring load
+# solution of the quasi-static ring load, in the control section
+proc ::sizer::conv_load {} {
+    return {* quasi-static ring load
 * The load is solved on a log scale, by substitution until the residual changes
 * sign and then by regula falsi with the Illinois step, because the ring current
 * is exponential in vbias and a generator past its current limit makes plain
@@ -275,21 +142,208 @@ while (pass lt bias_passes) & (converged eq 0)
   let pass = pass + 1
 end
 set ring = "$&ring"
+}
+}
 
-* operating point under the mean load
+# ring conductance about the solved load, and the pin's load made from it
+proc ::sizer::conv_conductance {} {
+    set sweeps {}
+    foreach side {above below} sign {{} -} {
+        append sweeps [string map [list @side@ $side @sign@ $sign] {alter vtapstep dc = @sign@tap_step
+dc vphase 0 $phase_last 1
+let tap_now = mean(v(lotap))
+let ring_now = -mean(i(elotap))
+set sweep = $curplot
+setplot const
+let tap_@side@ = {$sweep}.tap_now
+let ring_@side@ = {$sweep}.ring_now
+
+}]
+    }
+    return [string map [list @sweeps@ $sweeps] {* ring conductance
+* Two more sweeps move the tap from vbias by the step either way, with the pin
+* still under the last pass's load, and g is the slope of the swept ring
+* current against the mean tap voltage. The pin is then loaded by I0 - g v0
+* in iload and g in gload, which carry the last pass's ring current I0 at its
+* vbias v0 with the ring's slope about it.
+setplot const
+let vbias_solved = vbias_now
+let ring_solved = ring
+let tap_step = tap_step_mv*1e-3
+
+@sweeps@alter vtapstep dc = 0
+let conductance = (ring_above - ring_below)/(tap_above - tap_below)
+alter iload dc = ring_solved - conductance*vbias_solved
+alter gload gain = conductance
+echo "conv: ring conductance $&conductance S about vbias $&vbias_solved V, from taps $&tap_step_mv mV either side"
+}]
+}
+
+proc ::sizer::conv_deck {sizes {spec ""}} {
+    variable if_dbm
+    variable period_ns
+    variable window_points
+
+    if {$spec eq ""} {
+        set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
+    }
+    set channels [conv_channels $spec]
+    set port_ohm [dict get $spec port_ohm]
+    set if_emf [format %.6g [expr {sqrt(8.0 * $port_ohm * 1e-3 * pow(10.0, $if_dbm / 10.0))}]]
+    set settings {}
+    foreach key {bench_step_ps bench_settle_ns bench_phase_points bench_bias_tolerance_uv bench_bias_passes bench_vbias_band_mv bench_tap_step_mv} {
+        lappend settings "[string range $key 6 end]=[value $sizes $key]"
+    }
+
+    set channel_blocks {}
+    set checks {}
+    foreach {name channel} $channels {
+        append channel_blocks [conv_channel $name $channel]
+        append checks [string map [list @name@ $name] {
+if $samples_@name@ ne $&points
+  echo "Error: conv: the @name@ window holds $samples_@name@ points, not $&points"
+  set fault = 1
+end
+if $overshoot_@name@ gt 1.25
+  echo "Error: conv: the refilled @name@ window peaks at $overshoot_@name@ times the simulated peak"
+  set fault = 1
+end
+if $frequency_error_@name@ gt 1e-4
+  echo "Error: conv: bin of the @name@ RF tone is off its frequency by $frequency_error_@name@"
+  set fault = 1
+end
+if $drift_@name@ gt $&vbias_band_mv
+  echo "Error: conv: vbias moved $drift_@name@ mV from its operating point in the @name@ window"
+  set fault = 1
+end
+}]
+    }
+
+    return [string map [list \
+        @made_by@ [made_by] \
+        @settings@ [join $settings " "] \
+        @port_ohm@ $port_ohm \
+        @if_emf@ $if_emf \
+        @lo_amp@ [dict get $spec lo_amp_v] \
+        @period@ ${period_ns}e-9 \
+        @vbias_guess@ [value $sizes law_vbias_v] \
+        @points@ $window_points \
+        @lo_ghz@ [dict get [lindex $channels 1] lo_ghz] \
+        @if_ghz@ [dict get [lindex $channels 1] if_ghz] \
+        @load@ [conv_load] \
+        @conductance@ [conv_conductance] \
+        @channels@ $channel_blocks \
+        @checks@ $checks] {conv bench of ring_mixer
+* @made_by@
+
+.param port_ohm=@port_ohm@ if_emf=@if_emf@ lo_amp=@lo_amp@
+.param @settings@
+.csparam iso_min_db={iso_min_db}
+.csparam if_emf={if_emf}
+.csparam lo_amp={lo_amp}
+.csparam step_ps={step_ps}
+.csparam settle_ns={settle_ns}
+.csparam phase_points={phase_points}
+.csparam bias_tolerance_uv={bias_tolerance_uv}
+.csparam bias_passes={bias_passes}
+.csparam vbias_band_mv={vbias_band_mv}
+.csparam tap_step_mv={tap_step_mv}
+
+xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
+vdd vdd 0 {vdd}
+
+* ring load on the bias pin
+* The load carries the ring's swept mean current and its conductance about the
+* solved vbias, so the generator sees its real output pole.
+iload vbias 0 dc 0
+gload vbias 0 vbias 0 0
+
+* The nodeset starts each cold dc solution at the bias law's level. Without it
+* one tt mismatch sample in 40 failed to converge.
+.nodeset v(vbias)=@vbias_guess@
+
+* tone frequencies in GHz and the LO phase in steps of the sweep
+vlofrequency lofrequency 0 dc @lo_ghz@
+viffrequency iffrequency 0 dc @if_ghz@
+vphase phase 0 dc 0
+
+* IF port
+bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
+rif ifemf ifsource {port_ohm}
+xifbalun ifsource ifp ifm 0 balun
+
+* The LO centre tap copies vbias, so the ring's base current comes from the
+* bench and the pin carries only the quasi-static load in iload and gload.
+* The kit's npn13G2 adds a false base current in transients that would
+* otherwise load the current-limited generator. vtapstep moves the tap from
+* vbias in the sweeps that measure the ring's conductance.
+blo loemf 0 v = 2*{lo_amp}*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
+elotap lotapsource 0 vbias 0 1
+vtapstep lotap lotapsource dc 0
+xlobalun loemf lop lom lotap balun
+
+* RF port
+rrf rfload 0 {port_ohm}
+xrfbalun rfload rfp rfm 0 balun
+
+* ideal 1:1 balun
+.subckt balun single plus minus tap
+eplus plus_source tap single 0 0.5
+vplus plus_source plus 0
+eminus minus_source tap single 0 -0.5
+vminus minus_source minus 0
+fplus single 0 vplus 0.5
+fminus single 0 vminus -0.5
+.ends
+
+.control
+set num_threads=1
+set specwindow=none
+
+* window
+* The window is refilled by cubic interpolation on a grid of its own, since
+* linearize interpolates linearly and reads an 85 GHz tone 0.2 dB low at a
+* 1 ps step. The run reaches four steps past each end of the window because
+* the interpolation fails at the ends of its data. A refilled peak above 1.25
+* times the largest simulated point marks a failed interpolation, which the
+* true waveform between time points cannot reach at this step.
+set polydegree=3
+let period = @period@
+let points = @points@
+let dt = period/points
+let tstop = settle_ns*1e-9 + period
+let tstart = tstop - (points - 1)*dt
+let tmax = step_ps*1e-12
+let phase_last = phase_points - 1
+set dt = "$&dt"
+let run_start = tstart - 4*tmax
+let run_stop = tstop + 4*tmax
+set run_start = "$&run_start"
+set run_stop = "$&run_stop"
+set tmax = "$&tmax"
+set phase_last = "$&phase_last"
+
+@load@
+@conductance@
+* operating point under the ring load
 * The sweep holds no frequency, so this supply current serves both channels.
-alter iload dc = $ring
 op
 let idd = -i(vdd)*1e6
 let vbias_op = v(vbias)
+let op_held = abs(vbias_op - vbias_solved) lt bias_tolerance_uv*1e-6
 set idd = "$&idd"
 set vbias_op = "$&vbias_op"
+set op_held = "$&op_held"
 echo "conv: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
 @channels@
 * checks
 set fault = 0
 if converged eq 0
   echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
+  set fault = 1
+end
+if $op_held = 0
+  echo "Error: conv: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
   set fault = 1
 end
 @checks@

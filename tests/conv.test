@@ -99,6 +99,43 @@ test conv-supply-multiplier {the bias loop settles the multiplier's divider} -bo
     near [dict get $figures idd_ua] [expr {(1.2 - 0.6 / 1.1) / 10e3 * 1e6}] 0.01
 } -result 1
 
+# ring conductance printed by a run, in S
+proc conductance {output} {
+    if {![regexp {conv: ring conductance (\S+) S about vbias} $output -> value]} {
+        error "the run printed no ring conductance"
+    }
+    return $value
+}
+
+# Each LO pin of the multiplier is 100k to VSS, so the tap draws 2 v / 100k and g is 20 uS.
+test conv-conductance-multiplier {the ring conductance read by the bench is the hand-calculated 20 uS} -body {
+    set value [conductance [conv_run conductance_multiplier [file join $cases multiplier.spice]]]
+    puts "multiplier: ring conductance $value S against 2e-05 S"
+    near $value 20e-6 0.1e-6
+} -result 1
+
+# The linearised load puts the multiplier's vbias back at the solved point. Under
+# 20 uS and the divider's 5k the pin has 220 uS to VSS, so an extra 9.9 nA or
+# 12.1 nA in iload moves it 45 or 55 uV, either side of the 50 uV tolerance.
+proc offset_load {extra} {
+    global deck
+    set from "alter iload dc = ring_solved - conductance*vbias_solved\n"
+    set broken [string map [list $from "alter iload dc = ring_solved - conductance*vbias_solved + $extra\n"] $deck]
+    if {$broken eq $deck} { error "the deck has no linearised load to offset" }
+    return $broken
+}
+
+test conv-op-held-inside {an operating point 45 uV from the solved vbias passes} -body {
+    set output [conv_run op_held_inside [file join $cases multiplier.spice] {} [offset_load 9.9e-9]]
+    regexp {conv: operating point vbias (\S+) V} $output -> vbias
+    puts "op held inside: vbias $vbias V against 0.6 / 1.1 - 45 uV"
+    list [near $vbias [expr {0.6 / 1.1 - 45e-6}] 2e-6] [dict size [::sizer::conv_read $output]]
+} -result {1 6}
+
+test conv-op-held-past {an operating point 55 uV from the solved vbias fails the run} -body {
+    conv_figures op_held_past [file join $cases multiplier.spice] {} [offset_load 12.1e-9]
+} -returnCodes error -match glob -result {*vbias under the linearised ring load is off the solved*}
+
 # 20 uA into 30k loaded by 2 vbias / 10k gives vbias = 0.6 / 7 = 85.714 mV.
 test conv-bias-limited {the bias loop settles where plain substitution diverges} -body {
     set output [conv_run bias_limited [file join $cases multiplier_limited.spice]]
