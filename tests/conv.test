@@ -48,6 +48,14 @@ proc shared_figures {name circuit {parameters {}}} {
     return $shared($name)
 }
 
+proc shared_output {name circuit} {
+    global shared_outputs
+    if {![info exists shared_outputs($name)]} {
+        set shared_outputs($name) [conv_run $name $circuit]
+    }
+    return $shared_outputs($name)
+}
+
 proc db {value} { return [expr {20.0 * log10($value)}] }
 
 proc near {value expected tolerance} {
@@ -107,6 +115,18 @@ proc conductance {output} {
     return $value
 }
 
+# drift of vbias in each channel's window, in mV
+proc drifts {output} {
+    set found {}
+    foreach channel {ch1 ch2} {
+        if {![regexp "conv: $channel window \\d+ points, vbias drift (\\S+) mV" $output -> value]} {
+            error "the run printed no vbias drift for $channel"
+        }
+        lappend found $value
+    }
+    return $found
+}
+
 # Each LO pin of the multiplier is 100k to VSS, so the tap draws 2 v / 100k and g is 20 uS.
 test conv-conductance-multiplier {the ring conductance read by the bench is the hand-calculated 20 uS} -body {
     set value [conductance [conv_run conductance_multiplier [file join $cases multiplier.spice]]]
@@ -147,6 +167,64 @@ test conv-bias-limited {the bias loop settles where plain substitution diverges}
 test conv-bias-unconverged {a bias loop that runs out of passes fails the run} -body {
     conv_figures bias_unconverged [file join $cases multiplier_limited.spice] bias_passes=2
 } -returnCodes error -match glob -result {*vbias still moved more than*}
+
+# Drift of vbias at the start of the window in the band cases, in mV. The 4 uA
+# step of the LO coupling meets a loop of a 10 uS integrator into Ci and a 1 mS
+# pass into 100 fF and the ring's 1 mS, with poles at the roots of
+# s^2 + (1m / 100f) s + 10u x 1m / (Ci x 100f), and the 4 uA ripple at twice
+# the LO adds 4 uA / |1m + j 2w 100f|.
+proc band_drift {integrator_farad lo_ghz} {
+    global sizes
+    set a [expr {1e-3 / 100e-15}]
+    set b [expr {10e-6 * 1e-3 / ($integrator_farad * 100e-15)}]
+    set root [expr {sqrt($a * $a - 4.0 * $b)}]
+    set dominant [expr {(-$a + $root) / 2.0}]
+    set second [expr {(-$a - $root) / 2.0}]
+    set start [expr {([::sizer::value $sizes bench_settle_ns] + 8.0 / 32768) * 1e-9 - 4 * [::sizer::value $sizes bench_step_ps] * 1e-12}]
+    set step [expr {4e-6 / 100e-15 * (exp($dominant * $start) - exp($second * $start)) / ($dominant - $second)}]
+    set ripple [expr {4e-6 / hypot(1e-3, 4 * acos(-1) * $lo_ghz * 1e9 * 100e-15)}]
+    return [expr {($step + $ripple) * 1e3}]
+}
+
+foreach {kind integrator} {slow 1.6e-12 fast 5e-15} {
+    test conv-band-$kind "the $kind band case reads its hand-calculated drift and conductance" -body {
+        set output [shared_output band_$kind [file join $cases band_$kind.spice]]
+        set result [list [near [conductance $output] 1e-3 1e-6]]
+        foreach read [drifts $output] ghz {55 65} {
+            set expected [band_drift $integrator $ghz]
+            puts "band $kind at LO $ghz GHz: drift $read mV against $expected mV"
+            lappend result [near $read $expected [expr {0.03 * $expected}]]
+        }
+        set result
+    } -result {1 1 1}
+}
+
+test conv-band-slow-fails {the slow band case fails the band check} -body {
+    ::sizer::conv_read [shared_output band_slow [file join $cases band_slow.spice]]
+} -returnCodes error -match glob -result {*vbias moved * mV from its operating point in the ch1 window*}
+
+test conv-band-fast-passes {the fast band case passes the band check} -body {
+    dict size [::sizer::conv_read [shared_output band_fast [file join $cases band_fast.spice]]]
+} -result 6
+
+# Just above the slow case's larger drift its run passes, and with the band
+# between its two channels' drifts only the channel above the band fails.
+test conv-band-above {a band just above both drifts passes the slow case} -body {
+    set read [drifts [shared_output band_slow [file join $cases band_slow.spice]]]
+    set band [expr {max([lindex $read 0], [lindex $read 1]) + 0.005}]
+    dict size [conv_figures band_above [file join $cases band_slow.spice] vbias_band_mv=$band]
+} -result 6
+
+test conv-band-between {a band between the two drifts fails only the channel above it} -body {
+    set read [drifts [shared_output band_slow [file join $cases band_slow.spice]]]
+    if {[lindex $read 0] == [lindex $read 1]} { error "the two drifts are equal" }
+    set band [expr {([lindex $read 0] + [lindex $read 1]) / 2.0}]
+    set output [conv_run band_between [file join $cases band_slow.spice] vbias_band_mv=$band]
+    set higher [expr {[lindex $read 0] > [lindex $read 1] ? "ch1" : "ch2"}]
+    set lower [expr {$higher eq "ch1" ? "ch2" : "ch1"}]
+    list [regexp "Error: conv: vbias moved \\S+ mV from its operating point in the $higher window" $output] \
+        [regexp "Error: conv: vbias moved \\S+ mV from its operating point in the $lower window" $output]
+} -result {1 0}
 
 foreach kind {highpass lowpass} {
     test conv-isolation-$kind "a $kind LO leak reads its hand-calculated isolation" -body {
