@@ -278,6 +278,15 @@ test conv-refill-ends {a refill that fails at the end of the data fails the run}
     conv_figures refill_ends [file join $cases ring_ideal_bias.spice] settle_ns=9 $broken
 } -returnCodes error -match glob -result {*refilled ch2 window peaks*}
 
+# With the run starting 40 steps inside the window, the refill extrapolates over
+# its first 40 ps, which the multiplier case reads as peaks hundreds of times
+# over the simulated ones.
+test conv-refill-start {a refill that extrapolates before the data fails the run} -body {
+    set broken [string map {"tstart - 4*tmax" "tstart + 40*tmax"} $deck]
+    if {$broken eq $deck} { error "the deck has no start margin to move" }
+    conv_figures refill_start [file join $cases multiplier.spice] {} $broken
+} -returnCodes error -match glob -result {*refilled ch1 window peaks*}
+
 # reading of printed lines
 set good {cg_ch1_db = -6.02e+00
 cg_ch2_db = -6.03e+00
