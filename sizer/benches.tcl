@@ -367,9 +367,8 @@ proc ::sizer::spice_run {folder deck} {
     return $output
 }
 
-# figures of a conv run, stopped by an error line or by a missing or unreadable figure
-proc ::sizer::conv_read {output {where "conv run"}} {
-    variable conv_figures
+# named figures of a bench run, stopped by an error line or by a missing or unreadable figure
+proc ::sizer::bench_read {output names where} {
     set error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\M|error:)|simulation\(s\) aborted|Timestep too small|no such (vector|variable|command)|is not a valid .* line|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit}
     set figures [dict create]
     foreach line [split $output \n] {
@@ -377,7 +376,7 @@ proc ::sizer::conv_read {output {where "conv run"}} {
             fail "$where: ngspice reported '[string trim $line]'"
         }
         if {![regexp {^\s*(?:[a-z]+[0-9]*\.)?([A-Za-z_]\w*)\s*=\s*(.*)$} $line -> name text]} { continue }
-        if {$name ni $conv_figures} { continue }
+        if {$name ni $names} { continue }
         set text [string trim $text]
         if {![string is double -strict $text] || [catch {expr {double($text)}} number] || abs($number) > 1e300} {
             fail "$where: line '[string trim $line]' holds no number"
@@ -387,11 +386,17 @@ proc ::sizer::conv_read {output {where "conv run"}} {
         }
         dict set figures $name $number
     }
-    foreach name $conv_figures {
+    foreach name $names {
         if {![dict exists $figures $name]} {
             fail "$where: no value for $name"
         }
     }
+    return $figures
+}
+
+proc ::sizer::conv_read {output {where "conv run"}} {
+    variable conv_figures
+    set figures [bench_read $output $conv_figures $where]
     if {[dict get $figures iso_ok] ni {0.0 1.0}} {
         fail "$where: iso_ok is [dict get $figures iso_ok], not 0 or 1"
     }

@@ -177,8 +177,8 @@ proc ::sizer::cells::ring_mixer {} {
     } \n]
 }
 
-# quasi-static ring load for the bias bench, one device per LO phase
-proc ::sizer::cells::ring_load {sizes phases} {
+# quasi-static ring load, one device per LO phase, at an LO amplitude given as an expression
+proc ::sizer::cells::ring_load {sizes phases {amplitude lo_amp}} {
     set nx [value $sizes ring_nx]
     set geometry "le=[um [value $sizes ring_le_um]] we=[um [value $sizes ring_we_um]]"
     set weight [expr {4 * [value $sizes ring_parallel]}]
@@ -186,7 +186,7 @@ proc ::sizer::cells::ring_load {sizes phases} {
     set sum {}
     for {set k 0} {$k < $phases} {incr k} {
         set offset [format %.9f [expr {cos(($k + 0.5) * acos(-1) / $phases)}]]
-        lappend lines "Bphase$k base$k 0 v = v(VBIAS) + lo_amp*$offset"
+        lappend lines "Bphase$k base$k 0 v = v(VBIAS) + $amplitude*$offset"
         lappend lines "Vphase$k base$k junction$k 0"
         lappend lines "Xphase$k 0 junction$k 0 0 npn13G2 Nx=$nx $geometry"
         lappend sum "i(Vphase$k)"
