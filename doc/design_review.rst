@@ -1,9 +1,11 @@
 Design review table
 ===================
 
-The plan of the ring mixer was read twice before the first block was built, and each finding is listed here with its failing case, its severity, the fix now in the design and the test or run that covers it.
+The plan of the ring mixer was read twice before the first block was built, and the first block was read again once it had landed.
+Each finding is listed here with its failing case, its severity, the fix now in the design and the test or run that covers it.
 Where the covering test belongs to a later step, the row of signoff/pending that stands for it is named.
-Findings 1 to 9 come from the first review of the plan and findings 10 to 13 from the second.
+Rows 1 to 9 come from the first review of the plan and rows 10 to 13 from the second.
+Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
 
 .. list-table::
    :header-rows: 1
@@ -67,15 +69,50 @@ Findings 1 to 9 come from the first review of the plan and findings 10 to 13 fro
    * - 11
      - The model's false base current loads the current-limited generator in every RF bench.
      - high
-     - In conv the LO balun centre tap is a bench VCVS that copies VBIAS, and the VBIAS pin carries a DC load equal to the ring's quasi-static mean base current.
-     - The case held on the first block. With the centre tap tied to VBIAS (tests/cases/review/lo_tap_tied.sp, tt) VBIAS averaged 0.609 V over the window at a 0.98 ps step and 0.592 V at 0.49 ps, against 0.682 V settled. The tests conv-bias-limited and conv-bias-unconverged cover the fix, and conv at every corner and mismatch sample fails a run whose load does not converge.
+     - In conv the LO balun centre tap is a bench VCVS that copies VBIAS, and the VBIAS pin carries the ring's quasi-static mean base current together with its small-signal conductance at the solved operating point, so the generator sees its real output pole.
+     - The case held on the first block. With the centre tap tied to VBIAS (tests/cases/review/lo_tap_tied.sp, tt) VBIAS averaged 0.609 V over the window at a 0.98 ps step and 0.592 V at 0.49 ps, against 0.682 V settled. The tests conv-bias-limited and conv-bias-unconverged cover the load solution, conv-conductance-multiplier holds the conductance reading at a hand-calculated 20 uS, and conv at every corner and mismatch sample fails a run whose load does not converge. The band check in each conv window catches VBIAS leaving its operating point when something in the cell disturbs the generator while the RF runs and the loop is too slow to hold it. The stand-in pair in tests/cases/conv shows it (band_slow.spice moved 4.03 mV and failed, band_fast.spice 0.62 mV and passed). It cannot catch the ring's own base current, which the bench's tap carries, nor the settling after an LO start, since each transient starts at the solved point. In the sign-off run of this table's last change no conv window moved VBIAS by more than 0.008 mV.
    * - 12
      - The settling test accepts a bias loop that is still far from settled.
      - high
-     - Each transient starts from the operating point solved with the ring's mean base current as load, and a run fails if VBIAS leaves a 1 mV band in the window.
-     - The case held on the first block. In the same tied run VBIAS started at 0.688 V and was still falling through the window, from 0.637 V in its first ns to 0.595 V in its last, against 0.682 V settled. The test conv-settle (two successive windows within 0.05 dB) and the band check in every conv run cover the fix.
+     - Each transient starts from the operating point solved with the ring's mean base current and conductance as load, and a run fails if VBIAS leaves a 1 mV band in the window. Because the window starts at the settled point, the band check says nothing of how long the generator takes to get there after the LO starts, which the LO-start bench measures.
+     - The case held on the first block. In the same tied run VBIAS started at 0.688 V and was still falling through the window, from 0.637 V in its first ns to 0.595 V in its last, against 0.682 V settled. The test conv-settle (two successive windows within 0.05 dB) covers the settled start, and the band check covers what row 11 says it can catch. The LO-start bench (benches/lo_start.sp) gave 238 to 424 ns to come within 1 mV at the seven corners on the extracted layout (signoff sim signoff/ring_mixer.toml lo_start), against the 1 ns that conv settles before its window.
    * - 13
      - The phase sweep for the supply current lets the current limit clip the LO peaks.
      - high
      - The LO centre tap is held at one VBIAS through the phase sweep, the mean base current loads the generator, and the sweep is repeated until VBIAS agrees. idd_ua is read at that point.
      - The case held on the first block, though with less error than the review's example, since the designed limit sits above the ring's peaks. The plan's tied sweep (tests/cases/review/phase_sweep_tied.sp) read 71.3 uA at tt and 96.6 uA at slow_hot against 75.5 and 104.4 uA with the mean ring load. The tests conv-supply-kit and conv-bias-limited cover the fix, the latter a current-limited stand-in where plain substitution diverges.
+   * - 14
+     - The VBIAS loop loses its phase margin when the LO is weak or off, because the ring's base conductance sets its output pole.
+     - high
+     - The capacitor XCC runs from drive to VBIAS in series with the nulling rppd XRZ, so the pass device and the capacitance at VBIAS set the second pole, and the bleed XMN6 sinks two Iref so the pass device keeps its transconductance with the LO off. The project's least acceptable margins are 60 degrees of phase and 10 dB of gain.
+     - The case held on the first block. The kick case tests/cases/bias/lo_off_kick.sp on its generator (tests/cases/bias/core_bias_first.spice, test loop-kick-first-block) swung 46.3 mV between 1 and 2 us and 117.5 mV between 5 and 6 us at slow_cold. On the repaired generator the bias loop table in the sizing log (bin/sizer loop, 28 points) gives a least phase margin of 68.7 degrees at slow_cold with the LO off and a least gain margin of 31.5 dB, and at 0.6 V LO the loop gain stays below 0 dB in the current limit. The tests loop-margins and loop-table-committed rerun the 28 points, loop-kick-slow_cold and loop-kick-tt hold the late swing under 1 mV (both read under 0.001 mV), and loop-hand-three-pole holds the margin reading against a hand-calculated three-pole loop.
+   * - 15
+     - No bench sees the generator once the LO runs, so the conv band check cannot fail and the settling test runs on an ideal bias.
+     - medium
+     - The LO-start bench (benches/lo_start.sp) ramps the LO amplitude of a quasi-static ring load, with its conductance, from 0 to 0.2 V and to 0.6 V and prints the settling time of VBIAS to 1 mV. conv loads VBIAS with the ring's conductance as well as its mean current (row 11).
+     - The LO-start bench gave 238 to 400 ns at 0.2 V and 311 to 424 ns at 0.6 V over the seven corners on the extracted layout, and 242 to 389 ns and 310 to 420 ns on the schematic (signoff sim signoff/ring_mixer.toml lo_start, with and without --schematic). The tests in tests/lo_start.test hold the settling reading against a first-order stand-in of 100 ns whose hand figure is 368.9 ns, and the band check's reach is as row 11 states.
+   * - 16
+     - The ring's wiring has no resistance in any figure, because signoff's extraction gives npn13G2 nets none.
+     - medium
+     - The project's own RC extraction, given to signoff through the configuration's extracted key, with the LO nets fed so that all four bases see the same resistance.
+     - Not built yet. The pending row ring_mixer:pex says what signoff gives.
+   * - 17
+     - The CI budget cannot close by the route the budget gave.
+     - high
+     - The project's own extraction merges parallel fingers, and the budget is counted by runs with the DC passes included and timed on two cores.
+     - Not built yet. doc/budget.md holds the run times measured for this table's last change.
+   * - 18
+     - A 100-sample mismatch draw found a run that does not converge, and conv went on with the previous pass's values.
+     - medium
+     - conv stops on a failed sweep, and every sample of a 100-sample draw converges.
+     - Not built yet. CI runs the 40 samples of the yield row, which all converged in the sign-off run of this table's last change.
+   * - 19
+     - The conversion gain depends on the time step, and the isolation has a floor of the bench.
+     - low
+     - The sizing log records the gain at the bench's step and at a fixed 0.244 ps step, and the isolation floor is found and stated.
+     - Not built yet. The test conv-step holds the gain at half the bench's step within 0.05 dB (-0.012 and +0.019 dB at tt on the schematic).
+   * - 20
+     - No resistor or capacitor network in the cell lifts the worst corner of the conversion gain to -9 dB.
+     - high
+     - Three recorded attempts on row 1, the third an in-cell inductive network from the kit's inductor PCell with a model from closed-form expressions.
+     - Not built yet. The pending rows ring_mixer:spec:conversion_gain_ch1 and ring_mixer:spec:conversion_gain_ch2 hold the row.

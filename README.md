@@ -11,7 +11,7 @@ Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cel
 
 | command | what it does |
 | --- | --- |
-| `make` | writes the first guess from spec/ring_mixer.spec, writes the views from spec/ring_mixer.sizes, builds the layout under build/ and copies the LEF into lef/ |
+| `make` | writes the first guess from spec/ring_mixer.spec, runs the generator's loop table, writes the views from spec/ring_mixer.sizes, builds the layout under build/ and copies the LEF into lef/ |
 | `make check` | runs the sizer's tests, then `signoff run signoff/ring_mixer.toml`, then prints signoff/pending |
 
 Both need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
@@ -30,9 +30,10 @@ SIGNOFF OPEN means that every failing item is listed in signoff/pending with its
 | spec/ring_mixer.spec | the channels, ports, supply, temperature range and device axes, with the path of the locked limits |
 | spec/ring_mixer.sizes | every size in use, each with its reason |
 | spec/first_guess.sizes | the sizes file of the first guess, which the views can be written from |
+| spec/bias_loop.table | loop gain, unity gain and margins of the VBIAS loop at every corner and LO amplitude, written by `bin/sizer loop spec/ring_mixer.sizes` |
 | build/cache/gummel/ | the extracted Gummel tables, one file a corner, reused while the models, corner and sweep are unchanged |
 | cells/ | the SPICE subcircuits ring_core, core_bias and ring_mixer |
-| benches/ | the ngspice decks that signoff runs |
+| benches/ | the ngspice decks that signoff runs (conv, and bias and lo_start through `signoff sim`) and the loop-break deck that `bin/sizer loop` runs |
 | layout/ | the PCell step and the Magic Tcl layout script |
 | lef/ring_mixer.lef | the LEF written by Magic from the built layout |
 | doc/sizing.log | every size with the equation or run behind it |

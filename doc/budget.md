@@ -35,8 +35,10 @@ The total is over the 120 CPU minutes that 2 cores give in 60 minutes.
 The budget closes only if the extracted transient comes down to about 11 s, which a generator with fewer fingers would give, together with the cuts that the specification allows (fewer comp levels, and pvt sharing one reference per corner in one deck).
 Corners, samples and limits are not cut.
 
-## This issue's CI
+## Sign-off run with the Miller-compensated generator
 
-The sign-off run of the first block runs conv at the seven corners and for 40 mismatch samples, which is 94 transients.
-On this machine's 8 cores `signoff run signoff/ring_mixer.toml` took 5 min 46 s of wall time and 42.7 CPU minutes, and `tclsh tests/all.tcl`, run alone afterwards with the spec reader, extraction and first-guess tests in it, took 1.4 CPU minutes.
-On 2 cores the same run would take about 22 minutes.
+The sign-off run of the folded layout with the Miller-compensated generator runs conv at the seven corners and for 40 mismatch samples, which is 94 transients.
+On this machine's 8 cores `make signoff` (layout, rebuilt views and `signoff run signoff/ring_mixer.toml`) took 1 min 55 s of wall time and 14.2 CPU minutes, and `tclsh tests/all.tcl` took 55 s of wall time and 0.9 CPU minutes.
+One conv run of the extracted cell at tt took 15.9 s in `signoff sim signoff/ring_mixer.toml conv --corner tt --samples 0`, of which the two sweeps that read the ring's conductance took 0.27 s.
+The tables above were worked out from the first block's 24.5 s transient and have not been redone at this figure.
+On 2 cores the same sign-off run would take about 8 minutes, a figure worked out and not timed.
