@@ -196,6 +196,19 @@ proc ::sizer::cells::ring_load {sizes phases {amplitude lo_amp}} {
     return [list [join $lines \n] $mean]
 }
 
+# ring_mixer in a generator bench, its own bases on VBIAS so the bench carries the ring's load
+proc ::sizer::cells::held_ring {} {
+    return {* the ring's own bases follow VBIAS with no LO and are fed by the bench
+xdut IFP IFM LOP LOM RFP RFM VBIAS VDD 0 ring_mixer
+Vsupply VDD 0 {vdd}
+Vif_p IFP 0 0
+Vif_m IFM 0 0
+Vrf_p RFP 0 0
+Vrf_m RFM 0 0
+Elo_p LOP 0 VBIAS 0 1
+Elo_m LOM 0 VBIAS 0 1}
+}
+
 proc ::sizer::cells::bias_bench {sizes} {
     set level [value $sizes law_vbias_v]
     set slope [value $sizes law_slope_mv_per_k]
@@ -206,15 +219,7 @@ proc ::sizer::cells::bias_bench {sizes} {
 * [made_by]
 .param lo_amp=0.2
 
-* the ring's own bases follow VBIAS with no LO and are fed by the bench
-xdut IFP IFM LOP LOM RFP RFM VBIAS VDD 0 ring_mixer
-Vsupply VDD 0 {vdd}
-Vif_p IFP 0 0
-Vif_m IFM 0 0
-Vrf_p RFP 0 0
-Vrf_m RFM 0 0
-Elo_p LOP 0 VBIAS 0 1
-Elo_m LOM 0 VBIAS 0 1
+[held_ring]
 
 * mean base current of the ring over the LO phase
 $load

@@ -93,6 +93,7 @@ proc ::sizer::lo_start::deck {sizes {spec ""}} {
     return [string map [list \
         @made_by@ [made_by] \
         @settings@ "wait_ns=$wait ramp_ns=$ramp run_ns=$run hold_ns=$hold step_ns=[value $sizes bench_lo_step_ns] vbias_band_mv=[value $sizes bench_vbias_band_mv]" \
+        @held_ring@ [::sizer::cells::held_ring] \
         @load@ $load \
         @ramps@ $ramps \
         @figures@ [join [figures $spec]]] {lo_start bench of ring_mixer, VBIAS after the LO starts
@@ -106,15 +107,7 @@ proc ::sizer::lo_start::deck {sizes {spec ""}} {
 .csparam step_ns={step_ns}
 .csparam vbias_band_mv={vbias_band_mv}
 
-* the ring's own bases follow VBIAS with no LO and are fed by the bench
-xdut IFP IFM LOP LOM RFP RFM VBIAS VDD 0 ring_mixer
-Vsupply VDD 0 {vdd}
-Vif_p IFP 0 0
-Vif_m IFM 0 0
-Vrf_p RFP 0 0
-Vrf_m RFM 0 0
-Elo_p LOP 0 VBIAS 0 1
-Elo_m LOM 0 VBIAS 0 1
+@held_ring@
 
 * LO amplitude
 * An op takes the dc value of vfraction and a transient starts from its pwl at
