@@ -85,45 +85,45 @@ proc draw {} {
     paint metal1
 
     # bases
-    box values -20.975um 1.430um -2.375um 2.310um
+    box values -20.975um 1.130um -2.375um 2.310um
     paint metal1
-    box values -20.975um 1.430um -2.375um 1.980um
+    box values -20.975um 1.130um -2.375um 1.980um
     paint metal1
-    box values -20.975um 1.430um -2.375um 1.980um
+    box values -20.975um 1.130um -2.375um 1.980um
     paint metal2
-    box values -20.915um 1.490um -2.435um 1.920um
+    box values -20.915um 1.190um -2.435um 1.920um
     paint via1
-    box values -20.975um 1.430um -2.375um 1.980um
+    box values -20.975um 1.130um -2.375um 1.980um
     paint metal2
-    box values 2.375um 1.430um 20.975um 2.310um
+    box values 2.375um 1.130um 20.975um 2.310um
     paint metal1
-    box values 2.375um 1.430um 20.975um 1.980um
+    box values 2.375um 1.130um 20.975um 1.980um
     paint metal1
-    box values 2.375um 1.430um 20.975um 1.980um
+    box values 2.375um 1.130um 20.975um 1.980um
     paint metal2
-    box values 2.435um 1.490um 20.915um 1.920um
+    box values 2.435um 1.190um 20.915um 1.920um
     paint via1
-    box values 2.375um 1.430um 20.975um 1.980um
+    box values 2.375um 1.130um 20.975um 1.980um
     paint metal2
-    box values 2.375um -2.310um 20.975um -1.430um
+    box values 2.375um -2.310um 20.975um -1.130um
     paint metal1
-    box values 2.375um -1.980um 20.975um -1.430um
+    box values 2.375um -1.980um 20.975um -1.130um
     paint metal1
-    box values 2.375um -1.980um 20.975um -1.430um
+    box values 2.375um -1.980um 20.975um -1.130um
     paint metal2
-    box values 2.435um -1.920um 20.915um -1.490um
+    box values 2.435um -1.920um 20.915um -1.190um
     paint via1
-    box values 2.375um -1.980um 20.975um -1.430um
+    box values 2.375um -1.980um 20.975um -1.130um
     paint metal2
-    box values -20.975um -2.310um -2.375um -1.430um
+    box values -20.975um -2.310um -2.375um -1.130um
     paint metal1
-    box values -20.975um -1.980um -2.375um -1.430um
+    box values -20.975um -1.980um -2.375um -1.130um
     paint metal1
-    box values -20.975um -1.980um -2.375um -1.430um
+    box values -20.975um -1.980um -2.375um -1.130um
     paint metal2
-    box values -20.915um -1.920um -2.435um -1.490um
+    box values -20.915um -1.920um -2.435um -1.190um
     paint via1
-    box values -20.975um -1.980um -2.375um -1.430um
+    box values -20.975um -1.980um -2.375um -1.130um
     paint metal2
 
     # collectors, IF
@@ -214,26 +214,34 @@ proc draw {} {
     box values 20.985um -4.040um 25.890um -2.605um
     paint via2
 
-    # LO tracks
-    box values -12.475um 0.400um 13.475um 1.000um
+    # LO lanes, via2 arrays and stubs
+    box values -16.875um 0.900um 16.875um 1.980um
     paint metal3
-    box values -12.475um 0.400um -10.875um 1.500um
-    paint metal2
-    box values -12.415um 0.460um -10.935um 0.940um
-    paint via2
-    box values 11.875um -1.500um 13.475um 1.000um
-    paint metal2
-    box values 11.935um 0.460um 13.415um 0.940um
-    paint via2
-    box values -12.475um -1.000um 13.475um -0.400um
+    box values -16.875um -1.980um 16.875um -0.900um
     paint metal3
-    box values -12.475um -1.500um -10.875um -0.400um
+    box values -16.875um -0.600um -11.875um 1.980um
+    paint metal3
+    box values -16.875um -0.600um -11.875um 1.980um
     paint metal2
-    box values -12.415um -0.940um -10.935um -0.460um
+    box values 11.875um -1.980um 16.875um 0.600um
+    paint metal3
+    box values 11.875um -0.600um 16.875um 1.980um
+    paint metal2
+    box values 6.475um -0.600um 11.475um 1.980um
+    paint metal3
+    box values 6.475um -1.980um 11.475um 0.600um
+    paint metal2
+    box values -11.475um -1.980um -6.475um 0.600um
+    paint metal3
+    box values -11.475um -1.980um -6.475um 0.600um
+    paint metal2
+    box values -16.815um -0.540um -11.935um 0.540um
     paint via2
-    box values 9.875um -1.000um 11.475um 1.500um
-    paint metal2
-    box values 9.935um -0.940um 11.415um -0.460um
+    box values 11.935um -0.540um 16.815um 0.540um
+    paint via2
+    box values 6.535um -0.540um 11.415um 0.540um
+    paint via2
+    box values -11.415um -0.540um -6.535um 0.540um
     paint via2
 
     # core_bias
@@ -2100,10 +2108,10 @@ proc draw {} {
     box values 24.450um -0.500um 25.450um 0.500um
     label RFM c metal3
     port make 6
-    box values -11.675um 0.500um -11.075um 0.900um
+    box values -3.000um 1.000um -2.400um 1.880um
     label LOP c metal3
     port make 3
-    box values -11.675um -0.900um -11.075um -0.500um
+    box values 2.400um -1.880um 3.000um -1.000um
     label LOM c metal3
     port make 4
     box values 81.190um -13.825um 81.790um -13.425um

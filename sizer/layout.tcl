@@ -18,6 +18,24 @@ namespace eval ::sizer::layout {
     # metal3 tracks of the generator's channels, and the metal2 jumpers between them
     variable track_width 0.4
     variable track_pitch 0.8
+
+    # LO feed in um: the via2 arrays that straddle the quad's centre line, and the spaces around them
+    variable lo_feed {
+        array_height 1.2
+        array_width 5.0
+        gap 0.4
+        space 0.3
+        pin_width 0.6
+    }
+
+    # ohm per square of each metal and ohm per via cut, from the kit's typical interconnect technology file
+    variable resistance {
+        metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088
+        via1 9.0 via2 9.0 via3 9.0 via4 9.0
+    }
+
+    # the four LO paths may differ by this fraction of the least
+    variable lo_tolerance 0.01
 }
 
 proc ::sizer::layout::snap {value} {
@@ -253,7 +271,7 @@ proc ::sizer::layout::draw_ring {nx parallel side} {
     set half [expr {$parallel * $width}]
     set row_y [expr {-$oy1}]
 
-    set base_local [list [lindex [npn_rect $nx base] 0] -1.9 [lindex [npn_rect $nx base] 2] -1.02]
+    set base_local [list [lindex [npn_rect $nx base] 0] -2.2 [lindex [npn_rect $nx base] 2] -1.02]
     set base_strap_local [lreplace $base_local 3 3 -1.35]
     set collector_local [list {*}[lrange [npn_rect $nx collector] 0 1] [lindex [npn_rect $nx collector] 2] 2.4]
     set strap_local [lreplace $collector_local 1 1 1.6]
@@ -291,7 +309,7 @@ proc ::sizer::layout::draw_ring {nx parallel side} {
         paint metal1 [union {*}[dict get $parts $key]]
     }
 
-    # the base strap on metal2 keeps 0.57 um from the emitter's metal2
+    # the base strap on metal2 keeps 0.57 um from the emitter's metal2 and reaches toward the channel for two rows of via1
     emit ""
     emit "# bases"
     foreach name {Q1 Q2 Q3 Q4} {
@@ -339,35 +357,200 @@ proc ::sizer::layout::draw_ring {nx parallel side} {
         }
     }
 
-    # LOP and LOM each take one near stub and one far stub that crosses the other track on metal2
     emit ""
-    emit "# LO tracks"
-    set channel [expr {$row_y - 1.9}]
-    set offset 1.0
-    set tracks [dict create LOP {0.4 1.0} LOM {-1.0 -0.4}]
-    set left [expr {-$half / 2.0}]
-    set right [expr {$half / 2.0}]
-    set track_x1 [expr {$left - 0.8}]
-    set track_x2 [expr {$right + $offset + 0.8}]
-    foreach {net stubs} [list \
-            LOP [list [list $left $channel 0.4] [list [expr {$right + $offset}] [expr {-$channel}] 1.0]] \
-            LOM [list [list $left [expr {-$channel}] -0.4] [list [expr {$right - $offset}] $channel -1.0]]] {
-        lassign [dict get $tracks $net] ty1 ty2
-        paint metal3 [list $track_x1 $ty1 $track_x2 $ty2]
-        foreach stub $stubs {
-            lassign $stub x from to
-            set stub_rect [list [expr {$x - 0.8}] [expr {min($from, $to) - ($from < $to ? 0.07 : 0.0)}] \
-                [expr {$x + 0.8}] [expr {max($from, $to) + ($from > $to ? 0.07 : 0.0)}]]
-            paint metal2 $stub_rect
-            paint via2 [inset [list [expr {$x - 0.8}] $ty1 [expr {$x + 0.8}] $ty2] 0.06]
-        }
-        dict set parts track,$net [list $track_x1 $ty1 $track_x2 $ty2]
+    emit "# LO lanes, via2 arrays and stubs"
+    set straps {}
+    set names {}
+    foreach device $placement {
+        set position [dict get $device column],[dict get $device row]
+        dict set straps $position [union {*}[dict get $parts basestrap,[dict get $device name]]]
+        dict set names $position [dict get $device name]
     }
+    set feed [lo_feed $straps $names]
+    foreach {layer rect} [dict get $feed shapes] {
+        paint $layer $rect
+    }
+    set problem [lo_balance_error [dict get $feed paths]]
+    if {$problem ne ""} { ::sizer::fail "layout: the LO feed is not balanced: $problem" }
+    dict for {net rect} [dict get $feed pins] {
+        dict set parts pin,$net $rect
+    }
+    dict set parts lo_paths [dict get $feed paths]
 
     set outline [list [expr {-$half - 2.6}] [expr {-$row_y - $oy2}] [expr {$half + 2.6}] [expr {$row_y + $oy2}]]
     dict set parts outline $outline
     dict set parts placement $placement
     return $parts
+}
+
+# LOP runs on a metal3 lane above the quad's centre line and LOM on one below it, and each net drops to its two bases
+# through via2 arrays on that line, so the branch up to one row and the branch down to the other cross the same cuts.
+# A net's arrays sit one offset to the same side of both quadrant centres, and its pin sits midway between them.
+proc ::sizer::layout::lo_feed {straps names} {
+    variable lo_feed
+    set frame [lo_frame $straps]
+    set nets {Q1 LOP Q3 LOP Q2 LOM Q4 LOM}
+    set sides {LOP 1 LOM -1}
+    set shapes {}
+    set paths {}
+    set pins {}
+
+    # each lane runs past its net's inner array to the far edge of the other net's, so that it lies the same
+    # length beside the left and the right emitters of its row, and the LO couples alike to RFP and RFM
+    set half_pin [expr {[dict get $lo_feed pin_width] / 2.0}]
+    set extent [dict get $frame extent]
+    foreach {net side} $sides {
+        set edges [list [expr {$side * [dict get $frame lane_bottom]}] [expr {$side * [dict get $frame lane_top]}]]
+        set lane [list [expr {-$extent}] [tcl::mathfunc::min {*}$edges] $extent [tcl::mathfunc::max {*}$edges]]
+        lappend shapes metal3 $lane
+        dict set frame lane,$net $lane
+        set x [expr {-$side * [dict get $frame offset]}]
+        dict set pins $net [list [expr {$x - $half_pin}] [expr {[lindex $lane 1] + 0.1}] \
+            [expr {$x + $half_pin}] [expr {[lindex $lane 3] - 0.1}]]
+    }
+
+    set vias {}
+    dict for {position name} $names {
+        if {![dict exists $nets $name]} { ::sizer::fail "layout: LO feed: no LO net for device $name" }
+        set net [dict get $nets $name]
+        lassign [lo_branch $frame $position [dict get $sides $net] [dict get $straps $position] [dict get $frame lane,$net]] \
+            branch elements
+        dict for {layer rect} $branch {
+            if {$layer eq "via2"} { lappend vias $layer $rect } else { lappend shapes $layer $rect }
+        }
+        dict set paths $name $elements
+    }
+    return [dict create shapes [concat $shapes $vias] paths $paths pins $pins]
+}
+
+# the feed's dimensions from the base straps of the four positions, keyed column,row
+proc ::sizer::layout::lo_frame {straps} {
+    variable lo_feed
+    foreach position {-1,1 1,1 1,-1 -1,-1} {
+        if {![dict exists $straps $position]} { ::sizer::fail "layout: LO feed: no base strap at position $position" }
+    }
+    lassign [dict get $straps 1,1] x1 inner x2 outer
+    set gap [dict get $lo_feed gap]
+    set half_array [expr {[dict get $lo_feed array_height] / 2.0}]
+    set width [expr {min([dict get $lo_feed array_width], ($x2 - $x1 - $gap) / 2.0)}]
+    set offset [expr {($width + $gap) / 2.0}]
+    set reach [expr {($x1 + $x2) / 2.0}]
+    set lane_bottom [expr {$half_array + [dict get $lo_feed space]}]
+    if {$width < 0.4 || $outer - $lane_bottom < 0.4 || $inner - $half_array < [dict get $lo_feed space]} {
+        ::sizer::fail "layout: LO feed: the base straps leave no room for the lanes and arrays"
+    }
+    return [dict create width $width offset $offset reach $reach half_array $half_array \
+        lane_bottom $lane_bottom lane_top $outer extent [expr {$reach + $offset + $width / 2.0}]]
+}
+
+# one base's branch: the lane from the pin, the metal3 drop to the array, the array, and the metal2 stub to the strap.
+# Returns the shapes by layer and the path as metal elements {layer rect from to} and via elements {layer rect}
+proc ::sizer::layout::lo_branch {frame position side strap lane} {
+    lassign [split $position ,] column row
+    set width [dict get $frame width]
+    set half_array [dict get $frame half_array]
+    set x [expr {$column * [dict get $frame reach] - $side * [dict get $frame offset]}]
+    set x1 [expr {$x - $width / 2.0}]
+    set x2 [expr {$x + $width / 2.0}]
+    set lane_y [expr {([lindex $lane 1] + [lindex $lane 3]) / 2.0}]
+    set pin_x [expr {-$side * [dict get $frame offset]}]
+
+    # the drop and the stub overlap beyond the array where the branch turns back up, and stay without cuts there
+    set drop [list $x1 [expr {min(-$half_array, [lindex $lane 1])}] $x2 [expr {max($half_array, [lindex $lane 3])}]]
+    set array [inset [list $x1 -$half_array $x2 $half_array] 0.06]
+    lassign $strap sx1 sy1 sx2 sy2
+    set inner [expr {$row > 0 ? $sy1 : $sy2}]
+    set stub [list $x1 [expr {min(-$half_array, $sy1)}] $x2 [expr {max($half_array, $sy2)}]]
+
+    set shapes [dict create metal3 $drop metal2 $stub via2 $array]
+    set elements [list \
+        [list metal3 $lane [list $pin_x $lane_y] [list $x $lane_y]] \
+        [list metal3 $drop [list $x $lane_y] [list $x 0.0]] \
+        [list via2 $array] \
+        [list metal2 $stub [list $x 0.0] [list $x $inner]]]
+    return [list $shapes $elements]
+}
+
+# cuts Magic writes in a via rectangle: 0.19 um squares 0.005 um inside it, 0.22 um apart,
+# or 0.29 um apart where the rectangle is over 1.42 um each way (the kit's rule for large arrays)
+proc ::sizer::layout::cut_count {rect} {
+    lassign $rect x1 y1 x2 y2
+    set width [expr {round(($x2 - $x1) * 1000)}]
+    set height [expr {round(($y2 - $y1) * 1000)}]
+    set space [expr {$width > 1420 && $height > 1420 ? 290 : 220}]
+    set count 1
+    foreach side [list $width $height] {
+        set count [expr {$count * max(0, ($side - 10 + $space) / (190 + $space))}]
+    }
+    return $count
+}
+
+# ohm of one path element: a metal element is its length between two points along one axis over the rectangle's
+# extent across that axis, a via element its cuts in parallel
+proc ::sizer::layout::element_resistance {element} {
+    variable resistance
+    lassign $element layer rect from to
+    if {![dict exists $resistance $layer]} { ::sizer::fail "layout: LO path: no resistance for layer '$layer'" }
+    if {![string is list $rect] || [llength $rect] != 4} { ::sizer::fail "layout: LO path: '$rect' is not a rectangle" }
+    foreach value $rect {
+        if {![string is double -strict $value]} { ::sizer::fail "layout: LO path: '$rect' is not a rectangle" }
+    }
+    lassign $rect x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} { ::sizer::fail "layout: LO path: rectangle '$rect' is empty" }
+
+    if {[string match via* $layer]} {
+        set cuts [cut_count $rect]
+        if {$cuts == 0} { ::sizer::fail "layout: LO path: no $layer cut fits in '$rect'" }
+        return [expr {[dict get $resistance $layer] / $cuts}]
+    }
+    if {[llength $from] != 2 || [llength $to] != 2} { ::sizer::fail "layout: LO path: a $layer element needs two points" }
+    lassign $from fx fy
+    lassign $to tx ty
+    foreach {x y} [list $fx $fy $tx $ty] {
+        if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6 || $y < $y1 - 1e-6 || $y > $y2 + 1e-6} {
+            ::sizer::fail "layout: LO path: point $x $y lies outside its $layer rectangle '$rect'"
+        }
+    }
+    if {abs($fx - $tx) > 1e-6 && abs($fy - $ty) > 1e-6} {
+        ::sizer::fail "layout: LO path: a $layer element runs along neither axis"
+    }
+    if {abs($fx - $tx) > 1e-6} {
+        return [expr {[dict get $resistance $layer] * abs($tx - $fx) / ($y2 - $y1)}]
+    }
+    return [expr {[dict get $resistance $layer] * abs($ty - $fy) / ($x2 - $x1)}]
+}
+
+proc ::sizer::layout::lo_resistances {paths} {
+    set result {}
+    foreach name {Q1 Q2 Q3 Q4} {
+        if {![dict exists $paths $name] || ![llength [dict get $paths $name]]} {
+            ::sizer::fail "layout: LO path: no path to the base of $name"
+        }
+        set total 0.0
+        foreach element [dict get $paths $name] {
+            set total [expr {$total + [element_resistance $element]}]
+        }
+        dict set result $name $total
+    }
+    return $result
+}
+
+# empty when the four paths agree within the tolerance, else the least and the greatest
+proc ::sizer::layout::lo_balance_error {paths} {
+    variable lo_tolerance
+    set values [lo_resistances $paths]
+    set least ""
+    set greatest ""
+    dict for {name value} $values {
+        if {$least eq "" || $value < [dict get $values $least]} { set least $name }
+        if {$greatest eq "" || $value > [dict get $values $greatest]} { set greatest $name }
+    }
+    set low [dict get $values $least]
+    set high [dict get $values $greatest]
+    if {$high - $low > $lo_tolerance * $low} {
+        return [format "%s sees %.3f ohm and %s %.3f ohm, over %g of the least" $least $low $greatest $high $lo_tolerance]
+    }
+    return ""
 }
 
 # core_bias netlist as the cells writer gives it for the same sizes
@@ -1323,10 +1506,8 @@ proc ::sizer::layout::writer {sizes} {
         set x [expr {($x1 + $x2) / 2.0}]
         label $net metal3 [list [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] 0.5]
     }
-    set left [expr {[lindex [dict get $ring track,LOP] 0] + 0.8}]
     foreach net {LOP LOM} {
-        lassign [dict get $ring track,$net] x1 y1 x2 y2
-        label $net metal3 [list $left [expr {$y1 + 0.1}] [expr {$left + 0.6}] [expr {$y2 - 0.1}]]
+        label $net metal3 [dict get $ring pin,$net]
     }
     foreach net {VBIAS VDD} {
         set found ""

@@ -481,6 +481,265 @@ test layout-side-3 {an unknown IF side is refused} -body {
     refusal { ::sizer::layout::quad_placement 10 1 base }
 } -match glob -result {*ring_if_side 'base' is not collector or emitter}
 
+# LO feed
+
+proc feed_paths {sizes} {
+    set ::sizer::layout::lines {}
+    set parts [::sizer::layout::draw_ring [::sizer::value $sizes ring_nx] [::sizer::value $sizes ring_parallel] \
+        [::sizer::value $sizes ring_if_side]]
+    return [dict get $parts lo_paths]
+}
+
+proc rounded {values} {
+    dict map {name value} $values { format %.4f $value }
+}
+
+proc snapped {rect} {
+    lmap value $rect { format %.3f [::sizer::layout::snap $value] }
+}
+
+# a copy of a path set with one metal element's start moved along x
+proc moved_start {paths name index dx} {
+    set path [dict get $paths $name]
+    lassign [lindex $path $index] layer rect from to
+    lassign $from x y
+    lset path $index [list $layer $rect [list [expr {$x + $dx}] $y] $to]
+    dict set paths $name $path
+    return $paths
+}
+
+# the pin moved along its lane, which lengthens one branch and shortens the other
+proc moved_pin {paths net dx} {
+    foreach name [dict get {LOP {Q1 Q3} LOM {Q2 Q4}} $net] {
+        set paths [moved_start $paths $name 0 $dx]
+    }
+    return $paths
+}
+
+# the previous route of the writer: one 0.6 um lane a net with its pin beside Q1 or Q4, a near stub and a far stub
+set old_paths {
+    Q1 {{metal3 {-12.475 0.4 13.475 1.0} {-11.375 0.7} {-11.675 0.7}} {via2 {-12.415 0.46 -10.935 0.94}}
+        {metal2 {-12.475 0.4 -10.875 1.5} {-11.675 0.7} {-11.675 1.43}}}
+    Q3 {{metal3 {-12.475 0.4 13.475 1.0} {-11.375 0.7} {12.675 0.7}} {via2 {11.935 0.46 13.415 0.94}}
+        {metal2 {11.875 -1.5 13.475 1.0} {12.675 0.7} {12.675 -1.43}}}
+    Q2 {{metal3 {-12.475 -1.0 13.475 -0.4} {-11.375 -0.7} {10.675 -0.7}} {via2 {9.935 -0.94 11.415 -0.46}}
+        {metal2 {9.875 -1.0 11.475 1.5} {10.675 -0.7} {10.675 1.43}}}
+    Q4 {{metal3 {-12.475 -1.0 13.475 -0.4} {-11.375 -0.7} {-11.675 -0.7}} {via2 {-12.415 -0.94 -10.935 -0.46}}
+        {metal2 {-12.475 -1.5 -10.875 -0.4} {-11.675 -0.7} {-11.675 -1.43}}}
+}
+
+test layout-lo-1 {each base sees the hand-calculated resistance from its LO pin} -body {
+    # 11.675 um of 1.08 um metal3 lane, 1.44 um of 5 um metal3 drop, 36 via2 cuts, 1.13 um of 5 um metal2 stub
+    set hand [expr {0.088 * 11.675 / 1.08 + 0.088 * 1.44 / 5.0 + 9.0 / 36 + 0.088 * 1.13 / 5.0}]
+    set result {}
+    dict for {name value} [::sizer::layout::lo_resistances [feed_paths $sizes]] {
+        lappend result $name [expr {abs($value - $hand) < 0.001}]
+    }
+    list [format %.4f $hand] $result
+} -result {1.2465 {Q1 1 Q2 1 Q3 1 Q4 1}}
+
+test layout-lo-2 {the four paths stay equal with IF on the emitters, at Nx 1 and with two devices a position} -body {
+    set result {}
+    foreach {key value} {ring_if_side emitter ring_nx 1 ring_parallel 2} {
+        set paths [feed_paths [with_size $sizes $key $value]]
+        set values [rounded [::sizer::layout::lo_resistances $paths]]
+        lappend result [llength [lsort -unique [dict values $values]]] [::sizer::layout::lo_balance_error $paths]
+    }
+    set result
+} -result {1 {} 1 {} 1 {}}
+
+test layout-lo-3 {every rectangle of the LO paths is painted on its layer} -body {
+    set script [magic_script $sizes]
+    set boxes [painted $script]
+    set missing {}
+    dict for {name path} [feed_paths $sizes] {
+        foreach element $path {
+            lassign $element layer rect
+            set found 0
+            foreach {painted_layer box} $boxes {
+                if {$painted_layer eq $layer && $box eq [snapped $rect]} { set found 1 }
+            }
+            if {!$found} { lappend missing $name $layer }
+        }
+    }
+    set missing
+} -result {}
+
+# breaks in a path: its start off the pin, a metal element not starting where the last ended,
+# a via outside the metals it joins, or an end off the base strap
+proc path_breaks {path pin strap} {
+    set breaks {}
+    set point $pin
+    set last_layer ""
+    set last_rect ""
+    for {set index 0} {$index < [llength $path]} {incr index} {
+        lassign [lindex $path $index] layer rect from to
+        if {[string match via* $layer]} {
+            set level [string range $layer 3 end]
+            lassign [lindex $path [expr {$index + 1}]] next_layer next_rect
+            lassign $rect x1 y1 x2 y2
+            foreach {metal around} [list $last_layer $last_rect $next_layer $next_rect] {
+                lassign $around mx1 my1 mx2 my2
+                if {$metal ni [list metal$level metal[expr {$level + 1}]] || $x1 < $mx1 || $y1 < $my1 || $x2 > $mx2 || $y2 > $my2} {
+                    lappend breaks "$layer outside $metal"
+                }
+            }
+            continue
+        }
+        if {abs([lindex $from 0] - [lindex $point 0]) > 1e-6 || abs([lindex $from 1] - [lindex $point 1]) > 1e-6} {
+            lappend breaks [format "%s starts at %.3f %.3f, not %.3f %.3f" $layer {*}$from {*}$point]
+        }
+        set point $to
+        set last_layer $layer
+        set last_rect $rect
+    }
+    lassign $strap sx1 sy1 sx2 sy2
+    lassign $point x y
+    if {$x < $sx1 || $x > $sx2 || (abs($y - $sy1) > 1e-6 && abs($y - $sy2) > 1e-6)} {
+        lappend breaks [format "ends at %.3f %.3f, off the strap" $x $y]
+    }
+    return $breaks
+}
+
+test layout-lo-4 {each LO path runs unbroken from its pin label to the edge of its base strap} -body {
+    set ::sizer::layout::lines {}
+    set parts [::sizer::layout::draw_ring 10 1 collector]
+    set script [magic_script $sizes]
+    set result {}
+    dict for {name path} [dict get $parts lo_paths] {
+        set net [dict get {Q1 LOP Q3 LOP Q2 LOM Q4 LOM} $name]
+        set strap [::sizer::layout::union {*}[dict get $parts basestrap,$name]]
+        lappend result $name [path_breaks $path [label_centre $script $net] $strap]
+    }
+    set result
+} -result {Q1 {} Q2 {} Q3 {} Q4 {}}
+
+test layout-lo-5 {the break check finds a path that does not start at its pin} -body {
+    set ::sizer::layout::lines {}
+    set parts [::sizer::layout::draw_ring 10 1 collector]
+    set path [dict get [moved_start [dict get $parts lo_paths] Q1 0 0.5] Q1]
+    path_breaks $path {-2.7 1.44} [::sizer::layout::union {*}[dict get $parts basestrap,Q1]]
+} -result {{metal3 starts at -2.200 1.440, not -2.700 1.440}}
+
+test layout-lo-6 {LOP and LOM are drawn with the same rectangles on each layer} -body {
+    set paths [feed_paths $sizes]
+    set shapes {}
+    foreach {net names} {LOP {Q1 Q3} LOM {Q2 Q4}} {
+        set rects {}
+        foreach name $names {
+            foreach element [dict get $paths $name] {
+                lassign $element layer rect
+                lassign $rect x1 y1 x2 y2
+                lappend rects [list $layer [format %.3f [expr {$x2 - $x1}]] [format %.3f [expr {$y2 - $y1}]]]
+            }
+        }
+        dict set shapes $net [lsort $rects]
+    }
+    list [expr {[dict get $shapes LOP] eq [dict get $shapes LOM]}] [llength [dict get $shapes LOP]]
+} -result {1 8}
+
+test layout-lo-7 {the previous route fails the balance check with its hand-calculated paths} -body {
+    # Q1: 0.3 um of 0.6 um lane, 4 cuts, 0.73 um of 1.6 um stub; Q3: 24.05 um of lane, 4 cuts, 2.13 um of stub
+    set hand_near [expr {0.088 * 0.3 / 0.6 + 9.0 / 4 + 0.088 * 0.73 / 1.6}]
+    set hand_far [expr {0.088 * 24.05 / 0.6 + 9.0 / 4 + 0.088 * 2.13 / 1.6}]
+    list [format "%.4f %.4f" $hand_near $hand_far] [rounded [::sizer::layout::lo_resistances $old_paths]] \
+        [::sizer::layout::lo_balance_error $old_paths]
+} -result {{2.3342 5.8945} {Q1 2.3342 Q2 5.6011 Q3 5.8945 Q4 2.3342} {Q1 sees 2.334 ohm and Q3 5.894 ohm, over 0.01 of the least}}
+
+test layout-lo-8 {LOP's pin moved 0.08 um toward Q3, just past the 1 % limit, fails with Q1 the greatest} -body {
+    ::sizer::layout::lo_balance_error [moved_pin [feed_paths $sizes] LOP 0.08]
+} -result {Q3 sees 1.240 ohm and Q1 1.253 ohm, over 0.01 of the least}
+
+test layout-lo-9 {LOP's pin moved 0.08 um toward Q1 fails with Q3 the greatest} -body {
+    ::sizer::layout::lo_balance_error [moved_pin [feed_paths $sizes] LOP -0.08]
+} -result {Q1 sees 1.240 ohm and Q3 1.253 ohm, over 0.01 of the least}
+
+test layout-lo-10 {LOM's pin moved 0.07 um, inside the limit, passes} -body {
+    ::sizer::layout::lo_balance_error [moved_pin [feed_paths $sizes] LOM 0.07]
+} -result {}
+
+test layout-lo-11 {a path set without Q4 is refused} -body {
+    refusal { ::sizer::layout::lo_balance_error [dict remove [feed_paths $sizes] Q4] }
+} -result {layout: LO path: no path to the base of Q4}
+
+test layout-lo-12 {a garbled path element is refused} -body {
+    set result {}
+    foreach element {
+        {metal9 {0 0 1 1} {0 0.5} {1 0.5}}
+        {metal3 {0 0 1 x} {0 0.5} {1 0.5}}
+        {metal3 {0 0 1 1} {0 0.5} {2 0.5}}
+        {metal3 {0 0 1 1} {0 0} {1 1}}
+        {via2 {0 0 0.15 0.15}}
+    } {
+        lappend result [refusal [list ::sizer::layout::element_resistance $element]]
+    }
+    join $result \n
+} -result {layout: LO path: no resistance for layer 'metal9'
+layout: LO path: '0 0 1 x' is not a rectangle
+layout: LO path: point 2 0.5 lies outside its metal3 rectangle '0 0 1 1'
+layout: LO path: a metal3 element runs along neither axis
+layout: LO path: no via2 cut fits in '0 0 0.15 0.15'}
+
+test layout-lo-13 {the writer refuses an unbalanced feed} -body {
+    set saved $::sizer::layout::lo_tolerance
+    set ::sizer::layout::lo_tolerance -0.001
+    try {
+        refusal { ::sizer::layout::writer $sizes }
+    } finally {
+        set ::sizer::layout::lo_tolerance $saved
+    }
+} -match glob -result {layout: the LO feed is not balanced: *}
+
+test layout-lo-14 {the writer's sheet and cut resistances are the kit's typical ones} -body {
+    set channel [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech parasitics itf sg13g2_typ.itf] r]
+    set kit {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^CONDUCTOR\s+(Metal[1-5])\s.*RPSQ=([0-9.]+)} $line -> name value] ||
+                [regexp {^VIA\s+(Via[1-4])\s.*RPV=([0-9.]+)} $line -> name value]} {
+            dict set kit [string tolower $name] $value
+        }
+    }
+    close $channel
+    set result {}
+    dict for {layer value} $::sizer::layout::resistance {
+        lappend result $layer [expr {[dict exists $kit $layer] && [dict get $kit $layer] == $value}]
+    }
+    set result
+} -result {metal1 1 metal2 1 metal3 1 metal4 1 metal5 1 via1 1 via2 1 via3 1 via4 1}
+
+proc straps_of_length {length} {
+    set straps {}
+    foreach {position sx sy} {-1,1 -1 1 1,1 1 1 1,-1 1 -1 -1,-1 -1 -1} {
+        set xs [list [expr {$sx * 0.8}] [expr {$sx * (0.8 + $length)}]]
+        set ys [list [expr {$sy * 1.13}] [expr {$sy * 1.98}]]
+        dict set straps $position [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
+    return $straps
+}
+
+test layout-lo-15 {base straps 1.19 um long, too short for two arrays 0.4 um wide, are refused} -body {
+    refusal { ::sizer::layout::lo_frame [straps_of_length 1.19] }
+} -result {layout: LO feed: the base straps leave no room for the lanes and arrays}
+
+test layout-lo-16 {base straps 1.21 um long take two arrays 0.405 um wide} -body {
+    format %.3f [dict get [::sizer::layout::lo_frame [straps_of_length 1.21]] width]
+} -result {0.405}
+
+test layout-lo-17 {a feed without a base strap at one position is refused} -body {
+    refusal { ::sizer::layout::lo_frame [dict remove [straps_of_length 18.6] 1,-1] }
+} -result {layout: LO feed: no base strap at position 1,-1}
+
+# cut rule
+
+set probe_rects {
+    {0 0 2.0 2.0} {5 0 6.42 1.42} {10 0 11.43 1.43} {15 0 19.88 1.08} {20 0 21.48 0.48} {25 0 28.0 1.5}
+}
+
+test layout-cuts-1 {the cut rule, with 0.29 um spacing only past 1.42 um each way} -body {
+    lmap rect $probe_rects { ::sizer::layout::cut_count $rect }
+} -result {16 9 9 36 4 18}
+
 # the two build steps, run on their own
 
 proc run_tool {folder args} {
@@ -530,5 +789,45 @@ test layout-run-2 {the PCell step stops when a shape the script connects to is n
         [regexp {pcells: ptap1_shifted has no 8/0 shape over 1.080 0.080 1.920 0.920} $output] \
         [file exists [file join $folder build pcells ptap1_shifted.gds]]
 } -result {1 1 1 0}
+
+# cut rule against Magic
+
+test layout-cuts-magic {Magic writes the cuts the rule counts} -body {
+    set folder [file join $root build tests layout cuts]
+    file delete -force $folder
+    file mkdir $folder
+    set script "drc off\nproc draw {} {\n    load probe -silent\n"
+    foreach rect $probe_rects {
+        append script "    box values [join [lmap value $rect { format %.3fum $value }]]\n"
+        append script "    paint metal2\n    paint metal3\n    paint via2\n"
+    }
+    append script "    gds write probe.gds\n}\n"
+    append script "if {\[catch draw message\]} { puts stderr \$message; exit 1 }\nquit -noprompt\n"
+    set channel [open [file join $folder probe.tcl] w]
+    puts -nonewline $channel $script
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        lassign [run_tool $folder env PDK=ihp-sg13g2 magic -dnull -noconsole \
+            -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc probe.tcl] status
+        lassign [run_tool $folder klayout -zz -rd gds=probe.gds -rd layer=29/0 \
+            -rd boxes=[join [lmap rect $probe_rects { join $rect , }] {;}] \
+            -r [file join $root tests cases layout count_cuts.py]] count_status output
+    } finally {
+        cd $here
+    }
+    set counts [lmap {word box count} [regexp -all -inline -line {^cuts (\S+) (\d+)$} $output] { set count }]
+    list $status $count_status [expr {$counts eq [lmap rect $probe_rects { ::sizer::layout::cut_count $rect }]}] $counts
+} -result {0 0 1 {16 9 9 36 4 18}}
+
+test layout-cuts-missing {the cut count stops with status 1 on a missing GDS} -body {
+    set folder [file join $root build tests layout cuts_missing]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [run_tool $folder klayout -zz -rd gds=[file join $folder none.gds] -rd layer=29/0 -rd boxes=0,0,1,1 \
+        -r [file join $root tests cases layout count_cuts.py]] status output
+    list $status [regexp {count_cuts: cannot read} $output]
+} -result {1 1}
 
 cleanupTests
