@@ -95,7 +95,7 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - The ring's wiring has no resistance in any figure, because signoff's extraction gives npn13G2 nets none.
      - medium
      - The project's own RC extraction, given to signoff through the configuration's extracted key, with the LO nets fed so that all four bases see the same resistance.
-     - Not built yet. The pending row ring_mixer:pex says what signoff gives.
+     - The LO feed is built. Each LO net runs on a metal3 lane and reaches its two base straps through 36-cut via2 arrays on the quad's centre line, and a hand calculation from the drawn segments puts each base strap 1.25 ohm from its pin, against 2.33 ohm for Q1 and Q4, 5.60 ohm for Q2 and 5.89 ohm for Q3 before (tests layout-lo-1 and layout-lo-7). The writer refuses a feed whose four paths differ by more than 1 % (layout-lo-8 to layout-lo-10), and layout-lo-3 and layout-lo-4 hold the paths to the painted shapes. The extraction is not built yet, and the pending row ring_mixer:pex says what signoff gives.
    * - 17
      - The CI budget cannot close by the route the budget gave.
      - high
