@@ -3,10 +3,11 @@ TECH := $(PDK_ROOT)/$(PDK)/libs.tech
 SIZES := spec/ring_mixer.sizes
 SPEC := spec/ring_mixer.spec
 SIGNOFF := signoff/ring_mixer.toml
+PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: all guess loop views layout check test signoff pending need-kit
 
-all: guess loop views layout
+all: guess loop views layout build/pex/ring_mixer.spice
 	cp build/lef/ring_mixer.lef lef/ring_mixer.lef
 
 need-kit:
@@ -28,6 +29,13 @@ layout: need-kit
 	KLAYOUT_PATH=$(TECH)/klayout klayout -zz -r layout/pcells.py
 	magic -dnull -noconsole -rcfile $(TECH)/magic/ihp-sg13g2.magicrc layout/ring_mixer.tcl
 
+# signoff's extraction with the ring nets' wire and via resistance and the generator's fingers merged
+build/pex/ring_mixer.spice: need-kit layout $(wildcard pex/*.py)
+	signoff extract -D netlist= $(SIGNOFF)
+	$(PYTHON) pex/ring_rc.py build/gds/ring_mixer.gds build/pex/ring_rc.json
+	$(PYTHON) pex/fingers.py build/extracted/ring_mixer.spice build/pex/fingers.spice
+	$(PYTHON) pex/ring_netlist.py build/pex/fingers.spice build/pex/ring_rc.json $@
+
 # views rebuilt from the sizes file, for the rebuilt check
 build/views: need-kit $(SIZES) $(SPEC) spec/bias_loop.table $(wildcard sizer/*.tcl)
 	rm -rf build/views
@@ -37,7 +45,7 @@ build/views: need-kit $(SIZES) $(SPEC) spec/bias_loop.table $(wildcard sizer/*.t
 test:
 	tclsh tests/all.tcl
 
-signoff: need-kit layout build/views
+signoff: need-kit layout build/views build/pex/ring_mixer.spice
 	signoff run $(SIGNOFF)
 
 pending:
