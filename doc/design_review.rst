@@ -95,12 +95,12 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - The ring's wiring has no resistance in any figure, because signoff's extraction gives npn13G2 nets none.
      - medium
      - The project's own RC extraction, given to signoff through the configuration's extracted key, with the LO nets fed so that all four bases see the same resistance.
-     - Not built yet. The pending row ring_mixer:pex says what signoff gives.
+     - In part. The project's extraction (pex/ring_rc.py, built by make) gives 2.70 ohm from LOP and LOM to the bases of Q1 and Q4, 6.26 ohm to Q3 and 5.97 ohm to Q2, 0.39 ohm from IFP and IFM to each collector and 0.47 ohm from RFP and RFM to each emitter. The tests pex-hand-lop-q1 and pex-hand-lop-q3 hold LOP's two figures within 20 % of hand figures of 2.741 and 6.354 ohm. On that netlist conv at tt (signoff sim signoff/ring_mixer.toml conv --corner tt --samples 0) read -10.94 and -11.48 dB against -10.51 and -11.03 dB on signoff's own netlist, and the LO isolation fell from 120.5 and 68.8 dB to 60.2 and 57.0 dB. A copy of the netlist with the four base resistances set to 4.4 ohm read 133.6 and 72.5 dB, so the difference between the near and far bases sets the isolation. The LO feed with equal base resistance is not built yet.
    * - 17
      - The CI budget cannot close by the route the budget gave.
      - high
      - The project's own extraction merges parallel fingers, and the budget is counted by runs with the DC passes included and timed on two cores.
-     - Not built yet. doc/budget.md holds the run times measured for this table's last change.
+     - In part. pex/fingers.py merges the generator's 46 MOS fingers into 17 lines with m, and the test pex-fingers-totals holds each connection's width and drain and source areas. One conv run at tt took 7.1 s on the project's extraction against 16.1 s on signoff's own netlist, as the CI budget states in its section on the project's extraction. The budget tables are not redone at this figure.
    * - 18
      - A 100-sample mismatch draw found a run that does not converge, and conv went on with the previous pass's values.
      - medium

@@ -11,7 +11,7 @@ Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cel
 
 | command | what it does |
 | --- | --- |
-| `make` | writes the first guess from spec/ring_mixer.spec, runs the generator's loop table, writes the views from spec/ring_mixer.sizes, builds the layout under build/ and copies the LEF into lef/ |
+| `make` | writes the first guess from spec/ring_mixer.spec, runs the generator's loop table, writes the views from spec/ring_mixer.sizes, builds the layout under build/, extracts it and copies the LEF into lef/ |
 | `make check` | runs the sizer's tests, then `signoff run signoff/ring_mixer.toml`, then prints signoff/pending |
 
 Both need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
@@ -22,6 +22,12 @@ Both need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile sets P
 The project needs the `signoff` command, which runs the kit's DRC, LVS with Magic and netgen, extraction and the project's benches on the extracted layout, and judges every row of the specification in signoff/ring_mixer.limits.toml.
 Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
+
+The netlist that signoff holds against the schematic and simulates is the project's extraction, given through the configuration's `extracted` key.
+It is signoff's own extraction with two changes made by the steps in pex/.
+Each ring net (IFP, IFM, LOP, LOM, RFP, RFM) carries the resistance of its metal and vias from its pin to the metal over each device terminal's contacts or emitter windows, with the kit's typical sheet and via resistances.
+The generator's parallel MOS fingers are merged into one line with m.
+Magic's wiring capacitances stay on the nets as Magic gives them, so each ring net's capacitance sits on its pin, and the resistor network is reduced exactly to the pin and the terminals.
 
 ## Where the results land
 
@@ -36,6 +42,9 @@ SIGNOFF OPEN means that every failing item is listed in signoff/pending with its
 | benches/ | the ngspice decks that signoff runs (conv, and bias and lo_start through `signoff sim`) and the loop-break deck that `bin/sizer loop` runs |
 | layout/ | the PCell step and the Magic Tcl layout script |
 | lef/ring_mixer.lef | the LEF written by Magic from the built layout |
+| pex/ | the extraction steps: ring nets (ring_rc.py), finger merge (fingers.py) and the assembled netlist (ring_netlist.py) |
+| build/pex/ring_mixer.spice | the project's extraction, which signoff holds and simulates |
+| build/pex/ring_rc.json | each ring net's reduced network and the resistance from its pin to each device terminal |
 | doc/sizing.log | every size with the equation or run behind it |
 | doc/design_review.rst | the findings on the plan, with the test or run that covers each |
 | doc/budget.md | the measured CPU budget of CI |

@@ -42,3 +42,10 @@ On this machine's 8 cores `make signoff` (layout, rebuilt views and `signoff run
 One conv run of the extracted cell at tt took 15.9 s in `signoff sim signoff/ring_mixer.toml conv --corner tt --samples 0`, of which the two sweeps that read the ring's conductance took 0.27 s.
 The tables above were worked out from the first block's 24.5 s transient and have not been redone at this figure.
 On 2 cores the same sign-off run would take about 8 minutes, a figure worked out and not timed.
+
+## Conv on the project's extraction
+
+The project's extraction merges the generator's fingers and adds the ring's wire resistance.
+`signoff sim signoff/ring_mixer.toml conv --corner tt --samples 0 -j 2`, pinned to two cores, took 7.1 s of wall time on it and 16.1 s on signoff's own netlist (the same command with `-D netlist=`), one run each.
+The seven corners of conv took 26.4 s in one such call on the project's extraction.
+The tables above have not been redone at these figures.
