@@ -48,4 +48,5 @@ On 2 cores the same sign-off run would take about 8 minutes, a figure worked out
 The project's extraction merges the generator's fingers and adds the ring's wire resistance.
 `signoff sim signoff/ring_mixer.toml conv --corner tt --samples 0 -j 2`, pinned to two cores, took 7.1 s of wall time on it and 16.1 s on signoff's own netlist (the same command with `-D netlist=`), one run each.
 The seven corners of conv took 26.4 s in one such call on the project's extraction.
+The whole `signoff run -j 2 signoff/ring_mixer.toml` on it, pinned to two cores, took 3 min 16 s of wall time and 6.4 CPU minutes, and ended SIGNOFF OPEN on the rows of signoff/pending.
 The tables above have not been redone at these figures.
