@@ -100,7 +100,7 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - The CI budget cannot close by the route the budget gave.
      - high
      - The project's own extraction merges parallel fingers, and the budget is counted by runs with the DC passes included and timed on two cores.
-     - Not built yet. doc/budget.md holds the run times measured for this table's last change.
+     - In part. pex/fingers.py merges the generator's 46 MOS fingers into 17 lines with m, and the test pex-fingers-totals holds each connection's width and drain and source areas. One conv run at tt took 7.1 s on the project's extraction against 16.1 s on signoff's own netlist, as the CI budget states in its section on the project's extraction. The budget tables are not redone at this figure.
    * - 18
      - A 100-sample mismatch draw found a run that does not converge, and conv went on with the previous pass's values.
      - medium
