@@ -133,25 +133,29 @@ test pex-extract {the step extracts the layout built from the committed scripts}
 
 # Hand figure for LOP's pin to the base of Q1, for the LO feed as the layout writer draws it now, with the
 # ITF's 0.088 ohm a square on Metal2 and Metal3, 0.110 on Metal1 and 9 ohm a Via1 or Via2 cut.
-# The pin sits over the near stub's row of 4 Via2 cuts, so its Metal3 is left out: 9 / 4 = 2.250 ohm.
-# The Metal2 stub runs 0.73 um from that row to the base strap at 1.6 um wide: 0.088 x 0.73 / 1.6 = 0.040 ohm.
-# The strap is 18.6 um long and 0.55 um wide and fed at its middle. The base current leaves it evenly along
-# its length, so the two arms count r L / 12 together: 0.088 x 18.6 / 0.55 / 12 = 0.248 ohm.
-# Its 45 Via1 cuts to Metal1 give 9 / 45 = 0.200 ohm, and the 0.49 um of Metal1 to the contacts 0.003 ohm.
-# The sum is 2.741 ohm.
-test pex-hand-lop-q1 {LOP's pin to the base of Q1 is within 20 % of the hand figure of 2.741 ohm} -body {
+# The Metal3 lane runs 11.675 um from the pin to the drop at 1.08 um wide: 0.088 x 11.675 / 1.08 = 0.951 ohm.
+# The 5 um wide drop runs 1.44 um to the centre line: 0.025 ohm. Its 36 Via2 cuts give 9 / 36 = 0.250 ohm,
+# and the 5 um wide Metal2 stub runs 1.13 um to the base strap: 0.020 ohm.
+# The strap is 18.6 um long and 0.85 um wide and fed 2.7 um off its middle, arms a = 12.0 um and b = 6.6 um.
+# The base current leaves it evenly along its length: 0.104 ohm/um x (a^3 + b^3) / (3 x 18.6^2) = 0.201 ohm.
+# Its 90 Via1 cuts to Metal1 give 9 / 90 = 0.100 ohm, and the 0.5 um of Metal1 to the contacts 0.003 ohm.
+# The sum is 1.550 ohm. The branch to Q3 is drawn with the same shapes, so its hand figure is the same.
+test pex-hand-lop-q1 {LOP's pin to the base of Q1 is within 20 % of the hand figure of 1.550 ohm} -body {
     set ohms [terminal_ohms $network LOP Q1]
-    list [expr {abs($ohms / 2.741 - 1) < 0.2}] [format %.3f $ohms]
+    list [expr {abs($ohms / 1.550 - 1) < 0.2}] [format %.3f $ohms]
 } -match glob -result {1 *}
 
-# Hand figure for the far base on the same net. The Metal3 track runs 24.05 um from the pin's centre to the far
-# stub's row of 4 Via2 cuts at 0.6 um wide: 0.088 x 24.05 / 0.6 = 3.527 ohm, and the cuts give 2.250 ohm.
-# The far stub runs 2.13 um to the strap of Q3 at 1.6 um wide: 0.117 ohm. That strap is fed 1 um off its middle,
-# with arms a = 10.3 um and b = 8.3 um: 0.16 ohm/um x (a^3 + b^3) / (3 x 18.6^2) = 0.257 ohm.
-# Via1 and Metal1 add 0.203 ohm as for Q1. The sum is 6.354 ohm, and a swap of Q1 and Q3 fails both cases.
-test pex-hand-lop-q3 {LOP's pin to the base of Q3 is within 20 % of the hand figure of 6.354 ohm} -body {
+test pex-hand-lop-q3 {LOP's pin to the base of Q3 is within 20 % of the hand figure of 1.550 ohm} -body {
     set ohms [terminal_ohms $network LOP Q3]
-    list [expr {abs($ohms / 6.354 - 1) < 0.2}] [format %.3f $ohms]
+    list [expr {abs($ohms / 1.550 - 1) < 0.2}] [format %.3f $ohms]
+} -match glob -result {1 *}
+
+# The first block's feed read 2.70 ohm to Q1 and 6.26 ohm to Q3 here, which this test would refuse.
+test pex-lo-balance {the four bases lie within 6 % of each other from their LO pins} -body {
+    set values [list [terminal_ohms $network LOP Q1] [terminal_ohms $network LOP Q3] \
+        [terminal_ohms $network LOM Q2] [terminal_ohms $network LOM Q4]]
+    set ratio [expr {[tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values]}]
+    list [expr {$ratio < 1.06}] [format %.3f $ratio]
 } -match glob -result {1 *}
 
 test pex-terminals {each ring net reaches the terminals of ring_core's devices and no others} -body {
@@ -236,6 +240,9 @@ proc delta_ohms {lines pin terminal} {
         }
     }
     set direct [dict get $resistors [lsort [list $pin $terminal]]]
+    if {![dict exists $resistors [lsort [list $terminal $other]]]} {
+        return $direct
+    }
     set around [expr {[dict get $resistors [lsort [list $pin $other]]] + [dict get $resistors [lsort [list $terminal $other]]]}]
     return [expr {$direct * $around / ($direct + $around)}]
 }
