@@ -13,8 +13,8 @@ XMS3 gate_p start gate_n VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * replica and divider
 XMP3 replica gate_p VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=3
 XQR replica replica VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQD1 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQD2 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQD1 dummy_collector_1 VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQD2 dummy_collector_2 VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XR1 replica vref VSS rppd w=0.5u l=10u m=1 b=0
 XR2_1 vref xr2_1 VSS rppd w=0.5u l=50u m=1 b=0
 XR2_2 xr2_1 xr2_2 VSS rppd w=0.5u l=50u m=1 b=0

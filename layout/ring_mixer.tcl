@@ -240,10 +240,6 @@ proc draw {} {
     box values 0um 0um 0um 0um
     getcell npn13G2_nx1 child 0um 0um parent 32.800um -28.805um
     identify XQD1
-    box values 31.875um -27.785um 32.475um -26.605um
-    paint metal1
-    box values 32.075um -27.105um 32.275um -26.905um
-    paint via1
     box values 32.650um -30.705um 32.950um -29.825um
     paint metal1
     box values 32.700um -30.555um 32.900um -30.355um
@@ -278,10 +274,6 @@ proc draw {} {
     box values 0um 0um 0um 0um
     getcell npn13G2_nx1 child 0um 0um parent 47.800um -28.805um
     identify XQD2
-    box values 46.875um -27.785um 47.475um -26.605um
-    paint metal1
-    box values 47.075um -27.105um 47.275um -26.905um
-    paint via1
     box values 47.650um -30.705um 47.950um -29.825um
     paint metal1
     box values 47.700um -30.555um 47.900um -30.355um
@@ -1286,10 +1278,6 @@ proc draw {} {
     paint metal3
     box values 79.990um 36.135um 82.150um 36.535um
     paint metal3
-    box values 32.025um -27.155um 32.325um -23.825um
-    paint metal2
-    box values 32.075um -24.125um 32.275um -23.925um
-    paint via2
     box values 33.150um -28.305um 33.450um -23.825um
     paint metal2
     box values 33.200um -24.125um 33.400um -23.925um
@@ -1317,10 +1305,6 @@ proc draw {} {
     box values 42.150um -33.335um 42.450um -31.535um
     paint metal2
     box values 42.200um -33.235um 42.400um -33.035um
-    paint via2
-    box values 47.025um -27.155um 47.325um -23.825um
-    paint metal2
-    box values 47.075um -24.125um 47.275um -23.925um
     paint via2
     box values 48.150um -28.305um 48.450um -23.825um
     paint metal2

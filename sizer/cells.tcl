@@ -141,8 +141,13 @@ proc ::sizer::cells::core_bias {sizes} {
     lappend lines "* replica and divider"
     lappend lines [pmos XMP3 replica gate_p VDD $pw $pl 1 $rep_feed_m]
     lappend lines [npn XQR replica replica VSS $rep_nx]
-    lappend lines [npn XQD1 VSS VSS VSS $rep_nx]
-    lappend lines [npn XQD2 VSS VSS VSS $rep_nx]
+
+    # The dummies' collectors are left open. With all four terminals on VSS an
+    # Nx 1 npn13G2 is a point that ngspice's Newton iteration cannot reach from
+    # its junction start, so every cold DC solution of the cell fell back on gmin
+    # stepping, which failed in a few mismatch draws.
+    lappend lines [npn XQD1 dummy_collector_1 VSS VSS $rep_nx]
+    lappend lines [npn XQD2 dummy_collector_2 VSS VSS $rep_nx]
     lappend lines [rppd XR1 replica vref $res_w_um $div_top_l_um]
     lappend lines {*}[rppd_chain XR2 vref VSS $res_w_um $div_bottom_l_um $div_bottom_segments]
     lappend lines [pmos XMP4 vref gate_p VDD $ptat_w_um $pl 1 1]

@@ -535,7 +535,8 @@ proc ::sizer::layout::mos_unit {device} {
         outline $outline decorations $decorations pins $pins bulk $bulk model $model landings $landings]
 }
 
-proc ::sizer::layout::npn_unit {device} {
+# an npn13G2 whose collector is on a net of its own is drawn with the collector open
+proc ::sizer::layout::npn_unit {device open} {
     set name [dict get $device name]
     lassign [dict get $device nodes] collector base emitter substrate
     set nx [whole $name Nx [parameter $device nx]]
@@ -543,9 +544,11 @@ proc ::sizer::layout::npn_unit {device} {
     set decorations {}
     set pins {}
 
-    lappend decorations metal1 [list -0.925 1.02 -0.325 2.2]
-    lappend decorations via1 [list -0.725 1.7 -0.525 1.9]
-    lappend pins [dict create net $collector role out rect [list -0.775 1.65 -0.475 2.2]]
+    if {$collector ni $open} {
+        lappend decorations metal1 [list -0.925 1.02 -0.325 2.2]
+        lappend decorations via1 [list -0.725 1.7 -0.525 1.9]
+        lappend pins [dict create net $collector role out rect [list -0.775 1.65 -0.475 2.2]]
+    }
 
     set x [expr {$span + 0.5}]
     lappend pins [dict create net $emitter role out rect [list [expr {$x - 0.15}] 0.5 [expr {$x + 0.15}] 0.77]]
@@ -638,7 +641,41 @@ proc ::sizer::layout::with_taps {units pcell net prefix} {
     return $result
 }
 
+# nets that only one terminal of core_bias reaches, which are left open
+proc ::sizer::layout::open_nets {devices} {
+    set count {}
+    foreach device $devices {
+        foreach net [dict get $device nodes] {
+            dict incr count $net
+        }
+    }
+    set open {}
+    dict for {net terminals} $count {
+        if {$terminals == 1 && $net ni {VBIAS VDD VSS}} {
+            lappend open $net
+        }
+    }
+    return $open
+}
+
+# an npn13G2 whose wired terminals are all on one net
+proc ::sizer::layout::dummy {device open} {
+    set wired {}
+    foreach net [dict get $device nodes] {
+        if {$net ni $open} { lappend wired $net }
+    }
+    return [expr {[llength [lsort -unique $wired]] == 1}]
+}
+
 proc ::sizer::layout::bias_units {devices} {
+    set open [open_nets $devices]
+    foreach net $open {
+        foreach device $devices {
+            if {$net in [dict get $device nodes] && ([dict get $device model] ne "npn13G2" || $net ne [lindex [dict get $device nodes] 0])} {
+                ::sizer::fail "layout: net $net reaches only [dict get $device name], and only an npn13G2's collector may be left open"
+            }
+        }
+    }
     set rows [dict create 1 {} 2 {}]
     set resistors {}
     set capacitors {}
@@ -665,9 +702,9 @@ proc ::sizer::layout::bias_units {devices} {
                 }
             }
             npn13G2 {
-                set unit [npn_unit $device]
+                set unit [npn_unit $device $open]
                 dict set unit name $name
-                if {[llength [lsort -unique [dict get $device nodes]]] == 1} {
+                if {[dummy $device $open]} {
                     lappend dummies $unit
                 } else {
                     lappend replicas $unit

@@ -229,7 +229,8 @@ test layout-bias-10 {the replica npn13G2 has a dummy on each side} -body {
     set kinds {}
     foreach device $devices {
         if {[dict get $device model] ne "npn13G2"} { continue }
-        dict set kinds [dict get $device name] [expr {[llength [lsort -unique [dict get $device nodes]]] == 1 ? "dummy" : "replica"}]
+        lassign [dict get $device nodes] collector base emitter substrate
+        dict set kinds [dict get $device name] [expr {$base eq "VSS" && $emitter eq "VSS" && $substrate eq "VSS" ? "dummy" : "replica"}]
     }
     set placed {}
     foreach {match x name} [regexp -all -inline -line {getcell npn13G2_nx\d+ child 0um 0um parent (\S+)um \S+um\n\s*identify (\S+)} $script] {
@@ -239,6 +240,42 @@ test layout-bias-10 {the replica npn13G2 has a dummy on each side} -body {
     foreach pair [lsort -real -index 0 $placed] { lappend order [lindex $pair 1] }
     set order
 } -result {dummy replica dummy}
+
+# The dummies' collectors are open, each on a net that no other terminal has.
+test layout-open-1 {a dummy's open collector is drawn with no pin or via} -body {
+    set devices [::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXQR VBIAS VBIAS VSS VSS npn13G2 Nx=1\nXQD1 dummy_collector_1 VSS VSS VSS npn13G2 Nx=1\n.ends"]
+    set open [::sizer::layout::open_nets $devices]
+    set result [list $open]
+    foreach device $devices {
+        set unit [::sizer::layout::npn_unit $device $open]
+        set nets {}
+        foreach pin [dict get $unit pins] { lappend nets [dict get $pin net] }
+        set vias 0
+        foreach {layer rect} [dict get $unit decorations] { if {$layer eq "via1"} { incr vias } }
+        lappend result [dict get $device name] [::sizer::layout::dummy $device $open] $nets $vias
+    }
+    set result
+} -result {dummy_collector_1 XQR 0 {VBIAS VSS VBIAS VSS} 3 XQD1 1 {VSS VSS VSS} 2}
+
+test layout-open-2 {the cell's dummies sit open beside the replica in the Magic script} -body {
+    set devices [::sizer::layout::parse_bias [::sizer::layout::bias_netlist $sizes]]
+    set open [::sizer::layout::open_nets $devices]
+    set dummies {}
+    foreach device $devices {
+        if {[dict get $device model] eq "npn13G2" && [::sizer::layout::dummy $device $open]} { lappend dummies [dict get $device name] }
+    }
+    list [lsort $open] [lsort $dummies]
+} -result {{dummy_collector_1 dummy_collector_2} {XQD1 XQD2}}
+
+test layout-open-3 {an open net on a terminal other than an npn13G2's collector is refused} -body {
+    set devices [::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXM1 VBIAS loose VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=1\n.ends"]
+    refusal { ::sizer::layout::bias_units $devices }
+} -result {layout: net loose reaches only XM1, and only an npn13G2's collector may be left open}
+
+test layout-open-4 {an npn13G2 with an open base is refused} -body {
+    set devices [::sizer::layout::parse_bias ".subckt core_bias VBIAS VDD VSS\nXQD1 VSS loose VSS VSS npn13G2 Nx=1\n.ends"]
+    refusal { ::sizer::layout::bias_units $devices }
+} -result {layout: net loose reaches only XQD1, and only an npn13G2's collector may be left open}
 
 test layout-bias-9 {every run of devices has a tap within 12 um} -body {
     set units {}
