@@ -14,6 +14,15 @@ namespace eval ::sizer {
 ::sizer::require bench_vbias_band_mv number 0.01 50
 ::sizer::require bench_tap_step_mv number 0.1 10
 
+# lines of a control block under an if, two spaces in
+proc ::sizer::indent {text {prefix "  "}} {
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        lappend lines [expr {$line eq "" ? "" : "$prefix$line"}]
+    }
+    return [join $lines \n]\n
+}
+
 # tone bin in the coherent window
 proc ::sizer::conv_bin {ghz} {
     variable period_ns
@@ -35,16 +44,26 @@ proc ::sizer::conv_channel {name channel} {
     set lo_bin [conv_bin $lo]
     set rf_bin [conv_bin $rf]
     conv_bin $if
-    return [string map [list @name@ $name @lo@ $lo @if@ $if @rf@ $rf @lo_bin@ $lo_bin @rf_bin@ $rf_bin] {
-echo "conv: @name@ at LO @lo@ GHz, IF @if@ GHz, RF @rf@ GHz"
+    set run {echo "conv: @name@ at LO @lo@ GHz, IF @if@ GHz, RF @rf@ GHz"
 alter vlofrequency dc = @lo@
 alter viffrequency dc = @if@
+setplot const
+let reached = 0
 tran $dt $run_stop $run_start $tmax
+let transient_whole = (vecmax(time) gt run_stop - tmax)*mean((abs(v(rfload)) lt 1e30) & (abs(v(vbias)) lt 1e30))
+set tran_plot = $curplot
+setplot const
+let reached = {$tran_plot}.transient_whole
+if reached lt 1
+  echo "Error: conv: the @name@ transient did not reach $run_stop s with finite values"
+  let failed = 1
+end
+}
+    set reading {setplot $tran_plot
 let drift = vecmax(abs(v(vbias) - $vbias_op))*1e3
 set drift_@name@ = "$&drift"
 let peak = vecmax(abs(v(rfload)))
 set peak_@name@ = "$&peak"
-set tran_plot = $curplot
 
 setplot new
 let time = tstart + dt*vector(points)
@@ -65,7 +84,9 @@ let iso = 20*log10(lo_amp/lo_amplitude)
 set cg_@name@ = "$&cg"
 set iso_@name@ = "$&iso"
 echo "conv: @name@ window $samples_@name@ points, vbias drift $drift_@name@ mV, cg $&cg dB, iso $&iso dB"
-}]
+}
+    set text "\nif failed eq 0\n[indent $run]end\nif failed eq 0\n[indent $reading]end\n"
+    return [string map [list @name@ $name @lo@ $lo @if@ $if @rf@ $rf @lo_bin@ $lo_bin @rf_bin@ $rf_bin] $text]
 }
 
 # channels ch1, ch2 and on, in the spec file's order
@@ -78,9 +99,29 @@ proc ::sizer::conv_channels {spec} {
     return $channels
 }
 
+# one phase sweep read into the const plot, stopped unless every phase has finite values
+# A failed analysis leaves an empty or short plot, and reading it prints ngspice
+# errors and creates nothing, so the count is set to zero before the sweep.
+proc ::sizer::conv_sweep {what reads} {
+    return [string map [list @what@ $what @reads@ $reads] {setplot const
+let swept = 0
+dc vphase 0 $phase_last 1
+let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30))
+@reads@
+set sweep = $curplot
+setplot const
+let swept = {$sweep}.finite_points
+if swept lt phase_points
+  echo "Error: conv: the dc sweep @what@ held $&swept of $&phase_points phases with finite values"
+  let failed = 1
+end
+}]
+}
+
 # solution of the quasi-static ring load, in the control section
 proc ::sizer::conv_load {} {
-    return {* quasi-static ring load
+    set sweep [indent [conv_sweep {of load pass $&pass} "let vbias_now = v(vbias)\[0\]\nlet ring_now = -mean(i(elotap))"]]
+    return [string map [list @sweep@ $sweep] {* quasi-static ring load
 * The load is solved on a log scale, by substitution until the residual changes
 * sign and then by regula falsi with the Illinois step, because the ring current
 * is exponential in vbias and a generator past its current limit makes plain
@@ -88,7 +129,8 @@ proc ::sizer::conv_load {} {
 * of e^2 so that a collapsed pass cannot stall the regula falsi. The state is
 * kept in the const plot, because text variables hold only six digits. A pass
 * converges when vbias moved less than the tolerance and the load is within
-* 0.01 % of the swept ring current, or 1 pA of a ring that draws none.
+* 0.01 % of the swept ring current, or 1 pA of a ring that draws none. A pass
+* whose sweep fails stops the load solution.
 setplot const
 let load = 1e-6
 let log_a = 0
@@ -100,67 +142,54 @@ let ring = 0
 let vbias_last = -1
 let pass = 0
 let converged = 0
-while (pass lt bias_passes) & (converged eq 0)
+while (pass lt bias_passes) & (converged eq 0) & (failed eq 0)
   set load_text = "$&load"
   alter iload dc = $load_text
-  dc vphase 0 $phase_last 1
-  let vbias_now = v(vbias)[0]
-  let ring_now = -mean(i(elotap))
-  set sweep = $curplot
-  setplot const
-  let applied = $load_text
-  let vbias_now = {$sweep}.vbias_now
-  let ring = {$sweep}.ring_now
-  let log_load = ln(applied)
-  let residual = ln((ring gt 1e-15)*ring + (ring le 1e-15)*1e-15) - log_load
-  let residual = (residual gt 2)*2 + (residual lt -2)*(-2) + (abs(residual) le 2)*residual
-  let change = abs(vbias_now - vbias_last)
-  let vbias_last = vbias_now
-  echo "conv: pass $&pass, load $load_text A, vbias $&vbias_now V, ring $&ring A"
-  let converged = (change lt bias_tolerance_uv*1e-6) & (abs(ring - applied) lt 1e-4*abs(ring) + 1e-12)
-  if bracketed
-    if residual*residual_b gt 0
-      let residual_a = residual_a/2
+@sweep@  if failed eq 0
+    let applied = $load_text
+    let vbias_now = {$sweep}.vbias_now
+    let ring = {$sweep}.ring_now
+    let log_load = ln(applied)
+    let residual = ln((ring gt 1e-15)*ring + (ring le 1e-15)*1e-15) - log_load
+    let residual = (residual gt 2)*2 + (residual lt -2)*(-2) + (abs(residual) le 2)*residual
+    let change = abs(vbias_now - vbias_last)
+    let vbias_last = vbias_now
+    echo "conv: pass $&pass, load $load_text A, vbias $&vbias_now V, ring $&ring A"
+    let converged = (change lt bias_tolerance_uv*1e-6) & (abs(ring - applied) lt 1e-4*abs(ring) + 1e-12)
+    if bracketed
+      if residual*residual_b gt 0
+        let residual_a = residual_a/2
+      else
+        let log_a = log_b
+        let residual_a = residual_b
+      end
     else
-      let log_a = log_b
-      let residual_a = residual_b
+      if (pass gt 0) & (residual*residual_b lt 0)
+        let bracketed = 1
+        let log_a = log_b
+        let residual_a = residual_b
+      end
     end
-  else
-    if (pass gt 0) & (residual*residual_b lt 0)
-      let bracketed = 1
-      let log_a = log_b
-      let residual_a = residual_b
+    let log_b = log_load
+    let residual_b = residual
+    if bracketed
+      let load = exp(log_b - residual_b*(log_b - log_a)/(residual_b - residual_a))
+    else
+      let load = (ring gt 1e-15)*ring + (ring le 1e-15)*1e-15
     end
+    let pass = pass + 1
   end
-  let log_b = log_load
-  let residual_b = residual
-  if bracketed
-    let load = exp(log_b - residual_b*(log_b - log_a)/(residual_b - residual_a))
-  else
-    let load = (ring gt 1e-15)*ring + (ring le 1e-15)*1e-15
-  end
-  let pass = pass + 1
 end
 set ring = "$&ring"
-}
+}]
 }
 
 # ring conductance about the solved load, and the pin's load made from it
 proc ::sizer::conv_conductance {} {
-    set sweeps {}
-    foreach side {above below} sign {{} -} {
-        append sweeps [string map [list @side@ $side @sign@ $sign] {alter vtapstep dc = @sign@tap_step
-dc vphase 0 $phase_last 1
-let tap_now = mean(v(lotap))
-let ring_now = -mean(i(elotap))
-set sweep = $curplot
-setplot const
-let tap_@side@ = {$sweep}.tap_now
-let ring_@side@ = {$sweep}.ring_now
-
-}]
-    }
-    return [string map [list @sweeps@ $sweeps] {* ring conductance
+    set reads "let tap_now = mean(v(lotap))\nlet ring_now = -mean(i(elotap))"
+    set above [conv_sweep {with the tap $&tap_step_mv mV above vbias} $reads]
+    set below [indent [conv_sweep {with the tap $&tap_step_mv mV below vbias} $reads]]
+    return [string map [list @above@ $above @below@ $below] {* ring conductance
 * Two more sweeps move the tap from vbias by the step either way, with the pin
 * still under the last pass's load, and g is the slope of the swept ring
 * current against the mean tap voltage. The pin is then loaded by I0 - g v0
@@ -170,12 +199,21 @@ setplot const
 let vbias_solved = vbias_now
 let ring_solved = ring
 let tap_step = tap_step_mv*1e-3
-
-@sweeps@alter vtapstep dc = 0
-let conductance = (ring_above - ring_below)/(tap_above - tap_below)
-alter iload dc = ring_solved - conductance*vbias_solved
-alter gload gain = conductance
-echo "conv: ring conductance $&conductance S about vbias $&vbias_solved V, from taps $&tap_step_mv mV either side"
+alter vtapstep dc = tap_step
+@above@if failed eq 0
+  let tap_above = {$sweep}.tap_now
+  let ring_above = {$sweep}.ring_now
+  alter vtapstep dc = -tap_step
+@below@end
+alter vtapstep dc = 0
+if failed eq 0
+  let tap_below = {$sweep}.tap_now
+  let ring_below = {$sweep}.ring_now
+  let conductance = (ring_above - ring_below)/(tap_above - tap_below)
+  alter iload dc = ring_solved - conductance*vbias_solved
+  alter gload gain = conductance
+  echo "conv: ring conductance $&conductance S about vbias $&vbias_solved V, from taps $&tap_step_mv mV either side"
+end
 }]
 }
 
@@ -196,11 +234,18 @@ proc ::sizer::conv_deck {sizes {spec ""}} {
     }
 
     set channel_blocks {}
-    set checks {}
+    set checks {if converged eq 0
+  echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
+  set fault = 1
+end
+if $op_held = 0
+  echo "Error: conv: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
+  set fault = 1
+end
+}
     foreach {name channel} $channels {
         append channel_blocks [conv_channel $name $channel]
-        append checks [string map [list @name@ $name] {
-if $samples_@name@ ne $&points
+        append checks [string map [list @name@ $name] {if $samples_@name@ ne $&points
   echo "Error: conv: the @name@ window holds $samples_@name@ points, not $&points"
   set fault = 1
 end
@@ -231,9 +276,9 @@ end
         @lo_ghz@ [dict get [lindex $channels 1] lo_ghz] \
         @if_ghz@ [dict get [lindex $channels 1] if_ghz] \
         @load@ [conv_load] \
-        @conductance@ [conv_conductance] \
+        @conductance@ [indent [conv_conductance]] \
         @channels@ $channel_blocks \
-        @checks@ $checks] {conv bench of ring_mixer
+        @checks@ [indent $checks]] {conv bench of ring_mixer
 * @made_by@
 
 .param port_ohm=@port_ohm@ if_emf=@if_emf@ lo_amp=@lo_amp@
@@ -259,7 +304,8 @@ iload vbias 0 dc 0
 gload vbias 0 vbias 0 0
 
 * The nodeset starts each cold dc solution at the bias law's level. Without it
-* one tt mismatch sample in 40 failed to converge.
+* the generator's Newton iteration does not converge on the extracted cell, and
+* every solution falls back on gmin stepping, which fails in some mismatch draws.
 .nodeset v(vbias)=@vbias_guess@
 
 * tone frequencies in GHz and the LO phase in steps of the sweep
@@ -300,6 +346,11 @@ fminus single 0 vminus -0.5
 set num_threads=1
 set specwindow=none
 
+* ngspice takes the last state of a transient from power-up as the solution of
+* a point that its other methods cannot solve, whether or not it is one. A
+* step of 0 turns that fallback off, so such a point fails its analysis.
+optran 1 1 1 0 1u 0
+
 * window
 * The window is refilled by cubic interpolation on a grid of its own, since
 * linearize interpolates linearly and reads an 85 GHz tone 0.2 dB low at a
@@ -323,30 +374,49 @@ set run_stop = "$&run_stop"
 set tmax = "$&tmax"
 set phase_last = "$&phase_last"
 
+* A failed sweep, operating point or transient prints an error and sets
+* failed, and the steps after it are skipped, so no figure comes from the
+* values of an earlier pass.
+setplot const
+let failed = 0
+
 @load@
-@conductance@
+if failed eq 0
+@conductance@end
+
 * operating point under the ring load
 * The sweep holds no frequency, so this supply current serves both channels.
-op
-let idd = -i(vdd)*1e6
-let vbias_op = v(vbias)
-let op_held = abs(vbias_op - vbias_solved) lt bias_tolerance_uv*1e-6
-set idd = "$&idd"
-set vbias_op = "$&vbias_op"
-set op_held = "$&op_held"
-echo "conv: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
+if failed eq 0
+  setplot const
+  let solved = 0
+  op
+  let op_finite = (abs(v(vbias)) lt 1e30) & (abs(i(vdd)) lt 1e30)
+  set op_plot = $curplot
+  setplot const
+  let solved = {$op_plot}.op_finite
+  if solved eq 0
+    echo "Error: conv: the operating point under the linearised ring load did not solve"
+    let failed = 1
+  end
+end
+if failed eq 0
+  setplot $op_plot
+  let idd = -i(vdd)*1e6
+  let vbias_op = v(vbias)
+  let op_held = abs(vbias_op - vbias_solved) lt bias_tolerance_uv*1e-6
+  set idd = "$&idd"
+  set vbias_op = "$&vbias_op"
+  set op_held = "$&op_held"
+  echo "conv: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
+end
 @channels@
 * checks
+setplot const
 set fault = 0
-if converged eq 0
-  echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
+if failed ne 0
   set fault = 1
-end
-if $op_held = 0
-  echo "Error: conv: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
-  set fault = 1
-end
-@checks@
+else
+@checks@end
 * figures
 if $fault = 0
   setplot const

@@ -287,6 +287,60 @@ test conv-refill-start {a refill that extrapolates before the data fails the run
     conv_figures refill_start [file join $cases multiplier.spice] {} $broken
 } -returnCodes error -match glob -result {*refilled ch1 window peaks*}
 
+# A run that fails exits ngspice with status 1, so these tests read its log.
+proc failed_run {name circuit {text ""}} {
+    global runs
+    if {![catch {conv_run $name $circuit {} $text} message]} {
+        error "conv test $name: the run finished without an error"
+    }
+    if {![string match "ngspice run in * exited with status *" $message]} {
+        error "conv test $name: $message"
+    }
+    set channel [open [file join $runs $name run.log] r]
+    set output [read $channel]
+    close $channel
+    return $output
+}
+
+proc figure_lines {output} {
+    return [regexp -all -line {^\s*(cg_ch1_db|cg_ch2_db|iso_ch1_db|iso_ch2_db|iso_ok|idd_ua)\s*=} $output]
+}
+
+# The guard of the case has no solution at phases 33 and 63 of the second pass,
+# whose sweep then stops at phase 33 and holds 33 of the 64 phases.
+test conv-sweep-fails {a dc sweep that fails in a later pass stops the run with no figures} -body {
+    set output [failed_run sweep_fails [file join $cases sweep_fails.spice]]
+    list [regexp {conv: pass 0, } $output] [regexp {conv: pass 1, } $output] \
+        [regexp {Error: conv: the dc sweep of load pass 1 held 33 of 64 phases with finite values} $output] \
+        [regexp {conv: ring conductance} $output] [regexp {conv: ch1 at} $output] [figure_lines $output] \
+        [catch {::sizer::conv_read $output}]
+} -result {1 0 1 0 0 0 1}
+
+# ngspice's transient operating point gives the same case a point for every
+# phase, so each pass goes on; the deck turns it off for that reason.
+test conv-sweep-fails-transient-op {with ngspice's transient operating point on, the failing phases pass unseen} -body {
+    set broken [string map {"optran 1 1 1 0 1u 0\n" ""} $deck]
+    if {$broken eq $deck} { error "the deck does not turn the transient operating point off" }
+    set output [failed_run sweep_fails_transient_op [file join $cases sweep_fails.spice] $broken]
+    list [regexp {conv: pass 1, } $output] [regexp {Error: conv: the dc sweep} $output] [regexp {Transient op finished successfully} $output]
+} -result {1 0 1}
+
+test conv-op-fails {an operating point that does not solve stops the run before the transients} -body {
+    set broken [string map [list "  op\n" "  alter vdd dc = 1.5\n  op\n"] $deck]
+    if {$broken eq $deck} { error "the deck has no operating point to break" }
+    set output [failed_run op_fails [file join $cases op_fails.spice] $broken]
+    list [regexp {conv: ring conductance} $output] \
+        [regexp {Error: conv: the operating point under the linearised ring load did not solve} $output] \
+        [regexp {conv: operating point vbias} $output] [regexp {conv: ch1 at} $output] [figure_lines $output]
+} -result {1 1 0 0 0}
+
+test conv-transient-fails {a transient that stops short stops the run with no figures} -body {
+    set output [failed_run transient_fails [file join $cases transient_fails.spice]]
+    list [regexp {conv: operating point vbias} $output] \
+        [regexp {Error: conv: the ch1 transient did not reach \S+ s with finite values} $output] \
+        [regexp {conv: ch2 at} $output] [figure_lines $output]
+} -result {1 1 0 0}
+
 # reading of printed lines
 set good {cg_ch1_db = -6.02e+00
 cg_ch2_db = -6.03e+00
