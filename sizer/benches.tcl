@@ -89,6 +89,18 @@ echo "conv: @name@ window $samples_@name@ points, vbias drift $drift_@name@ mV, 
     return [string map [list @name@ $name @lo@ $lo @if@ $if @rf@ $rf @lo_bin@ $lo_bin @rf_bin@ $rf_bin] $text]
 }
 
+# The transient runs at its largest step throughout, so the circuit's harmonics
+# alias against the step's rate. A step that divides the window puts every alias
+# on a bin of the FFT; at 0.98 ps one landed a quarter bin from the 65 GHz LO.
+proc ::sizer::conv_step {step_ps} {
+    variable period_ns
+    set steps [expr {$period_ns * 1000.0 / $step_ps}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        fail "conv bench: a step of $step_ps ps is not a whole fraction of the $period_ns ns window, so its aliases fall between bins"
+    }
+    return [expr {round($steps)}]
+}
+
 # channels ch1, ch2 and on, in the spec file's order
 proc ::sizer::conv_channels {spec} {
     set channels {}
@@ -226,6 +238,7 @@ proc ::sizer::conv_deck {sizes {spec ""}} {
         set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
     }
     set channels [conv_channels $spec]
+    conv_step [value $sizes bench_step_ps]
     set port_ohm [dict get $spec port_ohm]
     set if_emf [format %.6g [expr {sqrt(8.0 * $port_ohm * 1e-3 * pow(10.0, $if_dbm / 10.0))}]]
     set settings {}

@@ -94,6 +94,14 @@ test conv-writer-off-grid {a channel off the 125 MHz grid stops the writer} -bod
     ::sizer::conv_deck $sizes $spec
 } -returnCodes error -match glob -result {*GHz is not a whole number of cycles in 8 ns}
 
+test conv-writer-step {a step of 8 ns / 8192 is accepted and one 0.0001 ps longer is refused} -body {
+    list [::sizer::conv_step 0.9765625] [catch {::sizer::conv_step 0.9766} message] $message
+} -result {8192 1 {conv bench: a step of 0.9766 ps is not a whole fraction of the 8 ns window, so its aliases fall between bins}}
+
+test conv-writer-step-sizes {the writer refuses the former step of 0.98 ps} -body {
+    ::sizer::conv_deck [dict replace $sizes bench_step_ps {0.98 "test case"}]
+} -returnCodes error -result {conv bench: a step of 0.98 ps is not a whole fraction of the 8 ns window, so its aliases fall between bins}
+
 test conv-gain-multiplier {an ideal multiplier reads its hand-calculated gain} -body {
     set figures [conv_figures gain_multiplier [file join $cases multiplier.spice]]
     puts "multiplier: cg [dict get $figures cg_ch1_db] and [dict get $figures cg_ch2_db] dB against $multiplier_gain_db dB"
