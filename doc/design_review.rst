@@ -94,23 +94,23 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
    * - 16
      - The ring's wiring has no resistance in any figure, because signoff's extraction gives npn13G2 nets none.
      - medium
-     - The project's own RC extraction, given to signoff through the configuration's extracted key, with the LO nets fed so that all four bases see the same resistance.
-     - The LO feed is built. Each LO net runs on a metal3 lane and reaches its two base straps through 36-cut via2 arrays on the quad's centre line, and a hand calculation from the drawn segments puts each base strap 1.25 ohm from its pin, against 2.33 ohm for Q1 and Q4, 5.60 ohm for Q2 and 5.89 ohm for Q3 before (tests layout-lo-1 and layout-lo-7). The writer refuses a feed whose four paths differ by more than 1 % (layout-lo-8 to layout-lo-10), and layout-lo-3 and layout-lo-4 hold the paths to the painted shapes. The extraction is not built yet, and the pending row ring_mixer:pex says what signoff gives.
+     - The project's own RC extraction (pex/, built by make from the layout and given to signoff through the configuration's extracted key) carries the wire and via resistance of every ring net from its pin to each device terminal. Each LO net runs on a metal3 lane and reaches its two base straps through 36-cut via2 arrays on the quad's centre line, so all four bases see nearly the same resistance.
+     - The case held on the first block. The project's extraction of its feed gave 2.70 ohm from LOP and LOM to the bases of Q1 and Q4, 5.97 ohm to Q2 and 6.26 ohm to Q3. On the present layout it gives 1.550 ohm to Q1 and Q2 and 1.477 ohm to Q3 and Q4, 0.395 ohm to each collector and 0.473 ohm to each emitter. The tests pex-hand-lop-q1 and pex-hand-lop-q3 hold LOP's two figures within 20 % of a hand figure of 1.550 ohm, pex-lo-balance holds the four bases within 6 % of each other, and the writer refuses a feed whose own segment figures differ by more than 1 % (layout-lo-1 to layout-lo-10). With the wire resistance the gain at tt is -10.83 and -11.38 dB against -10.50 and -11.03 dB on signoff's own netlist. The pending row ring_mixer:pex says what signoff's own extraction gives.
    * - 17
      - The CI budget cannot close by the route the budget gave.
      - high
      - The project's own extraction merges parallel fingers, and the budget is counted by runs with the DC passes included and timed on two cores.
-     - In part. pex/fingers.py merges the generator's 46 MOS fingers into 17 lines with m, and the test pex-fingers-totals holds each connection's width and drain and source areas. One conv run at tt took 7.1 s on the project's extraction against 16.1 s on signoff's own netlist, as the CI budget states in its section on the project's extraction. The budget tables are not redone at this figure.
+     - pex/fingers.py merges the generator's 46 MOS fingers into 17 lines with m, and the test pex-fingers-totals holds each connection's width and drain and source areas. One conv run at tt takes 8.7 s of CPU on the project's extraction, and doc/budget.md counts every planned bench and fault by runs at that figure, with the wall time of .ci/run on two cores.
    * - 18
      - A 100-sample mismatch draw found a run that does not converge, and conv went on with the previous pass's values.
      - medium
-     - conv stops on a failed sweep, and every sample of a 100-sample draw converges.
-     - Not built yet. CI runs the 40 samples of the yield row, which all converged in the sign-off run of this table's last change.
+     - conv stops with an error line and prints no figure when a sweep holds fewer phases than asked or a non-finite value, an operating point fails or a transient stops short, and ngspice's fallback operating point is turned off so that it cannot hide such a failure. The generator's two dummy npn13G2 have their collectors open, since a device with all four terminals on VSS left every cold DC solution of the cell to gmin stepping, which failed in a few mismatch draws.
+     - The case held on the first block. Rebuilt at its commit, sample 64 showed the singular matrix at the base of Q4 in passes 2 and 3 and printed figures from pass 1's values. On the present cell the 100-sample draw at tt (signoff sim signoff/ring_mixer.toml conv --corner tt --samples 100) converged in every sample, with the lowest isolation 24.86 dB (sample 29, ch2). The tests conv-sweep-fails, conv-op-fails and conv-transient-fails hold the stops on stand-ins.
    * - 19
      - The conversion gain depends on the time step, and the isolation has a floor of the bench.
      - low
-     - The sizing log records the gain at the bench's step and at a fixed 0.244 ps step, and the isolation floor is found and stated.
-     - Not built yet. The test conv-step holds the gain at half the bench's step within 0.05 dB (-0.012 and +0.019 dB at tt on the schematic).
+     - The bench's step is 8 ns / 8192, so the aliases of the LO harmonics against the step's rate fall on FFT bins, and the writer refuses a step that does not divide the window. The sizing log records the gain at the bench's step and at a fixed 0.244 ps step.
+     - The case held on the first block. At 0.98 ps the 15th harmonic of the 65 GHz LO aliased to 45.41 GHz and mixed with the IF a quarter bin from the LO bin, which set the 68.8 dB floor at ch2. On signoff's own extraction the floor rose to 137.0 and 156.7 dB at the new step, and on the project's extraction the isolation at tt is 67.7 and 65.7 dB, set by the cell. The gain at a fixed 0.244 ps step is 0.124 and 0.074 dB lower than at the bench's step (reason of bench_step_ps in the sizing log), and the test conv-step holds the gain at half the bench's step within 0.05 dB.
    * - 20
      - No resistor or capacitor network in the cell lifts the worst corner of the conversion gain to -9 dB.
      - high
