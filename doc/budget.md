@@ -48,4 +48,4 @@ The counts of comp levels, search evaluations and grid points are those planned,
 | `tclsh tests/all.tcl`, on this machine | 1 | 56 s | 0.9 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on this machine | 2 | 4 min 25 s | 7.5 |
 
-The two-core run shared the machine with one other job of two ngspice runs on other cores, so its wall time may read a little high.
+The two-core run shared the machine with other work on the remaining cores, so its wall time may read a little high.
