@@ -5,7 +5,7 @@ SPEC := spec/ring_mixer.spec
 SIGNOFF := signoff/ring_mixer.toml
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all guess loop views layout check test signoff pending need-kit
+.PHONY: all guess loop search views layout check test signoff pending need-kit
 
 all: guess loop views layout build/pex/ring_mixer.spice
 	cp build/lef/ring_mixer.lef lef/ring_mixer.lef
@@ -19,6 +19,10 @@ loop: need-kit
 
 guess: need-kit
 	tclsh bin/sizer guess $(SPEC)
+
+# the bounded search rewrites the ring and law keys of the sizes file and spec/ring_search.table
+search: need-kit build/pex/ring_mixer.spice
+	tclsh bin/sizer search $(SPEC)
 
 views: guess loop
 	tclsh bin/sizer views $(SIZES)
@@ -37,12 +41,13 @@ build/pex/ring_mixer.spice: need-kit layout $(wildcard pex/*.py)
 	$(PYTHON) pex/ring_netlist.py build/pex/fingers.spice build/pex/ring_rc.json $@
 
 # views rebuilt from the sizes file, for the rebuilt check
-build/views: need-kit $(SIZES) $(SPEC) spec/bias_loop.table $(wildcard sizer/*.tcl)
+build/views: need-kit $(SIZES) $(SPEC) spec/bias_loop.table spec/ring_search.table $(wildcard sizer/*.tcl)
 	rm -rf build/views
 	tclsh bin/sizer views $(SIZES) build/views
 	tclsh bin/sizer guess $(SPEC) build/views/spec/first_guess.sizes
 
-test:
+# the search's tests read the wire estimate of the built layout
+test: build/pex/ring_mixer.spice
 	tclsh tests/all.tcl
 
 signoff: need-kit layout build/views build/pex/ring_mixer.spice

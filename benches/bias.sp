@@ -52,7 +52,7 @@ Xphase11 0 junction11 0 0 npn13G2 Nx=10 le=0.9u we=0.07u
 Bring VBIAS 0 i = 4*(i(Vphase0)+i(Vphase1)+i(Vphase2)+i(Vphase3)+i(Vphase4)+i(Vphase5)+i(Vphase6)+i(Vphase7)+i(Vphase8)+i(Vphase9)+i(Vphase10)+i(Vphase11))/12
 
 * bias law at the run's temperature
-Blaw law 0 v = 0.68 + (-0.85)*1e-3*(temper - 27)
+Blaw law 0 v = 0.6747 + (-0.789)*1e-3*(temper - 27)
 
 * forcing source for the current limit, open until switched in
 Rforce VBIAS force 1e12

@@ -25,7 +25,7 @@ gload vbias 0 vbias 0 0
 
 * The nodeset starts each cold dc solution at the bias law's level. Without it
 * one tt mismatch sample in 40 failed to converge.
-.nodeset v(vbias)=0.68
+.nodeset v(vbias)=0.6747
 
 * tone frequencies in GHz and the LO phase in steps of the sweep
 vlofrequency lofrequency 0 dc 55

@@ -35,6 +35,10 @@
 
 namespace eval ::sizer::cells {
     namespace path ::sizer
+
+    # the kit's rsil as cornerRES.lib and its PCell give it at typ and 27 C: R = sheet l / (w + offset) + 2 end / w
+    # A base resistor is 2 um wide, so its ends take 4.5 ohm and its PCell allows 4 mA.
+    variable rsil {sheet_ohm 7.0 end_ohm_um 4.5 width_offset_um 0.01 width_um 2.0}
 }
 
 proc ::sizer::cells::um {number} {
@@ -72,6 +76,42 @@ proc ::sizer::cells::npn {name collector base emitter nx} {
     return "$name $collector $base $emitter VSS npn13G2 Nx=$nx le=0.9u we=0.07u"
 }
 
+proc ::sizer::cells::rsil {name plus minus w l} {
+    return "$name $plus $minus VSS rsil w=[um $w] l=[um $l] m=1 b=0"
+}
+
+# length of the base resistor for its resistance at typ and 27 C, on the 5 nm grid
+proc ::sizer::cells::base_length_um {ohm} {
+    variable rsil
+    dict with rsil {
+        set ends [expr {2.0 * $end_ohm_um / $width_um}]
+        set length [expr {round(($ohm - $ends) * ($width_um + $width_offset_um) / $sheet_ohm / 0.005) * 0.005}]
+    }
+    lassign [dict get $::sizer::devices rsil l_um] shortest longest
+    if {$length < $shortest - 1e-9 || $length > $longest + 1e-9} {
+        set least [base_ohm $shortest]
+        fail "cells: a base resistor of $ohm ohm needs an rsil [format %.3f $length] um long, outside $shortest to $longest um (the least is [format %.2f $least] ohm)"
+    }
+    return [format %.3f $length]
+}
+
+proc ::sizer::cells::base_ohm {length} {
+    variable rsil
+    dict with rsil {
+        return [expr {$sheet_ohm * $length / ($width_um + $width_offset_um) + 2.0 * $end_ohm_um / $width_um}]
+    }
+}
+
+# the base node of a ring device and the resistor line that feeds it, none when the size is 0 ohm
+proc ::sizer::cells::base_feed {name lo_net ohm} {
+    variable rsil
+    if {$ohm == 0} {
+        return [list $lo_net {}]
+    }
+    set node base_[string tolower $name]
+    return [list $node [rsil XR$name $lo_net $node [dict get $rsil width_um] [base_length_um $ohm]]]
+}
+
 proc ::sizer::cells::cmim {name plus minus side} {
     return "$name $plus $minus cap_cmim w=[um $side] l=[um $side] m=1"
 }
@@ -92,19 +132,22 @@ proc ::sizer::cells::ring_core {sizes} {
     set side [value $sizes ring_if_side]
     set le [value $sizes ring_le_um]
     set we [value $sizes ring_we_um]
+    set ohm [value $sizes ring_base_ohm]
 
     set lines [list ".subckt ring_core IFP IFM LOP LOM RFP RFM VSS"]
     dict for {position nets} [ring_table] {
         lassign $nets if_net lo_net rf_net
-        if {$side eq "collector"} {
-            set terminals [list $if_net $lo_net $rf_net]
-        } else {
-            set terminals [list $rf_net $lo_net $if_net]
-        }
         for {set copy 1} {$copy <= $parallel} {incr copy} {
-            set name X$position
+            set name $position
             if {$copy > 1} { append name _$copy }
-            lappend lines "$name [join $terminals] VSS npn13G2 Nx=$nx le=[um $le] we=[um $we]"
+            lassign [base_feed $name $lo_net $ohm] base resistor
+            if {$side eq "collector"} {
+                set terminals [list $if_net $base $rf_net]
+            } else {
+                set terminals [list $rf_net $base $if_net]
+            }
+            if {$resistor ne ""} { lappend lines $resistor }
+            lappend lines "X$name [join $terminals] VSS npn13G2 Nx=$nx le=[um $le] we=[um $we]"
         }
     }
     lappend lines ".ends ring_core"

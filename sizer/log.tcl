@@ -21,6 +21,7 @@ proc ::sizer::write_log {sizes} {
     }
 
     append text [loop_section]
+    append text [search_section]
 
     # the first guess beside the sizes in use
     set guess [read_sizes [file join $::sizer::root spec first_guess.sizes]]

@@ -5,6 +5,7 @@
 ::sizer::require ring_le_um geometry npn13G2 le_um
 ::sizer::require ring_parallel integer 1 4
 ::sizer::require ring_if_side choice collector emitter
+::sizer::require ring_base_ohm number 0 80
 
 # bias law targets for the core-bias generator
 ::sizer::require law_vbias_v number 0.4 0.9

@@ -12,6 +12,7 @@ namespace eval ::sizer {
         sg13_lv_nmos {w_um {0.15 100.0} l_um {0.13 20.0} ng {1 64}}
         sg13_lv_pmos {w_um {0.15 100.0} l_um {0.13 20.0} ng {1 64}}
         rppd         {w_um {0.5 20.0} l_um {0.5 200.0}}
+        rsil         {w_um {0.5 20.0} l_um {0.5 200.0}}
         cap_cmim     {w_um {1.14 100.0} l_um {1.14 100.0}}
     }
 }
@@ -180,7 +181,7 @@ proc ::sizer::views {sizes folder} {
     return [dict keys $outputs]
 }
 
-foreach module {ring cells benches loop lo_start layout log spec gummel guess} {
+foreach module {ring cells benches loop lo_start layout log spec gummel guess search_bench search_pick search search_record} {
     source [file join [file dirname [file normalize [info script]]] $module.tcl]
 }
 unset module

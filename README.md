@@ -4,6 +4,7 @@ ner-ring-sizer sizes the up-conversion mixer of an E-band transmitter front end 
 The block is ring_mixer, a double-balanced passive ring of four npn13G2 transistors whose bases sit near turn-on, with core_bias, the generator that sets that bias.
 The sizer is a Tcl program.
 From the spec file it extracts the npn13G2 at every corner and makes a first guess of the emitter count and the bias law.
+A bounded search then runs the ring alone in short ngspice benches at every HBT corner and temperature and writes the ring and law keys of the sizes file.
 From a sizes file it writes every view of the block: SPICE subcircuits, ngspice benches, the KLayout PCell step, the Magic layout script, the sizing log and, after the layout is built, the LEF.
 Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cell.
 
@@ -13,6 +14,7 @@ Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cel
 | --- | --- |
 | `make` | writes the first guess from spec/ring_mixer.spec, runs the generator's loop table, writes the views from spec/ring_mixer.sizes, builds the layout under build/, extracts it and copies the LEF into lef/ |
 | `make check` | runs the sizer's tests, then `signoff run signoff/ring_mixer.toml`, then prints signoff/pending |
+| `make search` | runs `bin/sizer search spec/ring_mixer.spec`, which rewrites the ring and law keys of spec/ring_mixer.sizes and writes spec/ring_search.table; CI replays the committed record and does not run the search |
 
 Both need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
 .ci/run installs the Debian packages it uses and runs `make check`.
@@ -36,6 +38,8 @@ Magic's wiring capacitances stay on the nets as Magic gives them, so each ring n
 | spec/ring_mixer.spec | the channels, ports, supply, temperature range and device axes, with the path of the locked limits |
 | spec/ring_mixer.sizes | every size in use, each with its reason |
 | spec/first_guess.sizes | the sizes file of the first guess, which the views can be written from |
+| spec/ring_search.table | every evaluation of the search with its figures at each HBT corner and temperature and the decks it ran, the pick and its validation, written by `bin/sizer search spec/ring_mixer.spec` |
+| build/search/ | the search's run folders, one a deck |
 | spec/bias_loop.table | loop gain, unity gain and margins of the VBIAS loop at every corner and LO amplitude, written by `bin/sizer loop spec/ring_mixer.sizes` |
 | build/cache/gummel/ | the extracted Gummel tables, one file a corner, reused while the models, corner and sweep are unchanged |
 | cells/ | the SPICE subcircuits ring_core, core_bias and ring_mixer |
