@@ -26,7 +26,7 @@ gload vbias 0 vbias 0 0
 * The nodeset starts each cold dc solution at the bias law's level. Without it
 * the generator's Newton iteration does not converge on the extracted cell, and
 * every solution falls back on gmin stepping, which fails in some mismatch draws.
-.nodeset v(vbias)=0.68
+.nodeset v(vbias)=0.6747
 
 * tone frequencies in GHz and the LO phase in steps of the sweep
 vlofrequency lofrequency 0 dc 55
