@@ -35,7 +35,7 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - The search never sees the corners that decide the flatness and current rows.
      - high
      - The worst corner of each figure is picked separately from the seven locked corners.
-     - Not built yet. The search belongs to a later step, held by the pending row sizer:search, and the planted case by sizer:fault:best_corner.
+     - The bounded search (bin/sizer search spec/ring_mixer.spec, record in spec/ring_search.table) runs the ring alone at the three HBT corners and three temperatures, picks the worst corner of the gain, of the gain's flatness and of the ring and generator current each on its own, and holds rows 5 and 6 and the area with stated margins. The tests in tests/search.test pick each worst in both orders and hold each bound just past and just inside it, and the fault best_corner (tests/faults/best_corner.patch) plants a pick of the best corner, which search-worst-least-first catches in signoff's faults check.
    * - 5
      - The compression row depends on a current limit that was never planned.
      - high
