@@ -111,9 +111,33 @@ proc ::sizer::cells::ring_core {sizes} {
     return [join $lines \n]
 }
 
-proc ::sizer::cells::core_bias {sizes} {
+# the beta multiplier and its start-up, which the law fit also runs alone
+proc ::sizer::cells::reference {sizes} {
     foreach key {res_w_um ref_nmos_w_um ref_nmos_l_um ref_ratio ref_pmos_w_um ref_pmos_l_um
-                 ref_res_l_um start_pull_w_um start_pull_l_um start_kick_w_um rep_nx rep_feed_m
+                 ref_res_l_um start_pull_w_um start_pull_l_um start_kick_w_um} {
+        set $key [value $sizes bias_$key]
+    }
+    set nw $ref_nmos_w_um
+    set nl $ref_nmos_l_um
+    set pw $ref_pmos_w_um
+    set pl $ref_pmos_l_um
+
+    set lines [list "* reference"]
+    lappend lines [nmos XMN1 gate_n gate_n VSS $nw $nl 1 1]
+    lappend lines [nmos XMN2 gate_p gate_n source_res $nw $nl 1 $ref_ratio]
+    lappend lines [rppd XRS source_res VSS $res_w_um $ref_res_l_um]
+    lappend lines [pmos XMP1 gate_n gate_p VDD $pw $pl 1 1]
+    lappend lines [pmos XMP2 gate_p gate_p VDD $pw $pl 1 1]
+
+    lappend lines "* start-up"
+    lappend lines [pmos XMS1 start VSS VDD $start_pull_w_um $start_pull_l_um 1 1]
+    lappend lines [nmos XMS2 start gate_n VSS $nw $nl 1 1]
+    lappend lines [nmos XMS3 gate_p start gate_n $start_kick_w_um $nl 1 1]
+    return $lines
+}
+
+proc ::sizer::cells::core_bias {sizes} {
+    foreach key {res_w_um ref_nmos_w_um ref_nmos_l_um ref_pmos_w_um ref_pmos_l_um rep_nx rep_feed_m
                  div_top_l_um div_bottom_l_um div_bottom_segments ptat_w_um tail_m pair_w_um pair_l_um pair_m
                  load_w_um load_l_um limit_w_um limit_l_um limit_ng limit_m pass_w_um pass_l_um pass_ng
                  comp_side_um null_l_um decap_side_um bleed_m} {
@@ -125,18 +149,7 @@ proc ::sizer::cells::core_bias {sizes} {
     set pl $ref_pmos_l_um
 
     set lines [list ".subckt core_bias VBIAS VDD VSS"]
-
-    lappend lines "* reference"
-    lappend lines [nmos XMN1 gate_n gate_n VSS $nw $nl 1 1]
-    lappend lines [nmos XMN2 gate_p gate_n source_res $nw $nl 1 $ref_ratio]
-    lappend lines [rppd XRS source_res VSS $res_w_um $ref_res_l_um]
-    lappend lines [pmos XMP1 gate_n gate_p VDD $pw $pl 1 1]
-    lappend lines [pmos XMP2 gate_p gate_p VDD $pw $pl 1 1]
-
-    lappend lines "* start-up"
-    lappend lines [pmos XMS1 start VSS VDD $start_pull_w_um $start_pull_l_um 1 1]
-    lappend lines [nmos XMS2 start gate_n VSS $nw $nl 1 1]
-    lappend lines [nmos XMS3 gate_p start gate_n $start_kick_w_um $nl 1 1]
+    lappend lines {*}[reference $sizes]
 
     lappend lines "* replica and divider"
     lappend lines [pmos XMP3 replica gate_p VDD $pw $pl 1 $rep_feed_m]
