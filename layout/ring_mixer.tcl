@@ -5,7 +5,7 @@ gds flatten false
 
 # Magic goes on after a failed command and ends with status 0, so every step runs inside one catch
 proc draw {} {
-    foreach kind {npn13G2_nx10 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w1p76_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 rppd_w0p5_l60 rppd_w0p5_l20 rppd_w0p5_l10 rppd_w0p5_l50 cmim_w25_l25 cmim_w30_l30} {
+    foreach kind {npn13G2_nx10 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w2p065_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 rppd_w0p5_l60 rppd_w0p5_l20 rppd_w0p5_l13p015 rppd_w0p5_l50 cmim_w25_l25 cmim_w30_l30} {
         if {![file exists build/pcells/$kind.gds]} { error "build/pcells/$kind.gds is missing" }
         gds read build/pcells/$kind.gds
         if {[cellname list exists $kind] eq 0} { error "build/pcells/$kind.gds holds no cell $kind" }
@@ -865,7 +865,7 @@ proc draw {} {
     box values 72.450um -3.965um 72.650um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w1p76_l1_ng1 v child 0um 0um parent 74.910um -4.765um
+    getcell pmos_w2p065_l1_ng1 v child 0um 0um parent 74.910um -4.460um
     identify XMP4
     box values 74.910um -7.025um 75.210um -6.425um
     paint metal1
@@ -875,15 +875,15 @@ proc draw {} {
     paint metal1
     box values 76.340um -6.925um 76.540um -6.725um
     paint via1
-    box values 75.250um -4.605um 76.250um -4.145um
+    box values 75.250um -4.300um 76.250um -3.840um
     paint poly
-    box values 75.250um -4.445um 76.250um -4.145um
+    box values 75.250um -4.140um 76.250um -3.840um
     paint poly
-    box values 75.600um -4.525um 75.900um -3.965um
+    box values 75.600um -4.220um 75.900um -3.660um
     paint metal1
-    box values 75.670um -4.375um 75.830um -4.215um
+    box values 75.670um -4.070um 75.830um -3.910um
     paint pc
-    box values 75.650um -4.205um 75.850um -4.005um
+    box values 75.650um -3.900um 75.850um -3.700um
     paint via1
     box values 0um 0um 0um 0um
     getcell ntap1_1u v child 0um 0um parent 77.990um -5.785um
@@ -1156,13 +1156,13 @@ proc draw {} {
     paint via1
     box values 112.260um 20.185um 112.460um 20.385um
     paint via1
-    # XR1 body 114.100 20.035 124.100 20.535 um, clear of metal
+    # XR1 body 114.100 20.035 127.115 20.535 um, clear of metal
     box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l10 90 child 0um 0um parent 114.100um 20.535um
+    getcell rppd_w0p5_l13p015 90 child 0um 0um parent 114.100um 20.535um
     identify XR1
     box values 113.720um 20.185um 113.920um 20.385um
     paint via1
-    box values 124.280um 20.185um 124.480um 20.385um
+    box values 127.295um 20.185um 127.495um 20.385um
     paint via1
     # XR2_1 body 30.060 28.535 80.060 29.035 um, clear of metal
     box values 0um 0um 0um 0um
@@ -1272,7 +1272,7 @@ proc draw {} {
     paint metal3
     box values 113.470um 23.935um 138.840um 24.335um
     paint metal3
-    box values 124.030um 24.735um 142.040um 25.135um
+    box values 127.045um 24.735um 142.040um 25.135um
     paint metal3
     box values 29.430um 27.135um 142.040um 27.535um
     paint metal3
@@ -1670,7 +1670,7 @@ proc draw {} {
     paint metal2
     box values 76.340um -12.125um 76.540um -11.925um
     paint via2
-    box values 75.600um -4.255um 75.900um 16.635um
+    box values 75.600um -3.950um 75.900um 16.635um
     paint metal2
     box values 75.650um 16.335um 75.850um 16.535um
     paint via2
@@ -1854,9 +1854,9 @@ proc draw {} {
     paint metal2
     box values 113.720um 24.035um 113.920um 24.235um
     paint via2
-    box values 124.230um 20.135um 124.530um 25.135um
+    box values 127.245um 20.135um 127.545um 25.135um
     paint metal2
-    box values 124.280um 24.835um 124.480um 25.035um
+    box values 127.295um 24.835um 127.495um 25.035um
     paint via2
     box values 29.630um 27.135um 29.930um 28.935um
     paint metal2

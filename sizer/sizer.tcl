@@ -180,7 +180,7 @@ proc ::sizer::views {sizes folder} {
     return [dict keys $outputs]
 }
 
-foreach module {ring cells benches loop lo_start layout log spec gummel guess} {
+foreach module {ring cells benches loop lo_start layout log spec gummel guess law} {
     source [file join [file dirname [file normalize [info script]]] $module.tcl]
 }
 unset module

@@ -162,13 +162,7 @@ test cells-op-tt "the written ring_mixer solves an operating point at tt" -body 
     expr {[dict get $found vbias_v] > 0.6 && [dict get $found vbias_v] < 0.8 && [dict get $found idd_ua] < 60}
 } -result 1
 
-# replica, divider and PTAT current at 27 C against the simulated VREF
-proc rppd_ohm {w_um l_um} {
-    # the kit's rppd value at 27 C, as its xschem symbol computes it, b = 0
-    set w [expr {$w_um * 1e-6}]
-    set l [expr {$l_um * 1e-6}]
-    return [expr {70.0e-6 / $w + 260.0 * $l / ($w + 6.0e-9)}]
-}
+# replica, divider and PTAT current at 27 C against the simulated VREF, by the rppd value of the law fit
 
 test cells-law-divider "VREF from the divider formula within 2 mV of the simulated VREF at tt and 27 C" -body {
     set deck [join [list "core_bias divider check" [tt_header] \
@@ -181,14 +175,11 @@ test cells-law-divider "VREF from the divider formula within 2 mV of the simulat
         "print replica_v vref_v source_res_v" ".endc" ".end"] \n]
     set found [figures [::sizer::spice_run [file join $::runs law] $deck] {replica_v vref_v source_res_v}]
 
-    set width [::sizer::value $sizes bias_res_w_um]
-    set top [rppd_ohm $width [::sizer::value $sizes bias_div_top_l_um]]
-    set bottom [rppd_ohm $width [::sizer::value $sizes bias_div_bottom_l_um]]
-    set source [rppd_ohm $width [::sizer::value $sizes bias_ref_res_l_um]]
-    set alpha [expr {$bottom / ($top + $bottom)}]
+    set divider [::sizer::law::divider $sizes [::sizer::value $sizes bias_div_top_l_um] 27]
+    set source [::sizer::law::rppd_ohm [::sizer::value $sizes bias_res_w_um] [::sizer::value $sizes bias_ref_res_l_um] 27]
     set reference_current [expr {[dict get $found source_res_v] / $source}]
     set ptat_current [expr {$reference_current * [::sizer::value $sizes bias_ptat_w_um] / [::sizer::value $sizes bias_ref_pmos_w_um]}]
-    set formula [expr {$alpha * [dict get $found replica_v] + $ptat_current * $top * $bottom / ($top + $bottom)}]
+    set formula [expr {[dict get $divider alpha] * [dict get $found replica_v] + $ptat_current * [dict get $divider parallel]}]
     set difference [expr {1e3 * abs($formula - [dict get $found vref_v])}]
     if {$difference > 2.0} {
         error "formula [format %.4f $formula] V against simulated [format %.4f [dict get $found vref_v]] V"

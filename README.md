@@ -13,8 +13,11 @@ Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cel
 | --- | --- |
 | `make` | writes the first guess from spec/ring_mixer.spec, runs the generator's loop table, writes the views from spec/ring_mixer.sizes, builds the layout under build/, extracts it and copies the LEF into lef/ |
 | `make check` | runs the sizer's tests, then `signoff run signoff/ring_mixer.toml`, then prints signoff/pending |
+| `tclsh bin/sizer law spec/ring_mixer.sizes` | sizes R1 of the generator's divider and its PTAT source XMP4 from the bias law and rewrites only those two entries of the sizes file |
 
-Both need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile sets PDK=ihp-sg13g2 itself.
+All three need PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile and the sizer set PDK=ihp-sg13g2 for their runs.
+When the bias law moves, `bin/sizer law` is run on the sizes file before `make`.
+It refuses a law that the generator cannot reach with its R2 and replica feed, and names the range of slopes it reaches at that level.
 .ci/run installs the Debian packages it uses and runs `make check`.
 
 ## Sign-off
@@ -38,6 +41,7 @@ Magic's wiring capacitances stay on the nets as Magic gives them, so each ring n
 | spec/first_guess.sizes | the sizes file of the first guess, which the views can be written from |
 | spec/bias_loop.table | loop gain, unity gain and margins of the VBIAS loop at every corner and LO amplitude, written by `bin/sizer loop spec/ring_mixer.sizes` |
 | build/cache/gummel/ | the extracted Gummel tables, one file a corner, reused while the models, corner and sweep are unchanged |
+| build/law/ | the runs of the reference with its mirror copies that `bin/sizer law` reads, one folder a round of the fit and a temperature |
 | cells/ | the SPICE subcircuits ring_core, core_bias and ring_mixer |
 | benches/ | the ngspice decks that signoff runs (conv, and bias and lo_start through `signoff sim`) and the loop-break deck that `bin/sizer loop` runs |
 | layout/ | the PCell step and the Magic Tcl layout script |
