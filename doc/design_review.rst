@@ -64,8 +64,8 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
    * - 10
      - A replica VBE plus a PTAT shift cannot give the bias law at its level, because such a sum is only the VBE of a higher density and falls about 1.5 mV/K.
      - high
-     - VREF is a fraction of a low-density replica VBE plus a PTAT term, from the divider R1 and R2 across the replica and a PTAT current into their junction. Both coefficients are sized.
-     - The case held in part. The low-density replica falls about 1.07 mV/K in this kit, not the 1.5 to 2.2 mV/K the case assumed, so the fit came out at alpha = 0.951 with a PTAT term of 12.2 mV at 27 C. The test cells-law-divider holds VREF from the divider formula against the simulation at tt, and the bias bench gave VBIAS within 8 mV of the law at six corners and 24 mV low at slow_cold, where the wcs replica follows the lower VBE of that HBT corner.
+     - VREF is a fraction of a low-density replica VBE plus a PTAT term, from the divider R1 and R2 across the replica and a PTAT current into their junction. Both coefficients follow from the law through `bin/sizer law`, which puts VREF on the law's level at its temperature and on its slope from -40 to 125 C at tt, with the replica's VBE from the Gummel cache at the current the divider leaves it.
+     - The case held in part. The low-density replica falls about 1.07 mV/K in this kit, not the 1.5 to 2.2 mV/K the case assumed. The earlier hand fit came out at alpha = 0.951 with a PTAT term of 12.2 mV at 27 C, and the law fit gives alpha = 0.938 with 18.2 mV (R1 13.015 um against 10 um, XMP4 2.065 um against 1.76 um). Along the law's level the fit's equations move the slope only 0.016 mV/K between R1 of 10 and 13 um, so the two fits put VBIAS within 1.7 mV of each other in the bias bench at tt at -40, 27 and 125 C. With the law fit the bias bench gave VBIAS -5.7, +0.5 and -3.6 mV from the law at tt at -40, 27 and 125 C, within 7 mV at six of the seven corners and 20.6 mV low at slow_cold, where the wcs replica follows the lower VBE of that HBT corner. The test law-vref-simulated holds the fit's VREF within 0.5 mV of the bias bench at tt at the three temperatures, law-vref-hand holds the divider's operating point against a hand calculation, law-committed holds the committed sizes to the fit, and cells-law-divider holds VREF from the divider formula against the simulation at tt.
    * - 11
      - The model's false base current loads the current-limited generator in every RF bench.
      - high
@@ -85,7 +85,7 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - The VBIAS loop loses its phase margin when the LO is weak or off, because the ring's base conductance sets its output pole.
      - high
      - The capacitor XCC runs from drive to VBIAS in series with the nulling rppd XRZ, so the pass device and the capacitance at VBIAS set the second pole, and the bleed XMN6 sinks two Iref so the pass device keeps its transconductance with the LO off. The project's least acceptable margins are 60 degrees of phase and 10 dB of gain.
-     - The case held on the first block. The kick case tests/cases/bias/lo_off_kick.sp on its generator (tests/cases/bias/core_bias_first.spice, test loop-kick-first-block) swung 46.3 mV between 1 and 2 us and 117.5 mV between 5 and 6 us at slow_cold. On the repaired generator the bias loop table in the sizing log (bin/sizer loop, 28 points) gives a least phase margin of 68.7 degrees at slow_cold with the LO off and a least gain margin of 31.5 dB, and at 0.6 V LO the loop gain stays below 0 dB in the current limit. The tests loop-margins and loop-table-committed rerun the 28 points, loop-kick-slow_cold and loop-kick-tt hold the late swing under 1 mV (both read under 0.001 mV), and loop-hand-three-pole holds the margin reading against a hand-calculated three-pole loop.
+     - The case held on the first block. The kick case tests/cases/bias/lo_off_kick.sp on its generator (tests/cases/bias/core_bias_first.spice, test loop-kick-first-block) swung 46.3 mV between 1 and 2 us and 117.5 mV between 5 and 6 us at slow_cold. On the repaired generator the bias loop table in the sizing log (bin/sizer loop, 28 points) gives a least phase margin of 69.6 degrees at slow_cold with the LO off and a least gain margin of 31.5 dB, and at 0.6 V LO the loop gain stays below 0 dB in the current limit. The tests loop-margins and loop-table-committed rerun the 28 points, loop-kick-slow_cold and loop-kick-tt hold the late swing under 1 mV (both read under 0.001 mV), and loop-hand-three-pole holds the margin reading against a hand-calculated three-pole loop.
    * - 15
      - No bench sees the generator once the LO runs, so the conv band check cannot fail and the settling test runs on an ideal bias.
      - medium
