@@ -22,12 +22,12 @@ XMP3 replica gate_p VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=3
 XQR replica replica VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQD1 dummy_collector_1 VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQD2 dummy_collector_2 VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XR1 replica vref VSS rppd w=0.5u l=13.015u m=1 b=0
+XR1 replica vref VSS rppd w=0.5u l=19.995u m=1 b=0
 XR2_1 vref xr2_1 VSS rppd w=0.5u l=50u m=1 b=0
 XR2_2 xr2_1 xr2_2 VSS rppd w=0.5u l=50u m=1 b=0
 XR2_3 xr2_2 xr2_3 VSS rppd w=0.5u l=50u m=1 b=0
 XR2_4 xr2_3 VSS VSS rppd w=0.5u l=50u m=1 b=0
-XMP4 vref gate_p VDD VDD sg13_lv_pmos w=2.065u l=1u ng=1 m=1
+XMP4 vref gate_p VDD VDD sg13_lv_pmos w=2.425u l=1u ng=1 m=1
 * error amplifier
 XMN3 tail gate_n VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
 XMN4 sense VBIAS tail VSS sg13_lv_nmos w=4u l=1u ng=1 m=2

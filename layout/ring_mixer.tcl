@@ -5,7 +5,7 @@ gds flatten false
 
 # Magic goes on after a failed command and ends with status 0, so every step runs inside one catch
 proc draw {} {
-    foreach kind {npn13G2_nx10 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w2p065_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 rppd_w0p5_l60 rppd_w0p5_l20 rppd_w0p5_l13p015 rppd_w0p5_l50 cmim_w25_l25 cmim_w30_l30} {
+    foreach kind {npn13G2_nx10 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w2p425_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 rppd_w0p5_l60 rppd_w0p5_l20 rppd_w0p5_l19p995 rppd_w0p5_l50 cmim_w25_l25 cmim_w30_l30} {
         if {![file exists build/pcells/$kind.gds]} { error "build/pcells/$kind.gds is missing" }
         gds read build/pcells/$kind.gds
         if {[cellname list exists $kind] eq 0} { error "build/pcells/$kind.gds holds no cell $kind" }
@@ -865,7 +865,7 @@ proc draw {} {
     box values 72.450um -3.965um 72.650um -3.765um
     paint via1
     box values 0um 0um 0um 0um
-    getcell pmos_w2p065_l1_ng1 v child 0um 0um parent 74.910um -4.460um
+    getcell pmos_w2p425_l1_ng1 v child 0um 0um parent 74.910um -4.100um
     identify XMP4
     box values 74.910um -7.025um 75.210um -6.425um
     paint metal1
@@ -875,15 +875,15 @@ proc draw {} {
     paint metal1
     box values 76.340um -6.925um 76.540um -6.725um
     paint via1
-    box values 75.250um -4.300um 76.250um -3.840um
+    box values 75.250um -3.940um 76.250um -3.480um
     paint poly
-    box values 75.250um -4.140um 76.250um -3.840um
+    box values 75.250um -3.780um 76.250um -3.480um
     paint poly
-    box values 75.600um -4.220um 75.900um -3.660um
+    box values 75.600um -3.860um 75.900um -3.300um
     paint metal1
-    box values 75.670um -4.070um 75.830um -3.910um
+    box values 75.670um -3.710um 75.830um -3.550um
     paint pc
-    box values 75.650um -3.900um 75.850um -3.700um
+    box values 75.650um -3.540um 75.850um -3.340um
     paint via1
     box values 0um 0um 0um 0um
     getcell ntap1_1u v child 0um 0um parent 77.990um -5.785um
@@ -1156,13 +1156,13 @@ proc draw {} {
     paint via1
     box values 112.260um 20.185um 112.460um 20.385um
     paint via1
-    # XR1 body 114.100 20.035 127.115 20.535 um, clear of metal
+    # XR1 body 114.100 20.035 134.095 20.535 um, clear of metal
     box values 0um 0um 0um 0um
-    getcell rppd_w0p5_l13p015 90 child 0um 0um parent 114.100um 20.535um
+    getcell rppd_w0p5_l19p995 90 child 0um 0um parent 114.100um 20.535um
     identify XR1
     box values 113.720um 20.185um 113.920um 20.385um
     paint via1
-    box values 127.295um 20.185um 127.495um 20.385um
+    box values 134.275um 20.185um 134.475um 20.385um
     paint via1
     # XR2_1 body 30.060 28.535 80.060 29.035 um, clear of metal
     box values 0um 0um 0um 0um
@@ -1200,89 +1200,89 @@ proc draw {} {
     paint nwell
 
     # core_bias stubs and tracks
-    box values 27.250um -24.225um 112.090um -23.825um
+    box values 27.250um -24.225um 114.105um -23.825um
     paint metal3
-    box values 39.325um -23.425um 138.840um -23.025um
+    box values 39.325um -23.425um 140.855um -23.025um
     paint metal3
-    box values 55.040um -22.625um 136.440um -22.225um
+    box values 55.040um -22.625um 138.455um -22.225um
     paint metal3
-    box values 56.240um -21.825um 140.440um -21.425um
+    box values 56.240um -21.825um 142.455um -21.425um
     paint metal3
-    box values 57.620um -21.025um 137.240um -20.625um
+    box values 57.620um -21.025um 139.255um -20.625um
     paint metal3
-    box values 81.980um -20.225um 141.240um -19.825um
+    box values 81.980um -20.225um 143.255um -19.825um
     paint metal3
     box values 87.140um -19.425um 103.080um -19.025um
     paint metal3
-    box values 94.160um -18.625um 139.640um -18.225um
+    box values 94.160um -18.625um 141.655um -18.225um
     paint metal3
-    box values 99.320um -17.825um 135.640um -17.425um
+    box values 99.320um -17.825um 137.655um -17.425um
     paint metal3
-    box values 106.340um -19.425um 134.840um -19.025um
+    box values 106.340um -19.425um 136.855um -19.025um
     paint metal3
     box values 27.250um -33.335um 50.150um -32.935um
     paint metal3
-    box values 39.950um -34.135um 138.840um -33.735um
+    box values 39.950um -34.135um 140.855um -33.735um
     paint metal3
-    box values 54.350um -33.335um 136.440um -32.935um
+    box values 54.350um -33.335um 138.455um -32.935um
     paint metal3
-    box values 83.870um -34.935um 141.240um -34.535um
+    box values 83.870um -34.935um 143.255um -34.535um
     paint metal3
-    box values 93.470um -35.735um 134.840um -35.335um
+    box values 93.470um -35.735um 136.855um -35.335um
     paint metal3
-    box values 98.630um -36.535um 142.040um -36.135um
+    box values 98.630um -36.535um 144.055um -36.135um
     paint metal3
     box values 29.840um -8.225um 128.980um -7.825um
     paint metal3
-    box values 33.270um -9.025um 136.440um -8.625um
+    box values 33.270um -9.025um 138.455um -8.625um
     paint metal3
-    box values 36.470um -9.825um 137.240um -9.425um
+    box values 36.470um -9.825um 139.255um -9.425um
     paint metal3
-    box values 61.010um -10.625um 141.240um -10.225um
+    box values 61.010um -10.625um 143.255um -10.225um
     paint metal3
-    box values 66.490um -11.425um 138.840um -11.025um
+    box values 66.490um -11.425um 140.855um -11.025um
     paint metal3
-    box values 76.090um -12.225um 142.040um -11.825um
+    box values 76.090um -12.225um 144.055um -11.825um
     paint metal3
-    box values 79.390um -13.025um 138.040um -12.625um
+    box values 81.405um -13.025um 140.055um -12.625um
     paint metal3
-    box values 80.890um -13.825um 134.840um -13.425um
+    box values 81.570um -13.825um 141.655um -13.425um
     paint metal3
-    box values 81.570um -14.625um 139.640um -14.225um
+    box values 82.905um -14.625um 136.855um -14.225um
     paint metal3
-    box values 84.770um -15.425um 135.640um -15.025um
+    box values 84.770um -15.425um 137.655um -15.025um
     paint metal3
     box values 90.250um -16.225um 126.930um -15.825um
     paint metal3
     box values 27.250um 15.435um 51.490um 15.835um
     paint metal3
-    box values 32.580um 16.235um 137.240um 16.635um
+    box values 32.580um 16.235um 139.255um 16.635um
     paint metal3
-    box values 80.880um 15.435um 139.640um 15.835um
+    box values 80.880um 15.435um 141.655um 15.835um
     paint metal3
-    box values 125.650um 17.035um 135.640um 17.435um
+    box values 125.650um 17.035um 137.655um 17.435um
     paint metal3
     box values 27.250um 21.535um 90.690um 21.935um
     paint metal3
-    box values 29.430um 22.335um 140.440um 22.735um
+    box values 29.430um 22.335um 142.455um 22.735um
     paint metal3
-    box values 91.450um 21.535um 135.640um 21.935um
+    box values 91.450um 21.535um 137.655um 21.935um
     paint metal3
-    box values 112.010um 23.135um 138.040um 23.535um
+    box values 112.010um 23.135um 140.055um 23.535um
     paint metal3
-    box values 113.470um 23.935um 138.840um 24.335um
+    box values 113.470um 23.935um 140.855um 24.335um
     paint metal3
-    box values 127.045um 24.735um 142.040um 25.135um
+    box values 134.025um 24.735um 144.055um 25.135um
     paint metal3
-    box values 29.430um 27.135um 142.040um 27.535um
+    box values 29.430um 27.135um 144.055um 27.535um
     paint metal3
     box values 79.990um 26.335um 82.150um 26.735um
     paint metal3
-    box values 132.010um 26.335um 142.840um 26.735um
+    box values 132.010um 26.335um 144.855um 26.735um
     paint metal3
     box values 27.250um 34.535um 132.710um 34.935um
     paint metal3
-    box values 29.430um 35.335um 142.840um 35.735um
+    box values 29.430um 35.335um 144.855um 35.735um
     paint metal3
     box values 79.990um 36.135um 82.150um 36.535um
     paint metal3
@@ -1670,7 +1670,7 @@ proc draw {} {
     paint metal2
     box values 76.340um -12.125um 76.540um -11.925um
     paint via2
-    box values 75.600um -3.950um 75.900um 16.635um
+    box values 75.600um -3.590um 75.900um 16.635um
     paint metal2
     box values 75.650um 16.335um 75.850um 16.535um
     paint via2
@@ -1682,9 +1682,9 @@ proc draw {} {
     paint metal2
     box values 80.440um -8.125um 80.640um -7.925um
     paint via2
-    box values 81.770um -14.625um 82.070um -6.675um
+    box values 81.770um -13.825um 82.070um -6.675um
     paint metal2
-    box values 81.820um -14.525um 82.020um -14.325um
+    box values 81.820um -13.725um 82.020um -13.525um
     paint via2
     box values 81.080um -4.015um 81.380um 15.835um
     paint metal2
@@ -1818,9 +1818,9 @@ proc draw {} {
     paint metal2
     box values 125.320um -16.125um 125.520um -15.925um
     paint via2
-    box values 125.850um -13.825um 126.150um -6.675um
+    box values 125.850um -14.625um 126.150um -6.675um
     paint metal2
-    box values 125.900um -13.725um 126.100um -13.525um
+    box values 125.900um -14.525um 126.100um -14.325um
     paint via2
     box values 126.430um -16.225um 126.730um -6.675um
     paint metal2
@@ -1854,9 +1854,9 @@ proc draw {} {
     paint metal2
     box values 113.720um 24.035um 113.920um 24.235um
     paint via2
-    box values 127.245um 20.135um 127.545um 25.135um
+    box values 134.225um 20.135um 134.525um 25.135um
     paint metal2
-    box values 127.295um 24.835um 127.495um 25.035um
+    box values 134.275um 24.835um 134.475um 25.035um
     paint via2
     box values 29.630um 27.135um 29.930um 28.935um
     paint metal2
@@ -1892,93 +1892,93 @@ proc draw {} {
     paint via2
 
     # jumpers
-    box values 134.390um -35.635um 134.590um -35.435um
+    box values 136.405um -35.635um 136.605um -35.435um
     paint via2
-    box values 134.390um -19.325um 134.590um -19.125um
+    box values 136.405um -19.325um 136.605um -19.125um
     paint via2
-    box values 134.390um -13.725um 134.590um -13.525um
+    box values 136.405um -14.525um 136.605um -14.325um
     paint via2
-    box values 134.340um -35.735um 134.640um -13.425um
+    box values 136.355um -35.735um 136.655um -14.225um
     paint metal2
-    box values 135.190um -17.725um 135.390um -17.525um
+    box values 137.205um -17.725um 137.405um -17.525um
     paint via2
-    box values 135.190um -15.325um 135.390um -15.125um
+    box values 137.205um -15.325um 137.405um -15.125um
     paint via2
-    box values 135.190um 17.135um 135.390um 17.335um
+    box values 137.205um 17.135um 137.405um 17.335um
     paint via2
-    box values 135.190um 21.635um 135.390um 21.835um
+    box values 137.205um 21.635um 137.405um 21.835um
     paint via2
-    box values 135.140um -17.825um 135.440um 21.935um
+    box values 137.155um -17.825um 137.455um 21.935um
     paint metal2
-    box values 135.990um -33.235um 136.190um -33.035um
+    box values 138.005um -33.235um 138.205um -33.035um
     paint via2
-    box values 135.990um -22.525um 136.190um -22.325um
+    box values 138.005um -22.525um 138.205um -22.325um
     paint via2
-    box values 135.990um -8.925um 136.190um -8.725um
+    box values 138.005um -8.925um 138.205um -8.725um
     paint via2
-    box values 135.940um -33.335um 136.240um -8.625um
+    box values 137.955um -33.335um 138.255um -8.625um
     paint metal2
-    box values 136.790um -20.925um 136.990um -20.725um
+    box values 138.805um -20.925um 139.005um -20.725um
     paint via2
-    box values 136.790um -9.725um 136.990um -9.525um
+    box values 138.805um -9.725um 139.005um -9.525um
     paint via2
-    box values 136.790um 16.335um 136.990um 16.535um
+    box values 138.805um 16.335um 139.005um 16.535um
     paint via2
-    box values 136.740um -21.025um 137.040um 16.635um
+    box values 138.755um -21.025um 139.055um 16.635um
     paint metal2
-    box values 137.590um 23.235um 137.790um 23.435um
+    box values 139.605um 23.235um 139.805um 23.435um
     paint via2
-    box values 137.590um -12.925um 137.790um -12.725um
+    box values 139.605um -12.925um 139.805um -12.725um
     paint via2
-    box values 137.540um -13.025um 137.840um 23.535um
+    box values 139.555um -13.025um 139.855um 23.535um
     paint metal2
-    box values 138.390um -34.035um 138.590um -33.835um
+    box values 140.405um -34.035um 140.605um -33.835um
     paint via2
-    box values 138.390um -23.325um 138.590um -23.125um
+    box values 140.405um -23.325um 140.605um -23.125um
     paint via2
-    box values 138.390um -11.325um 138.590um -11.125um
+    box values 140.405um -11.325um 140.605um -11.125um
     paint via2
-    box values 138.390um 24.035um 138.590um 24.235um
+    box values 140.405um 24.035um 140.605um 24.235um
     paint via2
-    box values 138.340um -34.135um 138.640um 24.335um
+    box values 140.355um -34.135um 140.655um 24.335um
     paint metal2
-    box values 139.190um -18.525um 139.390um -18.325um
+    box values 141.205um -18.525um 141.405um -18.325um
     paint via2
-    box values 139.190um -14.525um 139.390um -14.325um
+    box values 141.205um -13.725um 141.405um -13.525um
     paint via2
-    box values 139.190um 15.535um 139.390um 15.735um
+    box values 141.205um 15.535um 141.405um 15.735um
     paint via2
-    box values 139.140um -18.625um 139.440um 15.835um
+    box values 141.155um -18.625um 141.455um 15.835um
     paint metal2
-    box values 139.990um -21.725um 140.190um -21.525um
+    box values 142.005um -21.725um 142.205um -21.525um
     paint via2
-    box values 139.990um 22.435um 140.190um 22.635um
+    box values 142.005um 22.435um 142.205um 22.635um
     paint via2
-    box values 139.940um -21.825um 140.240um 22.735um
+    box values 141.955um -21.825um 142.255um 22.735um
     paint metal2
-    box values 140.790um -34.835um 140.990um -34.635um
+    box values 142.805um -34.835um 143.005um -34.635um
     paint via2
-    box values 140.790um -20.125um 140.990um -19.925um
+    box values 142.805um -20.125um 143.005um -19.925um
     paint via2
-    box values 140.790um -10.525um 140.990um -10.325um
+    box values 142.805um -10.525um 143.005um -10.325um
     paint via2
-    box values 140.740um -34.935um 141.040um -10.225um
+    box values 142.755um -34.935um 143.055um -10.225um
     paint metal2
-    box values 141.590um -36.435um 141.790um -36.235um
+    box values 143.605um -36.435um 143.805um -36.235um
     paint via2
-    box values 141.590um -12.125um 141.790um -11.925um
+    box values 143.605um -12.125um 143.805um -11.925um
     paint via2
-    box values 141.590um 24.835um 141.790um 25.035um
+    box values 143.605um 24.835um 143.805um 25.035um
     paint via2
-    box values 141.590um 27.235um 141.790um 27.435um
+    box values 143.605um 27.235um 143.805um 27.435um
     paint via2
-    box values 141.540um -36.535um 141.840um 27.535um
+    box values 143.555um -36.535um 143.855um 27.535um
     paint metal2
-    box values 142.390um 26.435um 142.590um 26.635um
+    box values 144.405um 26.435um 144.605um 26.635um
     paint via2
-    box values 142.390um 35.435um 142.590um 35.635um
+    box values 144.405um 35.435um 144.605um 35.635um
     paint via2
-    box values 142.340um 26.335um 142.640um 35.735um
+    box values 144.355um 26.335um 144.655um 35.735um
     paint metal2
 
     # substrate tap bar, VSS
@@ -2021,50 +2021,50 @@ proc draw {} {
 
     # capacitors
     box values 0um 0um 0um 0um
-    getcell cmim_w25_l25 child 0um 0um parent 82.490um -35.935um
+    getcell cmim_w25_l25 child 0um 0um parent 84.505um -35.935um
     identify XCC
-    box values 78.990um -13.725um 84.990um -11.925um
+    box values 81.005um -13.725um 87.005um -11.925um
     paint metal6
-    box values 79.390um -13.325um 80.390um -12.325um
+    box values 81.405um -13.325um 82.405um -12.325um
     paint metal5
-    box values 79.580um -13.135um 80.200um -12.515um
+    box values 81.595um -13.135um 82.215um -12.515um
     paint via5
-    box values 79.590um -13.125um 80.190um -12.525um
+    box values 81.605um -13.125um 82.205um -12.525um
     paint metal4
-    box values 79.790um -12.925um 79.990um -12.725um
+    box values 81.805um -12.925um 82.005um -12.725um
     paint via4
-    box values 79.790um -12.925um 79.990um -12.725um
+    box values 81.805um -12.925um 82.005um -12.725um
     paint via3
-    box values 80.890um -14.025um 81.990um -13.225um
+    box values 82.905um -14.825um 84.005um -14.025um
     paint metal5
-    box values 81.090um -13.925um 81.690um -13.325um
+    box values 83.105um -14.725um 83.705um -14.125um
     paint metal4
-    box values 81.290um -13.725um 81.490um -13.525um
+    box values 83.305um -14.525um 83.505um -14.325um
     paint via4
-    box values 81.290um -13.725um 81.490um -13.525um
+    box values 83.305um -14.525um 83.505um -14.325um
     paint via3
     box values 0um 0um 0um 0um
-    getcell cmim_w30_l30 child 0um 0um parent 112.690um -35.935um
+    getcell cmim_w30_l30 child 0um 0um parent 114.705um -35.935um
     identify XCD
-    box values 109.190um -14.525um 115.190um -12.725um
+    box values 111.205um -15.325um 117.205um -13.525um
     paint metal6
-    box values 109.590um -14.125um 110.590um -13.125um
+    box values 111.605um -14.925um 112.605um -13.925um
     paint metal5
-    box values 109.780um -13.935um 110.400um -13.315um
+    box values 111.795um -14.735um 112.415um -14.115um
     paint via5
-    box values 109.790um -13.925um 110.390um -13.325um
+    box values 111.805um -14.725um 112.405um -14.125um
     paint metal4
-    box values 109.990um -13.725um 110.190um -13.525um
+    box values 112.005um -14.525um 112.205um -14.325um
     paint via4
-    box values 109.990um -13.725um 110.190um -13.525um
+    box values 112.005um -14.525um 112.205um -14.325um
     paint via3
-    box values 111.090um -24.425um 112.190um -23.625um
+    box values 113.105um -24.425um 114.205um -23.625um
     paint metal5
-    box values 111.290um -24.325um 111.890um -23.725um
+    box values 113.305um -24.325um 113.905um -23.725um
     paint metal4
-    box values 111.490um -24.125um 111.690um -23.925um
+    box values 113.505um -24.125um 113.705um -23.925um
     paint via4
-    box values 111.490um -24.125um 111.690um -23.925um
+    box values 113.505um -24.125um 113.705um -23.925um
     paint via3
 
     # VSS from the ring's taps to the bias tap bar
@@ -2098,7 +2098,7 @@ proc draw {} {
     box values 2.400um -1.880um 3.000um -1.000um
     label LOM c metal3
     port make 4
-    box values 81.190um -13.825um 81.790um -13.425um
+    box values 83.205um -14.625um 83.805um -14.225um
     label VBIAS c metal3
     port make 7
     box values 30.140um -8.225um 30.740um -7.825um
@@ -2109,7 +2109,7 @@ proc draw {} {
     port make 9
 
     # outline and views
-    box values -28.050um -37.135um 143.890um 37.135um
+    box values -28.050um -37.135um 145.905um 37.135um
     property FIXED_BBOX [box values]
     file mkdir build/gds build/lef build/mag
     gds write build/gds/ring_mixer.gds

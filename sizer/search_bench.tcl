@@ -1,3 +1,5 @@
+::sizer::require bench_search_step_ps number 0.1 2.0
+
 namespace eval ::sizer::search {
     namespace path ::sizer
 
@@ -297,7 +299,7 @@ proc ::sizer::search::settings {spec sizes wires args} {
     set settings [dict create \
         channels [grid_channels $spec] \
         period_ns 1 \
-        step_ps [value $sizes bench_step_ps] \
+        step_ps [value $sizes bench_search_step_ps] \
         settle_ns [value $sizes bench_settle_ns] \
         phases [value $sizes bench_phase_points] \
         reference_c [value $sizes law_temp_c] \

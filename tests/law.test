@@ -152,7 +152,8 @@ test law-extremes-order "the steepest and flattest samples are found in either o
 test law-no-ratio "a law with no PTAT ratio at any R1 names the side it falls on" -body {
     set below [lmap length {1 2} { dict create length $length status below kind inside }]
     set above [lmap length {1 2} { dict create length $length status above kind inside }]
-    list [::sizer::law::unreachable $sizes $below] [::sizer::law::unreachable $sizes $above]
+    set law [with_law $sizes 0.68 -0.85]
+    list [::sizer::law::unreachable $law $below] [::sizer::law::unreachable $law $above]
 } -result {{law: 0.68 V at 27 C with -0.85 mV/K needs a negative PTAT current into VREF at every R1 up to the kit's longest rppd, and XMP4 can only source current} {law: 0.68 V at 27 C with -0.85 mV/K needs XMP4 wider than the kit's 100.0 um at every R1}}
 
 # drawn sizes
