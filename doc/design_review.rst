@@ -65,7 +65,7 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - A replica VBE plus a PTAT shift cannot give the bias law at its level, because such a sum is only the VBE of a higher density and falls about 1.5 mV/K.
      - high
      - VREF is a fraction of a low-density replica VBE plus a PTAT term, from the divider R1 and R2 across the replica and a PTAT current into their junction. Both coefficients follow from the law through `bin/sizer law`, which puts VREF on the law's level at its temperature and on its slope from -40 to 125 C at tt, with the replica's VBE from the Gummel cache at the current the divider leaves it.
-     - The case held in part. The low-density replica falls about 1.07 mV/K in this kit, not the 1.5 to 2.2 mV/K the case assumed. The earlier hand fit came out at alpha = 0.951 with a PTAT term of 12.2 mV at 27 C, and the law fit gives alpha = 0.938 with 18.2 mV (R1 13.015 um against 10 um, XMP4 2.065 um against 1.76 um). Along the law's level the fit's equations move the slope only 0.016 mV/K between R1 of 10 and 13 um, so the two fits put VBIAS within 1.7 mV of each other in the bias bench at tt at -40, 27 and 125 C. With the law fit the bias bench gave VBIAS -5.7, +0.5 and -3.6 mV from the law at tt at -40, 27 and 125 C, within 7 mV at six of the seven corners and 20.6 mV low at slow_cold, where the wcs replica follows the lower VBE of that HBT corner. The test law-vref-simulated holds the fit's VREF within 0.5 mV of the bias bench at tt at the three temperatures, law-vref-hand holds the divider's operating point against a hand calculation, law-committed holds the committed sizes to the fit, and cells-law-divider holds VREF from the divider formula against the simulation at tt.
+     - The case held in part. The low-density replica falls about 1.07 mV/K in this kit, not the 1.5 to 2.2 mV/K the case assumed. The first block's hand fit came out at alpha = 0.951 with a PTAT term of 12.2 mV at 27 C for the law of 0.68 V with -0.85 mV/K. The sizes now follow from the law fit's equations (bin/sizer law spec/ring_mixer.sizes), which give alpha = 0.908 with 31.2 mV (R1 19.995 um, XMP4 2.425 um) for the search's law of 0.6747 V with -0.789 mV/K, with VREF 4.2 mV under the law at -40 and 125 C at tt. The bias bench on the extracted layout (signoff sim signoff/ring_mixer.toml bias) gave VBIAS within 7.1 mV of the law at six of the seven corners and 15.6 mV low at slow_cold, where the wcs replica follows the lower VBE of that HBT corner. The test law-vref-simulated holds the fit's VREF within 0.5 mV of the bias bench at tt at the three temperatures, law-vref-hand holds the divider's operating point against a hand calculation, law-committed holds the committed sizes to the fit, and cells-law-divider holds VREF from the divider formula against the simulation at tt.
    * - 11
      - The model's false base current loads the current-limited generator in every RF bench.
      - high
@@ -75,7 +75,7 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - The settling test accepts a bias loop that is still far from settled.
      - high
      - Each transient starts from the operating point solved with the ring's mean base current and conductance as load, and a run fails if VBIAS leaves a 1 mV band in the window. Because the window starts at the settled point, the band check says nothing of how long the generator takes to get there after the LO starts, which the LO-start bench measures.
-     - The case held on the first block. In the same tied run VBIAS started at 0.688 V and was still falling through the window, from 0.637 V in its first ns to 0.595 V in its last, against 0.682 V settled. The test conv-settle (two successive windows within 0.05 dB) covers the settled start, and the band check covers what row 11 says it can catch. The LO-start bench (benches/lo_start.sp) gave 238 to 424 ns to come within 1 mV at the seven corners on the extracted layout (signoff sim signoff/ring_mixer.toml lo_start), against the 1 ns that conv settles before its window.
+     - The case held on the first block. In the same tied run VBIAS started at 0.688 V and was still falling through the window, from 0.637 V in its first ns to 0.595 V in its last, against 0.682 V settled. The test conv-settle (two successive windows within 0.05 dB) covers the settled start, and the band check covers what row 11 says it can catch. The LO-start bench (benches/lo_start.sp) gave 189 to 463 ns to come within 1 mV at the seven corners on the extracted layout (signoff sim signoff/ring_mixer.toml lo_start), against the 1 ns that conv settles before its window.
    * - 13
      - The phase sweep for the supply current lets the current limit clip the LO peaks.
      - high
@@ -85,17 +85,17 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - The VBIAS loop loses its phase margin when the LO is weak or off, because the ring's base conductance sets its output pole.
      - high
      - The capacitor XCC runs from drive to VBIAS in series with the nulling rppd XRZ, so the pass device and the capacitance at VBIAS set the second pole, and the bleed XMN6 sinks two Iref so the pass device keeps its transconductance with the LO off. The project's least acceptable margins are 60 degrees of phase and 10 dB of gain.
-     - The case held on the first block. The kick case tests/cases/bias/lo_off_kick.sp on its generator (tests/cases/bias/core_bias_first.spice, test loop-kick-first-block) swung 46.3 mV between 1 and 2 us and 117.5 mV between 5 and 6 us at slow_cold. On the repaired generator the bias loop table in the sizing log (bin/sizer loop, 28 points) gives a least phase margin of 69.6 degrees at slow_cold with the LO off and a least gain margin of 31.5 dB, and at 0.6 V LO the loop gain stays below 0 dB in the current limit. The tests loop-margins and loop-table-committed rerun the 28 points, loop-kick-slow_cold and loop-kick-tt hold the late swing under 1 mV (both read under 0.001 mV), and loop-hand-three-pole holds the margin reading against a hand-calculated three-pole loop.
+     - The case held on the first block. The kick case tests/cases/bias/lo_off_kick.sp on its generator (tests/cases/bias/core_bias_first.spice, test loop-kick-first-block) swung 46.3 mV between 1 and 2 us and 117.5 mV between 5 and 6 us at slow_cold. On the repaired generator the bias loop table in the sizing log (bin/sizer loop, 28 points) gives a least phase margin of 70.0 degrees at slow_cold with the LO off and a least gain margin of 31.4 dB, and at 0.6 V LO the loop gain stays below 0 dB in the current limit. The tests loop-margins and loop-table-committed rerun the 28 points, loop-kick-slow_cold and loop-kick-tt hold the late swing under 1 mV (both read under 0.001 mV), and loop-hand-three-pole holds the margin reading against a hand-calculated three-pole loop.
    * - 15
      - No bench sees the generator once the LO runs, so the conv band check cannot fail and the settling test runs on an ideal bias.
      - medium
      - The LO-start bench (benches/lo_start.sp) ramps the LO amplitude of a quasi-static ring load, with its conductance, from 0 to 0.2 V and to 0.6 V and prints the settling time of VBIAS to 1 mV. conv loads VBIAS with the ring's conductance as well as its mean current (row 11).
-     - The LO-start bench gave 238 to 400 ns at 0.2 V and 311 to 424 ns at 0.6 V over the seven corners on the extracted layout, and 242 to 389 ns and 310 to 420 ns on the schematic (signoff sim signoff/ring_mixer.toml lo_start, with and without --schematic). The tests in tests/lo_start.test hold the settling reading against a first-order stand-in of 100 ns whose hand figure is 368.9 ns, and the band check's reach is as row 11 states.
+     - The LO-start bench gave 189 to 463 ns at 0.2 V and 315 to 426 ns at 0.6 V over the seven corners on the extracted layout, and 176 to 452 ns and 311 to 421 ns on the schematic (signoff sim signoff/ring_mixer.toml lo_start, with and without --schematic). The tests in tests/lo_start.test hold the settling reading against a first-order stand-in of 100 ns whose hand figure is 368.9 ns, and the band check's reach is as row 11 states.
    * - 16
      - The ring's wiring has no resistance in any figure, because signoff's extraction gives npn13G2 nets none.
      - medium
      - The project's own RC extraction (pex/, built by make from the layout and given to signoff through the configuration's extracted key) carries the wire and via resistance of every ring net from its pin to each device terminal. Each LO net runs on a metal3 lane and reaches its two base straps through 36-cut via2 arrays on the quad's centre line, so all four bases see nearly the same resistance.
-     - The case held on the first block. The project's extraction of its feed gave 2.70 ohm from LOP and LOM to the bases of Q1 and Q4, 5.97 ohm to Q2 and 6.26 ohm to Q3. On the present layout it gives 1.550 ohm to Q1 and Q2 and 1.477 ohm to Q3 and Q4, 0.395 ohm to each collector and 0.473 ohm to each emitter. The tests pex-hand-lop-q1 and pex-hand-lop-q3 hold LOP's two figures within 20 % of a hand figure of 1.550 ohm, pex-lo-balance holds the four bases within 6 % of each other, and the writer refuses a feed whose own segment figures differ by more than 1 % (layout-lo-1 to layout-lo-10). With the wire resistance the gain at tt is -10.83 and -11.38 dB against -10.50 and -11.03 dB on signoff's own netlist. The pending row ring_mixer:pex says what signoff's own extraction gives.
+     - The case held on the first block. The project's extraction of its feed gave 2.70 ohm from LOP and LOM to the bases of Q1 and Q4, 5.97 ohm to Q2 and 6.26 ohm to Q3. On the present layout it gives 1.550 ohm to Q1 and Q2 and 1.477 ohm to Q3 and Q4, 0.395 ohm to each collector and 0.473 ohm to each emitter. The tests pex-hand-lop-q1 and pex-hand-lop-q3 hold LOP's two figures within 20 % of a hand figure of 1.550 ohm, pex-lo-balance holds the four bases within 6 % of each other, and the writer refuses a feed whose own segment figures differ by more than 1 % (layout-lo-1 to layout-lo-10). With the wire resistance the gain at tt is -10.77 and -11.32 dB against -10.47 and -11.00 dB on signoff's own netlist (signoff sim signoff/ring_mixer.toml conv --corner tt --samples 0, with and without -D netlist=). The pending row ring_mixer:pex says what signoff's own extraction gives.
    * - 17
      - The CI budget cannot close by the route the budget gave.
      - high
@@ -105,14 +105,14 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - A 100-sample mismatch draw found a run that does not converge, and conv went on with the previous pass's values.
      - medium
      - conv stops with an error line and prints no figure when a sweep holds fewer phases than asked or a non-finite value, an operating point fails or a transient stops short, and ngspice's fallback operating point is turned off so that it cannot hide such a failure. The generator's two dummy npn13G2 have their collectors open, since a device with all four terminals on VSS left every cold DC solution of the cell to gmin stepping, which failed in a few mismatch draws.
-     - The case held on the first block. Rebuilt at its commit, sample 64 showed the singular matrix at the base of Q4 in passes 2 and 3 and printed figures from pass 1's values. On the present cell the 100-sample draw at tt (signoff sim signoff/ring_mixer.toml conv --corner tt --samples 100) converged in every sample, with the lowest isolation 24.86 dB (sample 29, ch2). The tests conv-sweep-fails, conv-op-fails and conv-transient-fails hold the stops on stand-ins.
+     - The case held on the first block. Rebuilt at its commit, sample 64 showed the singular matrix at the base of Q4 in passes 2 and 3 and printed figures from pass 1's values. On the present cell the 100-sample draw at tt (signoff sim signoff/ring_mixer.toml conv --corner tt --samples 100) converged in every sample, with the lowest isolation 24.75 dB (sample 29, ch2). The tests conv-sweep-fails, conv-op-fails and conv-transient-fails hold the stops on stand-ins.
    * - 19
      - The conversion gain depends on the time step, and the isolation has a floor of the bench.
      - low
      - The bench's step is 8 ns / 8192, so the aliases of the LO harmonics against the step's rate fall on FFT bins, and the writer refuses a step that does not divide the window. The sizing log records the gain at the bench's step and at a fixed 0.244 ps step.
-     - The case held on the first block. At 0.98 ps the 15th harmonic of the 65 GHz LO aliased to 45.41 GHz and mixed with the IF a quarter bin from the LO bin, which set the 68.8 dB floor at ch2. On signoff's own extraction the floor rose to 137.0 and 156.7 dB at the new step, and on the project's extraction the isolation at tt is 67.7 and 65.7 dB, set by the cell. The gain at a fixed 0.244 ps step is 0.124 and 0.074 dB lower than at the bench's step (reason of bench_step_ps in the sizing log), and the test conv-step holds the gain at half the bench's step within 0.05 dB.
+     - The case held on the first block. At 0.98 ps the 15th harmonic of the 65 GHz LO aliased to 45.41 GHz and mixed with the IF a quarter bin from the LO bin, which set the 68.8 dB floor at ch2. On signoff's own extraction of the layout before the LO feed was redrawn, the floor rose to 137.0 and 156.7 dB at the new step, and on the project's extraction of the present layout the isolation at tt is 68.3 and 66.3 dB, set by the cell. The gain at a fixed 0.244 ps step is 0.136 and 0.084 dB lower than at the bench's step (reason of bench_step_ps in the sizing log), and the test conv-step holds the gain at half the bench's step within 0.05 dB.
    * - 20
      - No resistor or capacitor network in the cell lifts the worst corner of the conversion gain to -9 dB.
      - high
      - Three recorded attempts on row 1, the third an in-cell inductive network from the kit's inductor PCell with a model from closed-form expressions.
-     - Not built yet. The pending rows ring_mixer:spec:conversion_gain_ch1 and ring_mixer:spec:conversion_gain_ch2 hold the row.
+     - Attempt 1, the bounded search, is recorded in doc/row1_study.md and left the row at -11.63 and -12.25 dB at slow_cold after extraction. Attempts 2 and 3 are not run yet. The pending rows ring_mixer:spec:conversion_gain_ch1 and ring_mixer:spec:conversion_gain_ch2 hold the row.

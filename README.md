@@ -54,6 +54,7 @@ Magic's wiring capacitances stay on the nets as Magic gives them, so each ring n
 | build/pex/ring_mixer.spice | the project's extraction, which signoff holds and simulates |
 | build/pex/ring_rc.json | each ring net's reduced network and the resistance from its pin to each device terminal |
 | doc/sizing.log | every size with the equation or run behind it |
+| doc/row1_study.md | the recorded attempts on the conversion-gain row, with their decks, corners and figures |
 | doc/design_review.rst | the findings on the plan, with the test or run that covers each |
 | doc/budget.md | the measured CPU budget of CI |
 | build/signoff/ring_mixer/report.json | the figures and checks of the last sign-off run |
