@@ -25,7 +25,7 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - A shorted constant-gm rppd raises VBIAS, so that short cannot break row 2.
      - high
      - The resistor named for the fault is R2, the lower rppd of the divider that sets VREF. Its short takes VREF to VSS, the loop turns the pass device off, and the bleed pulls VBIAS down.
-     - The bias bench with XR2 shorted gave 0.4 to 6 mV at the seven corners, and the test cells-short-divider holds it below 0.43 V at tt. The test cells-short-reference shows that a short of RS raises VBIAS. The fault entry itself is held by the pending row sizer:fault:rppd_short.
+     - The bias bench on the schematic with XR2 shorted gave 0.2 to 4.3 mV at the seven corners, and the test cells-short-divider holds it below 0.43 V at tt. The test cells-short-reference shows that a short of RS raises VBIAS. The fault entry itself is held by the pending row sizer:fault:rppd_short.
    * - 3
      - A fixed-density replica cannot meet the flatness row and the current row together.
      - high

@@ -3,7 +3,7 @@
 proc ::sizer::write_log {sizes} {
     set text "# [made_by]\n\n"
     append text "Each size of ring_mixer with the equation or run behind it.\n"
-    append text "The runs named here are the decks under tests/cases and benches, each with the corner it names.\n\n"
+    append text "The runs named here are the decks under tests/cases, benches and build/search, each with the corner it names.\n\n"
 
     set width 0
     dict for {key entry} $sizes {

@@ -19,7 +19,8 @@ Merging the fingers and the folded generator brought one conv run from 55.5 s to
 ## Budget at the measured figures
 
 The benches that are not built yet are counted at 4.0 s a transient and 0.75 s of DC passes for each transient pair that needs the bias solution.
-The search and the grid are counted at 0.1 s for a 1 ns window of the bare ring, with two channels and nine HBT and temperature points an evaluation.
+The search was timed whole: `taskset -c 7 tclsh bin/sizer search spec/ring_mixer.spec -workers 1` made 394 ngspice runs in 104 s of CPU. CI does not run it, and replays its record instead.
+The grid is counted at 0.1 s for a 1 ns window of the bare ring, with two channels and nine HBT and temperature points a grid point.
 
 | step | runs | transients a run | CPU minutes |
 | --- | --- | --- | --- |
@@ -32,10 +33,10 @@ The search and the grid are counted at 0.1 s for a 1 ns window of the bare ring,
 | fault emitter_cut, conv with 40 samples and its rebuild | 40 | 2 | 6.0 |
 | fault rppd_short, lift at 7 corners and its rebuild | 7 | 4 | 2.2 |
 | fault best_corner, the sizer's own corner test | 1 | none | 0.1 |
-| search, 60 evaluations | 60 | 18 | 1.8 |
+| search, 37 evaluations and its validation, measured (not run in CI) | 394 | 2 | 1.7 |
 | grid, 10 Nx x 16 bias levels | 160 | 18 | 4.8 |
 | sizer tests, layout, extraction, DRC, LVS and LEF | none | none | 2.0 |
-| total | | | 40.3 |
+| total | | | 40.2 |
 
 The total is within the project's 100 CPU minutes without cutting corners, samples or limits.
 The counts of comp levels, search evaluations and grid points are those planned, and each bench is to be timed again when it is built.
