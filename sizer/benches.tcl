@@ -229,6 +229,20 @@ end
 }]
 }
 
+# the bench's 1:1 balun, two VCVS with CCCS that reflect the secondary currents
+proc ::sizer::balun {} {
+    return [string trimright {* ideal 1:1 balun
+.subckt balun single plus minus tap
+eplus plus_source tap single 0 0.5
+vplus plus_source plus 0
+eminus minus_source tap single 0 -0.5
+vminus minus_source minus 0
+fplus single 0 vplus 0.5
+fminus single 0 vminus -0.5
+.ends
+} \n]
+}
+
 proc ::sizer::conv_deck {sizes {spec ""}} {
     variable if_dbm
     variable period_ns
@@ -279,6 +293,7 @@ end
 
     return [string map [list \
         @made_by@ [made_by] \
+        @balun@ [balun] \
         @settings@ [join $settings " "] \
         @port_ohm@ $port_ohm \
         @if_emf@ $if_emf \
@@ -345,15 +360,7 @@ xlobalun loemf lop lom lotap balun
 rrf rfload 0 {port_ohm}
 xrfbalun rfload rfp rfm 0 balun
 
-* ideal 1:1 balun
-.subckt balun single plus minus tap
-eplus plus_source tap single 0 0.5
-vplus plus_source plus 0
-eminus minus_source tap single 0 -0.5
-vminus minus_source minus 0
-fplus single 0 vplus 0.5
-fminus single 0 vminus -0.5
-.ends
+@balun@
 
 .control
 set num_threads=1

@@ -35,16 +35,7 @@ proc ::sizer::write_log {sizes} {
 }
 
 proc ::sizer::loop_section {} {
-    set path [file join $::sizer::root spec bias_loop.table]
-    if {![file isfile $path]} {
-        fail "sizing log: $path is missing; bin/sizer loop writes it"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {![string match "# made by bin/sizer loop *" [lindex $lines 0]] || [llength $lines] < 2} {
-        fail "sizing log: $path is not a table that bin/sizer loop wrote"
-    }
+    set lines [generated_lines [file join $::sizer::root spec bias_loop.table] loop]
 
     set text "## bias loop\n\n"
     append text "The VBIAS loop is broken at the sense gate of XMN4 in benches/loop_break.sp, with the ring's quasi-static load, "
@@ -55,4 +46,18 @@ proc ::sizer::loop_section {} {
     append text "At 0.6 V the ring holds the pass device in its current limit, so the loop gain stays below 0 dB and no margin applies.\n\n"
     append text [join [lrange $lines 1 end] \n] "\n\n"
     return $text
+}
+
+# the lines of a committed file that a verb of bin/sizer wrote, refused when missing or written otherwise
+proc ::sizer::generated_lines {path verb} {
+    if {![file isfile $path]} {
+        fail "sizing log: $path is missing; bin/sizer $verb writes it"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![string match "# made by bin/sizer $verb *" [lindex $lines 0]] || [llength $lines] < 2} {
+        fail "sizing log: $path is not a file that bin/sizer $verb wrote"
+    }
+    return $lines
 }

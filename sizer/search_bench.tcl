@@ -203,6 +203,7 @@ proc ::sizer::search::deck {point condition settings} {
     set first [lindex $channels 1]
 
     return [string map [list \
+        @balun@ [::sizer::balun] \
         @hbt@ [dict get $condition hbt] \
         @res@ [dict get $condition res] \
         @temp@ [dict get $condition temp] \
@@ -254,15 +255,7 @@ xlobalun loemf lop lom tap balun
 rrf rfload 0 {port_ohm}
 xrfbalun rfload rfp rfm 0 balun
 
-* ideal 1:1 balun
-.subckt balun single plus minus tap
-eplus plus_source tap single 0 0.5
-vplus plus_source plus 0
-eminus minus_source tap single 0 -0.5
-vminus minus_source minus 0
-fplus single 0 vplus 0.5
-fminus single 0 vminus -0.5
-.ends
+@balun@
 
 .control
 set num_threads=1

@@ -304,16 +304,7 @@ proc ::sizer::search::sizes_text {sizes_path result} {
 
 # the search's record in the sizing log, as the loop table is
 proc ::sizer::search_section {} {
-    set path [file join $::sizer::root $::sizer::search::record_path]
-    if {![file isfile $path]} {
-        fail "sizing log: $path is missing; bin/sizer search writes it"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {![string match "# made by bin/sizer search *" [lindex $lines 0]] || [llength $lines] < 2} {
-        fail "sizing log: $path is not a record that bin/sizer search wrote"
-    }
+    set lines [generated_lines [file join $::sizer::root $::sizer::search::record_path] search]
     set text "## search\n\n"
     append text "The ring and law keys come from the bounded search, written by [string range [lindex $lines 0] 10 end] into $::sizer::search::record_path.\n"
     append text "It ran only the decks listed below, each under build/search, and no deck under benches/.\n\n"
