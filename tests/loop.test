@@ -193,6 +193,18 @@ test loop-log-without-table "the sizing log is refused without the loop table" -
     }
 } -returnCodes error -match glob -result {*bias_loop.table is missing*}
 
+test loop-log-foreign-table "the sizing log is refused a loop table that bin/sizer loop did not write" -body {
+    set saved $::sizer::root
+    set ::sizer::root [file join $runs foreign_root]
+    file mkdir [file join $::sizer::root spec]
+    ::sizer::emit [file join $::sizer::root spec bias_loop.table] "corner LO V\ntt 0 0.68\n"
+    try {
+        ::sizer::loop_section
+    } finally {
+        set ::sizer::root $saved
+    }
+} -returnCodes error -match glob -result {*bias_loop.table is not a file that bin/sizer loop wrote}
+
 # the LO-off kick of the issue, on the written generator and on the first block's
 proc kick_run {name corner bias} {
     set folder [file join $::runs $name]
