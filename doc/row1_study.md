@@ -55,7 +55,72 @@ Runs of the search's short bench at the study's point, which the record does not
 Attempt 1 leaves row 1 unmet at -11.63 dB for ch1 and -12.25 dB for ch2, both at slow_cold.
 The stretch row of -6 dB is missed by the same figures.
 
-## Attempts 2 and 3
+## Attempt 2, kit resistor and capacitor networks
+
+### Decks and corners
+
+`bin/sizer networks spec/ring_mixer.spec` runs a fixed set of networks of the kit's devices on the search's short bench, at the search's pick of attempt 1.
+The deck is the search's own, with the kit's capacitor library added and the network's cap_cmim devices after the ring.
+The capacitor and resistor corners follow the HBT corner, so cap_wcs (1.1 times the typical capacitance) runs with hbt_wcs.
+Each network is run at the same nine HBT and temperature points and judged as the search judges a point.
+The objective is the lower gain of the two channels at its worst locked corner, and row 5, row 6 with the generator's budget and the area row must hold within the search's margins.
+The area adds each capacitor's box, its side plus 0.6 um of metal on each edge, to the search's estimate.
+The best network and the plain ring were then run on the exact channels of the spec file with its 8 ns period.
+Every network, its decks and its figures are in spec/ring_networks.table.
+
+| network | devices |
+| --- | --- |
+| plain | the pick of attempt 1, no network |
+| rf_cmim_3, 5, 8 | one cmim of 3, 5 or 8 um square from RFP to RFM |
+| if_cmim_5, 10, 15 | one cmim of 5, 10 or 15 um square from IFP to IFM |
+| base_cmim_2, 4, 8 | a cmim of 2, 4 or 8 um square from each device's base to VSS |
+| rsil_R_level | an rsil of 10, 20 or 30 ohm in series with each base, with the law raised 5, 10 or 15 mV at 27 C |
+| combination | the best network of each kind that beats the plain ring, put together |
+
+The law was raised no further because row 6 reads 166.6 uA at slow_hot with 10 ohm at 0.6897 V, and the search's record puts 282 uA at 0.7122 V, past the 180 uA bound that the margin leaves.
+
+### Figures
+
+The figures are from `bin/sizer networks spec/ring_mixer.spec` on the short bench (1 GHz grid, 0.98 ps), with the worst locked corner of each channel.
+Every network held rows 5 and 6 and the area row within the margins.
+
+| network | ch1 | ch2 | move of the objective |
+| --- | --- | --- | --- |
+| plain | -11.22 dB, slow_cold | -11.83 dB, slow_cold | |
+| rf_cmim_3 | -11.82 dB, slow_cold | -12.53 dB, slow_cold | -0.70 dB |
+| rf_cmim_5 | -13.06 dB, slow_cold | -14.02 dB, slow_hot | -2.19 dB |
+| rf_cmim_8 | -16.19 dB, slow_hot | -17.53 dB, slow_hot | -5.70 dB |
+| if_cmim_5 | -11.03 dB, slow_hot | -11.75 dB, slow_hot | +0.08 dB |
+| if_cmim_10 | -12.19 dB, slow_hot | -13.34 dB, slow_hot | -1.51 dB |
+| if_cmim_15 | -15.13 dB, slow_hot | -16.74 dB, slow_hot | -4.91 dB |
+| base_cmim_2 | -11.21 dB, slow_cold | -11.83 dB, slow_cold | +0.00 dB |
+| base_cmim_4 | -11.21 dB, slow_cold | -11.82 dB, slow_cold | +0.01 dB |
+| base_cmim_8 | -11.18 dB, slow_cold | -11.80 dB, slow_cold | +0.03 dB |
+| rsil_10_0.6797 | -11.59 dB, slow_cold | -12.20 dB, slow_hot | -0.37 dB |
+| rsil_10_0.6847 | -11.58 dB, slow_cold | -12.13 dB, slow_cold | -0.30 dB |
+| rsil_10_0.6897 | -11.59 dB, slow_cold | -12.10 dB, slow_cold | -0.27 dB |
+| rsil_20_0.6797 | -11.95 dB, slow_hot | -12.81 dB, slow_hot | -0.98 dB |
+| rsil_20_0.6847 | -11.75 dB, slow_hot | -12.57 dB, slow_hot | -0.74 dB |
+| rsil_20_0.6897 | -11.58 dB, slow_hot | -12.35 dB, slow_hot | -0.52 dB |
+| rsil_30_0.6797 | -12.74 dB, slow_hot | -13.89 dB, slow_hot | -2.06 dB |
+| rsil_30_0.6847 | -12.44 dB, slow_hot | -13.53 dB, slow_hot | -1.70 dB |
+| rsil_30_0.6897 | -12.18 dB, slow_hot | -13.20 dB, slow_hot | -1.38 dB |
+| if_cmim_5 with base_cmim_8 | -11.02 dB, slow_hot | -11.73 dB, slow_hot | +0.10 dB |
+
+On the exact channels the plain ring read -11.23 dB for ch1 and -11.77 dB for ch2, both at slow_cold, and the best network -11.03 dB and -11.68 dB, both at slow_hot.
+The best network thus moves the objective by +0.095 dB on the short bench and +0.083 dB on the exact channels.
+Row 5 rises from 0.12 to 0.24 dB with the IF capacitor, since the gain at slow_hot falls where the others rise.
+No network was laid out or run at sign-off.
+
+### Outcome
+
+The best network of the kit's resistors and capacitors, a 5 um cmim across IF with an 8 um cmim from each base to VSS, improves the worst corner by less than 0.1 dB.
+That is within the 0.23 dB by which the short bench moves with its step at the pick, so it is no improvement the bench can resolve, and it was not laid out.
+The RF shunts and the larger IF shunts lose gain, and the base shunts move it by 0.03 dB or less.
+Base resistors still lose gain at every law level that the current row allows, though the loss shrinks as the level rises.
+Row 1 stays unmet at the sign-off figures of attempt 1.
+
+## Attempt 3
 
 Not run yet.
-The second is the best resistor and capacitor network of the kit's devices, and the third an inductive network in the cell.
+The third attempt is an inductive network in the cell.
