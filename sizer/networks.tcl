@@ -247,14 +247,20 @@ proc ::sizer::networks::run {spec_path sizes_path folder workers} {
     }
     set pick [best $entries]
 
-    # the best network and the plain ring on the spec file's channels
-    set exact_settings [dict replace $settings channels [::sizer::conv_channels $spec] period_ns $::sizer::period_ns]
-    set exact [dict create]
-    foreach index [lsort -unique -integer [list 0 $pick]] {
-        set network [dict get [lindex $entries $index] network]
-        dict set exact [expr {$index + 1}] [evaluate $network [dict get $context conditions] $exact_settings \
-            [file join $folder exact[format %03d [expr {$index + 1}]]] $workers]
+    # the best network and the plain ring at the search's fine step, on the spec file's channels and on both
+    set fine_step [format %.4g [expr {[dict get $settings step_ps] / double($::sizer::search::fine_step_ratio)}]]
+    set checks [dict create \
+        fine [dict replace $settings step_ps $fine_step] \
+        exact [dict replace $settings channels [::sizer::conv_channels $spec] period_ns $::sizer::period_ns] \
+        exact_fine [dict replace $settings channels [::sizer::conv_channels $spec] period_ns $::sizer::period_ns step_ps $fine_step]]
+    set validation [dict create]
+    dict for {kind check} $checks {
+        foreach index [lsort -unique -integer [list 0 $pick]] {
+            set network [dict get [lindex $entries $index] network]
+            dict set validation $kind [expr {$index + 1}] [evaluate $network [dict get $context conditions] $check \
+                [file join $folder $kind[format %03d [expr {$index + 1}]]] $workers]
+        }
     }
-    return [dict create budget $budget entries $entries parts $parts pick [expr {$pick + 1}] exact $exact \
-        context $context settings [dict remove $settings wires]]
+    return [dict create budget $budget entries $entries parts $parts pick [expr {$pick + 1}] \
+        fine_step $fine_step validation $validation context $context settings [dict remove $settings wires]]
 }

@@ -72,21 +72,29 @@ proc ::sizer::networks::record_text {result} {
     set best [lindex $entries $pick-1]
     lappend lines "best network $pick [dict get $best network name]"
 
-    dict for {index figures} [dict get $result exact] {
-        set network [dict get [lindex $entries $index-1] network]
-        lappend lines "" "exact channels on the spec file's [set ::sizer::period_ns] ns period, network $index [dict get $network name]"
-        lappend lines {*}[runs_text $figures $conditions]
+    set titles [dict create fine "step [dict get $result fine_step] ps" \
+        exact "channels of the spec file on its [set ::sizer::period_ns] ns period" \
+        exact_fine "channels of the spec file on its [set ::sizer::period_ns] ns period at step [dict get $result fine_step] ps"]
+    dict for {kind runs} [dict get $result validation] {
+        dict for {index figures} $runs {
+            set network [dict get [lindex $entries $index-1] network]
+            lappend lines "" "$kind [dict get $titles $kind], network $index [dict get $network name]"
+            lappend lines {*}[runs_text $figures $conditions]
+        }
     }
 
-    lappend lines "" [objective_text "short network $pick" [dict get $best verdict gain]]
-    dict for {index figures} [dict get $result exact] {
-        set gain [gain $figures [dict get $context corners] [dict get $context channel_names]]
-        lappend lines [objective_text "exact network $index" $gain]
+    lappend lines "" [objective_text "short network 1" [dict get [lindex $entries 0] verdict gain]]
+    lappend lines [objective_text "short network $pick" [dict get $best verdict gain]]
+    dict for {kind runs} [dict get $result validation] {
+        dict for {index figures} $runs {
+            set gain [gain $figures [dict get $context corners] [dict get $context channel_names]]
+            lappend lines [objective_text "$kind network $index" $gain]
+        }
     }
     return [join $lines \n]\n
 }
 
-# the record read back: budget, networks in order with their runs, the best and the exact runs
+# the record read back: budget, networks in order with their runs, the best and the runs that check it
 proc ::sizer::networks::read_record {path} {
     if {![file isfile $path]} {
         fail "networks: no record at $path; bin/sizer networks writes it"
@@ -97,7 +105,7 @@ proc ::sizer::networks::read_record {path} {
     if {![string match "# made by bin/sizer networks *" [lindex $lines 0]]} {
         fail "networks: $path is not a record that bin/sizer networks wrote"
     }
-    set record [dict create budget {} entries {} exact {}]
+    set record [dict create budget {} entries {} validation {}]
     set block ""
     set number 0
     foreach line $lines {
@@ -138,7 +146,7 @@ proc ::sizer::networks::read_record {path} {
                     dict set entry figures [lindex $line 1] $found
                     dict set record entries [lreplace $entries end end $entry]
                 } elseif {$block ne ""} {
-                    dict set record exact $block [lindex $line 1] $found
+                    dict set record validation {*}$block [lindex $line 1] $found
                 } else {
                     fail "networks: $path line $number is a run outside a network"
                 }
@@ -149,11 +157,11 @@ proc ::sizer::networks::read_record {path} {
                 }
                 dict set record best [lindex $line 2]
             }
-            exact {
+            fine - exact - exact_fine {
                 if {![regexp {network (\d+) \S+$} $line -> index]} {
                     fail "networks: $path line $number names no network"
                 }
-                set block $index
+                set block [list [lindex $line 0] $index]
             }
             generator - figures - combination - objective {}
             default {

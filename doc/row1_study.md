@@ -65,7 +65,7 @@ The capacitor and resistor corners follow the HBT corner, so cap_wcs (1.1 times 
 Each network is run at the same nine HBT and temperature points and judged as the search judges a point.
 The objective is the lower gain of the two channels at its worst locked corner, and row 5, row 6 with the generator's budget and the area row must hold within the search's margins.
 The area adds each capacitor's box, its side plus 0.6 um of metal on each edge, to the search's estimate.
-The best network and the plain ring were then run on the exact channels of the spec file with its 8 ns period.
+The best network and the plain ring were then run again at the search's fine step of 0.245 ps, on the exact channels of the spec file with its 8 ns period, and on those channels at the fine step.
 Every network, its decks and its figures are in spec/ring_networks.table.
 
 | network | devices |
@@ -107,15 +107,28 @@ Every network held rows 5 and 6 and the area row within the margins.
 | rsil_30_0.6897 | -12.18 dB, slow_hot | -13.20 dB, slow_hot | -1.38 dB |
 | if_cmim_5 with base_cmim_8 | -11.02 dB, slow_hot | -11.73 dB, slow_hot | +0.10 dB |
 
-On the exact channels the plain ring read -11.23 dB for ch1 and -11.77 dB for ch2, both at slow_cold, and the best network -11.03 dB and -11.68 dB, both at slow_hot.
-The best network thus moves the objective by +0.095 dB on the short bench and +0.083 dB on the exact channels.
+The best network and the plain ring on the other benches of the same record read as follows.
+
+| bench | plain, ch1 | plain, ch2 | best, ch1 | best, ch2 | move of the objective |
+| --- | --- | --- | --- | --- | --- |
+| short bench, 1 GHz grid, 0.98 ps | -11.22 dB, slow_cold | -11.83 dB, slow_cold | -11.02 dB, slow_hot | -11.73 dB, slow_hot | +0.095 dB |
+| 1 GHz grid, 0.245 ps | -11.45 dB, slow_cold | -11.99 dB, slow_cold | -11.11 dB, slow_hot | -11.78 dB, slow_hot | +0.208 dB |
+| exact channels, 0.98 ps | -11.23 dB, slow_cold | -11.77 dB, slow_cold | -11.03 dB, slow_hot | -11.68 dB, slow_hot | +0.083 dB |
+| exact channels, 0.245 ps | -11.46 dB, slow_cold | -11.95 dB, slow_cold | -11.13 dB, slow_hot | -11.73 dB, slow_hot | +0.214 dB |
+
+The network moves the worst corner from slow_cold to slow_hot.
+At slow_cold it raises ch2 by 0.34 to 0.36 dB on every bench, and at slow_hot by only 0.03 to 0.04 dB.
+The plain ring's slow_cold figure falls 0.16 to 0.18 dB at the fine step while its slow_hot figure falls 0.05 dB, so the objective's move grows from about 0.09 to 0.21 dB with the step.
 Row 5 rises from 0.12 to 0.24 dB with the IF capacitor, since the gain at slow_hot falls where the others rise.
 No network was laid out or run at sign-off.
 
 ### Outcome
 
-The best network of the kit's resistors and capacitors, a 5 um cmim across IF with an 8 um cmim from each base to VSS, improves the worst corner by less than 0.1 dB.
-That is within the 0.23 dB by which the short bench moves with its step at the pick, so it is no improvement the bench can resolve, and it was not laid out.
+The best network of the kit's resistors and capacitors is a 5 um cmim across IF with an 8 um cmim from each base to VSS.
+On the short bench it improves the worst corner by 0.095 dB, within the 0.23 dB by which that bench moves with its step at the pick.
+At the fine step it improves the worst corner by 0.21 dB, just past that step error, but only because the plain ring's worst corner is the one that moves most with the step.
+At slow_hot, where the network's worst corner lies, it gains 0.04 dB or less on every bench.
+Whether it is worth a layout is left to a sign-off run of a built network, and none was built.
 The RF shunts and the larger IF shunts lose gain, and the base shunts move it by 0.03 dB or less.
 Base resistors still lose gain at every law level that the current row allows, though the loss shrinks as the level rises.
 Row 1 stays unmet at the sign-off figures of attempt 1.
