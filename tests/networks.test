@@ -70,6 +70,29 @@ test networks-best-empty "no networks stop the pick" -body {
     ::sizer::networks::best {}
 } -returnCodes error -result {networks: no network to pick the best from}
 
+# the combination of the best network of each kind that beats the plain ring
+proc shunted {name kind side gain} {
+    return [dict merge [entry $gain 1] [dict create network [::sizer::networks::network $name $::pick [list $kind $side]]]]
+}
+
+set plain_entry [dict merge [entry -11.8 1] [dict create network [::sizer::networks::network plain $pick]]]
+
+test networks-combination-first "the better IF shunt joins the base shunt when it comes first" -body {
+    lassign [::sizer::networks::combination [list $plain_entry [shunted if_a if 5 -11.70] [shunted if_b if 10 -11.75] \
+        [shunted base_a base 8 -11.79] [shunted rf_a rf 3 -12.0]]] combined parts
+    list $parts [dict get $combined shunts]
+} -result {{if_a base_a} {rf 0 if 5 base 8}}
+
+test networks-combination-last "the better IF shunt joins the base shunt when it comes last" -body {
+    lassign [::sizer::networks::combination [list $plain_entry [shunted if_b if 10 -11.75] [shunted if_a if 5 -11.70] \
+        [shunted base_a base 8 -11.79] [shunted rf_a rf 3 -12.0]]] combined parts
+    list $parts [dict get $combined shunts]
+} -result {{if_a base_a} {rf 0 if 5 base 8}}
+
+test networks-combination-one-kind "no combination is made when only one kind beats the plain ring" -body {
+    ::sizer::networks::combination [list $plain_entry [shunted if_a if 5 -11.70] [shunted base_a base 8 -11.80]]
+} -result {{} if_a}
+
 # the area row with the capacitors' boxes, against the built cell of 171.94 by 74.27 um and the bound of 18000 um2
 test networks-capacitor-area "the boxes of an RF shunt of 5 um and four base shunts of 4 um are hand-calculated" -body {
     set network [::sizer::networks::network test $pick {rf 5 base 4}]
