@@ -22,6 +22,7 @@ proc ::sizer::write_log {sizes} {
 
     append text [loop_section]
     append text [search_section]
+    append text [study_section]
 
     # the first guess beside the sizes in use
     set guess [read_sizes [file join $::sizer::root spec first_guess.sizes]]
@@ -60,4 +61,15 @@ proc ::sizer::generated_lines {path verb} {
         fail "sizing log: $path is not a file that bin/sizer $verb wrote"
     }
     return $lines
+}
+
+# where the attempts on the conversion-gain row are kept
+proc ::sizer::study_section {} {
+    set path [file join $::sizer::root spec ring_networks.table]
+    set command [string range [lindex [generated_lines $path networks] 0] 10 end]
+    set text "## conversion-gain study\n\n"
+    append text "The attempts on the conversion-gain row are recorded in doc/row1_study.md with their decks, corners and figures.\n"
+    append text "The search's runs are in spec/ring_search.table above, and those of the kit's resistor and capacitor networks "
+    append text "in spec/ring_networks.table, written by $command.\n\n"
+    return $text
 }

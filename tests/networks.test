@@ -193,4 +193,15 @@ test networks-record-best-rerun "the best network run again at every condition r
     set moved
 } -result {}
 
+test networks-log-without-record "the sizing log is refused without the networks' record" -body {
+    set saved $::sizer::root
+    set ::sizer::root [file join [file dirname [file dirname [file normalize [info script]]]] build tests networks empty_root]
+    file mkdir $::sizer::root
+    try {
+        ::sizer::study_section
+    } finally {
+        set ::sizer::root $saved
+    }
+} -returnCodes error -match glob -result {*ring_networks.table is missing*}
+
 cleanupTests
