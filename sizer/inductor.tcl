@@ -211,12 +211,13 @@ proc ::sizer::inductor::elements {geometry stack} {
         box_um [expr {$d_out + 2.0 * $lead_um + 0.02}]]
 }
 
+# the resistance holds at one frequency, so the name carries it and models of two frequencies can meet
 proc ::sizer::inductor::name {geometry} {
     set words {}
     foreach {key letter} {d_um d w_um w} {
-        set text [format %g [dict get $geometry $key]]
-        lappend words $letter[string map {. p} $text]
+        lappend words $letter[string map {. p} [format %g [dict get $geometry $key]]]
     }
+    lappend words [string map {. p} [format %g [dict get $geometry frequency_ghz]]]ghz
     return inductor2_[join $words _]
 }
 

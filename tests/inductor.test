@@ -196,16 +196,17 @@ test inductor-estimate-twice "an lEstim printed twice fails" -body {
     ::sizer::inductor::read_estimate [read_text [file join $cases estimate_twice.txt]]
 } -returnCodes error -result {inductor: the PCell script printed lEstim twice}
 
-# the committed model is what its first line's command writes
-test inductor-model-current "models/inductor2.lib is rewritten unchanged by the command on its first line" -body {
-    set path [file join $root models inductor2.lib]
-    set first [lindex [split [read_text $path] \n] 0]
-    if {![regexp {^\* made by bin/sizer inductor (\S+) (.+)$} $first -> target words]} {
-        error "first line '$first' names no inductor command"
-    }
-    set fresh [file join $runs model.lib]
-    file mkdir $runs
-    exec tclsh [file join $root bin sizer] inductor $fresh {*}$words
-    set expected [string map [list "inductor $fresh " "inductor $target "] [read_text $fresh]]
-    expr {$expected eq [read_text $path]}
-} -result 1
+# the committed models are what their first lines' commands write
+foreach model [lsort [glob -directory [file join $root models] *.lib]] {
+    test inductor-model-current-[file rootname [file tail $model]] "models/[file tail $model] is rewritten unchanged by the command on its first line" -body {
+        set first [lindex [split [read_text $model] \n] 0]
+        if {![regexp {^\* made by bin/sizer inductor (\S+) (.+)$} $first -> target words]} {
+            error "first line '$first' names no inductor command"
+        }
+        set fresh [file join $runs model.lib]
+        file mkdir $runs
+        exec tclsh [file join $root bin sizer] inductor $fresh {*}$words
+        set expected [string map [list "inductor $fresh " "inductor $target "] [read_text $fresh]]
+        expr {$expected eq [read_text $model]}
+    } -result 1
+}
