@@ -15,6 +15,8 @@ Later releases add the common-base LO buffer and the PTAT VBE bias of the PA cel
 | `make` | writes the first guess from spec/ring_mixer.spec, runs the generator's loop table, writes the views from spec/ring_mixer.sizes, builds the layout under build/, extracts it and copies the LEF into lef/ |
 | `make check` | runs the sizer's tests, then `signoff run signoff/ring_mixer.toml`, then prints signoff/pending |
 | `make search` | runs `bin/sizer search spec/ring_mixer.spec`, which rewrites the ring and law keys of spec/ring_mixer.sizes and writes spec/ring_search.table; CI replays the committed record and does not run the search |
+| `tclsh bin/sizer inductor MODEL_FILE [-frequency GHZ] D/W ...` | writes the closed-form model of the kit's one-turn inductor2 for each inner diameter and width, in um, into a model file under models/ |
+| `tclsh bin/sizer inductor-study spec/ring_mixer.spec [-step PS] [-record PATH] MODEL_FILE:PORT ...` | runs the search's short bench at the pick alone and with each inductor of a model file across the RF or IF pins, and writes spec/inductor_study.table or the record named |
 | `tclsh bin/sizer law spec/ring_mixer.sizes` | sizes R1 of the generator's divider and its PTAT source XMP4 from the bias law and rewrites only those two entries of the sizes file |
 
 Each needs PDK_ROOT to name the folder that holds ihp-sg13g2; the Makefile and the sizer set PDK=ihp-sg13g2 for their runs.
@@ -43,6 +45,8 @@ Magic's wiring capacitances stay on the nets as Magic gives them, so each ring n
 | spec/first_guess.sizes | the sizes file of the first guess, which the views can be written from |
 | spec/ring_search.table | every evaluation of the search with its figures at each HBT corner and temperature and the decks it ran, the pick and its validation, written by `bin/sizer search spec/ring_mixer.spec` |
 | build/search/ | the search's run folders, one a deck |
+| models/ | the inductor2 models written by `bin/sizer inductor`, not yet given to signoff |
+| spec/inductor_study.table, spec/inductor_study_fine.table | the runs and worst-corner gains of attempt 3 at the short bench's step and at a quarter of it |
 | spec/bias_loop.table | loop gain, unity gain and margins of the VBIAS loop at every corner and LO amplitude, written by `bin/sizer loop spec/ring_mixer.sizes` |
 | build/cache/gummel/ | the extracted Gummel tables, one file a corner, reused while the models, corner and sweep are unchanged |
 | build/law/ | the runs of the reference with its mirror copies that `bin/sizer law` reads, one folder a round of the fit and a temperature |

@@ -55,7 +55,96 @@ Runs of the search's short bench at the study's point, which the record does not
 Attempt 1 leaves row 1 unmet at -11.63 dB for ch1 and -12.25 dB for ch2, both at slow_cold.
 The stretch row of -6 dB is missed by the same figures.
 
-## Attempts 2 and 3
+## Attempt 2
 
 Not run yet.
-The second is the best resistor and capacitor network of the kit's devices, and the third an inductive network in the cell.
+The second attempt is the best resistor and capacitor network of the kit's devices.
+
+## Attempt 3, an inductor in the cell
+
+Attempt 3 stayed on the schematic.
+The kit's one-turn inductor2 was modelled from closed-form expressions and put across the RF or the IF pins of the ring on the search's short bench.
+No inductor was drawn in the layout, because every size tried lowered the gain and because even the smallest PCell would push the cell past the area row.
+
+### The inductor model
+
+`bin/sizer inductor MODEL_FILE [-frequency GHZ] D/W ...` writes one subcircuit for each inductor2 of inner diameter d and width w, with one turn and the PCell's space of 2.1 um.
+Each subcircuit has the pins la, lb and sub and holds a series resistance, the inductance of the turn, the inductance of the two leads and half the capacitance to the substrate at each pin.
+The PCell keeps 30 um between the turn and the edge of its IND box and runs both leads across that gap, so each lead is 30 um plus half the width long.
+The PCell's box is d + 2 w + 60.02 um on a side, as the box test reads from the drawn PCell.
+
+| element | expression | source |
+| --- | --- | --- |
+| turn | L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2), octagon c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19, d_avg = (d_in + d_out) / 2, rho = (d_out - d_in) / (d_out + d_in) | Simple Accurate Expressions for Planar Spiral Inductances (IEEE Journal of Solid-State Circuits, 1999), section on the current-sheet approximation |
+| second expression for the turn | L = K1 mu0 n^2 d_avg / (1 + K2 rho), octagon K1 = 2.25, K2 = 3.55 | the same paper, section on the modified Wheeler formula |
+| leads | 2 (L_self - M) of two bars at the geometric mean distance of two strips 4.1 um apart | Design of Planar Rectangular Microelectronic Inductors (IEEE Transactions on Parts, Hybrids, and Packaging, 1974), part on the self and mutual inductance of straight segments |
+| resistance | R = R_sheet l / w at dc, times w t / (2 (w + t) delta) where that is above 1, delta = sqrt(rho_metal / (pi f mu0)) | current in one skin depth around the perimeter, after the incremental-inductance rule of Formulas for the Skin Effect (Proceedings of the IRE, 1942) |
+| capacitance to substrate | C = eps0 w l / sum(t_i / er_i) over the dielectrics under TopMetal2, half at each pin | parallel plate, as the oxide capacitance of Physical Modeling of Spiral Inductors on Silicon (IEEE Transactions on Electron Devices, 2000), section on the physical model |
+
+The resistance is a fixed value at the frequency given to the generator, 78 GHz for the RF models and 18.5 GHz for the IF models; it does not follow frequency in a run.
+TopMetal2 is 3.0 um thick at 0.011 ohm a square in the kit's typical ITF, so its skin depth is 0.327 um at 78 GHz and the resistance rises 1.833 times over its dc value.
+The ITF's dielectrics under TopMetal2 add up to 11.63 um and give 3.18 aF a square um.
+The length is the turn's mean octagon, less the 4.1 um between the lead centres, plus both leads.
+
+### Checks of the model
+
+The checks are tests/inductor.test and tests/inductor_study.test, run through tcltest.
+
+| check | figure | limit | result |
+| --- | --- | --- | --- |
+| turn against the modified Wheeler expression, d 15.48 to 40 um at w 2 um and 40 um at w 4 um | 0.3 to 7.7 % apart | 10 % | passes |
+| the same at 60 by 2, 100 by 4 and 200 by 4 um | 13.0, 10.4 and 21.1 % apart | 10 % | listed misses |
+| turn against the PCell's lEstim at d 15.48 um, w 2 um | 35.2 against 33.3 pH | 10 % | passes |
+| turn against lEstim at d 40 um | 109.4 against 33.3 pH | 10 % | listed miss, lEstim stays at its default |
+| resistance pin to pin against the PCell's rEstim at d 15.48 um | 0.637 against 0.578 ohm, 10.3 % high | 10 % | listed miss |
+| the same at d 40 um | 1.084 against 0.578 ohm | 10 % | listed miss, rEstim stays at its default |
+| model box against the drawn PCell's box, all nine sizes | equal to 0.005 um | 0.005 um | passes |
+| Q at 78 GHz of an ngspice AC run, d 15.48 um, against omega L / R by hand | 21.0 against 21.1 | 3 % | passes |
+| loss of the d 15.48 um inductor across the RF pins of the ideal multiplier, against the divider by hand at a quarter of the bench's step | -3.640 and -2.878 dB against -3.654 and -2.894 dB at 72 and 85 GHz | 0.03 dB | passes |
+
+The kit's PCell in KLayout keeps lEstim at 33.303 pH and rEstim at 0.5777 ohm whatever d and w are, so it can check the model only at its default size.
+There the turn alone matches lEstim and the resistance with the leads is 10.3 % above rEstim; the turn alone would be 0.296 ohm.
+At the short bench's 0.98 ps step the multiplier's loss read about 0.1 dB less than the hand figure, since the step gives 14 points a period at 72 GHz.
+
+### Decks and corners
+
+`bin/sizer inductor-study spec/ring_mixer.spec models/inductor2.lib:rf models/inductor2_if.lib:if` runs the search's short bench of the ring alone at the pick of attempt 1 and at all nine HBT corners and temperatures.
+It runs the ring first without an inductor and then with each subcircuit of a model file from one pin of the port to the other, with its substrate pin on ground.
+The runs and figures are in spec/inductor_study.table, and the run at a quarter of the step (`-step 0.2441`) is in spec/inductor_study_fine.table.
+Without an inductor the decks are those of evaluation 33 of the search, with the same digests and figures (test inductor-study-baseline).
+Every worst corner is slow_cold.
+
+### Figures
+
+The table gives the worst-corner gain of each channel in spec/inductor_study.table, at the bench's 0.98 ps step.
+
+| inductor | port | L at 78 or 18.5 GHz | Q | ch1 | ch2 | lower channel against -11.83 dB |
+| --- | --- | --- | --- | --- | --- | --- |
+| none | | | | -11.22 dB | -11.83 dB | 0 |
+| d 15.48, w 2 | RF | 50.2 pH | 21.1 | -12.77 dB | -12.59 dB | -0.94 dB |
+| d 20, w 2 | RF | 62.7 pH | 23.3 | -12.04 dB | -12.25 dB | -0.43 dB |
+| d 25, w 2 | RF | 77.3 pH | 25.5 | -11.70 dB | -12.21 dB | -0.38 dB |
+| d 30, w 2 | RF | 92.5 pH | 27.4 | -11.62 dB | -12.27 dB | -0.44 dB |
+| d 40, w 2 | RF | 124.4 pH | 30.7 | -11.70 dB | -12.39 dB | -0.56 dB |
+| d 60, w 2 | RF | 192.7 pH | 35.6 | -11.78 dB | -12.34 dB | -0.51 dB |
+| d 60, w 2 | IF | 192.7 pH | 15.5 | -16.55 dB | -16.01 dB | -4.73 dB |
+| d 100, w 4 | IF | 301.4 pH | 24.8 | -13.96 dB | -13.75 dB | -2.13 dB |
+| d 200, w 4 | IF | 668.5 pH | 30.2 | -11.70 dB | -12.05 dB | -0.22 dB |
+
+At a quarter of the step the ring alone reads -11.45 and -11.99 dB, and the RF inductors lower the lower channel by 0.15 dB (d 25 um) to 0.97 dB (d 15.48 um).
+No size across either port lifted either channel.
+Across RF the loss falls from the smallest inductor to d 25 um and rises again, so within these sizes no inductor2 across RF pays for its own loss.
+Across IF the loss falls as the inductor grows, and the largest, 668 pH in a box of 268 um, still loses 0.22 dB; a shunt inductor that resonates the IF port near 17 to 20 GHz would be larger again.
+
+### Why no layout was drawn
+
+The study found no size that lifts the gain, so there was nothing to carry into the layout.
+The smallest inductor2 also takes a box of 79.5 by 80.5 um, and the cell's LEF is 173.955 by 74.27 um, so any placement of one inductor beside or above the cell makes a bounding box of more than the 20000 um2 of the area row.
+The kit has no inductor model, and the model here was not given to signoff; its spice.include entry would be `include = ["models/inductor2.lib"]` under `[spice]`.
+Whether signoff's DRC, LVS and extraction can serve an inductor2 PCell was not tried.
+
+### Outcome
+
+Attempt 3 leaves row 1 where attempt 1 left it, at -11.63 dB for ch1 and -12.25 dB for ch2 at sign-off.
+On the short bench the best inductor lowered the lower channel's worst-corner gain from -11.83 to -12.21 dB.
+Terminating the image with a series resonator across RF, which the issue also names, needs a capacitor with the inductor and was not run.
