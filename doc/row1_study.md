@@ -103,7 +103,9 @@ The checks are tests/inductor.test and tests/inductor_study.test, run through tc
 | loss of the d 15.48 um inductor across the RF pins of the ideal multiplier, against the divider by hand at a quarter of the bench's step | -3.640 and -2.878 dB against -3.654 and -2.894 dB at 72 and 85 GHz | 0.03 dB | passes |
 
 The kit's PCell in KLayout keeps lEstim at 33.303 pH and rEstim at 0.5777 ohm whatever d and w are, so it can check the model only at its default size.
-There the turn alone matches lEstim and the resistance with the leads is 10.3 % above rEstim; the turn alone would be 0.296 ohm.
+There the turn alone matches lEstim, and the model with its leads holds 50.2 pH, 51 % above it, so the lEstim check takes the turn alone; that lEstim leaves out the leads is read from this one size.
+The resistance with the leads is 10.3 % above rEstim, and the turn alone would be 0.296 ohm.
+The hand calculation of Q follows the model's own expressions with rounded steps, so it catches a slip in the code or the deck, such as f for omega, and not an error of the expressions.
 At the short bench's 0.98 ps step the multiplier's loss read about 0.1 dB less than the hand figure, since the step gives 14 points a period at 72 GHz.
 
 ### Decks and corners
@@ -139,7 +141,7 @@ Across IF the loss falls as the inductor grows, and the largest, 668 pH in a box
 ### Why no layout was drawn
 
 The study found no size that lifts the gain, so there was nothing to carry into the layout.
-The smallest inductor2 also takes a box of 79.5 by 80.5 um, and the cell's LEF is 173.955 by 74.27 um, so any placement of one inductor beside or above the cell makes a bounding box of more than the 20000 um2 of the area row.
+The smallest inductor2 also takes a box of 79.5 by 80.5 um, and the cell's LEF is 173.955 by 74.27 um, so one inductor beside or above the cell as it is laid out now makes a bounding box of more than the 20000 um2 of the area row (253.5 by 80.5 um beside it).
 The kit has no inductor model, and the model here was not given to signoff; its spice.include entry would be `include = ["models/inductor2.lib"]` under `[spice]`.
 Whether signoff's DRC, LVS and extraction can serve an inductor2 PCell was not tried.
 
