@@ -122,6 +122,22 @@ The plain ring's slow_cold figure falls 0.16 to 0.18 dB at the fine step while i
 Row 5 rises from 0.12 to 0.24 dB with the IF capacitor, since the gain at slow_hot falls where the others rise.
 No network was laid out or run at sign-off.
 
+### The best network in the whole cell
+
+The short bench leaves out the generator and the exact channels at once, so the best network was also run in the conv bench on the schematic ring_mixer, generator included, at the exact channels and the bench's step (`tclsh tests/cases/row1/network_conv.tcl`).
+fast_hot was left out because the first load sweep of conv does not converge on the schematic cell there.
+
+| corner | ch1, plain | ch2, plain | ch1, network | ch2, network |
+| --- | --- | --- | --- | --- |
+| tt | -10.15 dB | -10.63 dB | -9.88 dB | -10.37 dB |
+| slow_hot | -10.87 dB | -11.45 dB | -10.78 dB | -11.42 dB |
+| slow_cold | -11.01 dB | -11.54 dB | -10.61 dB | -11.18 dB |
+| fast_cold | -9.43 dB | -9.85 dB | -9.19 dB | -9.54 dB |
+| sf | -10.15 dB | -10.63 dB | -9.88 dB | -10.37 dB |
+| fs | -10.15 dB | -10.63 dB | -9.88 dB | -10.36 dB |
+
+In the whole cell the network lifts the worst corner of the lower channel from -11.54 dB (ch2, slow_cold) to -11.42 dB (ch2, slow_hot), and the gain at tt by 0.26 dB at both channels.
+
 ### Outcome
 
 The best network of the kit's resistors and capacitors is a 5 um cmim across IF with an 8 um cmim from each base to VSS.
