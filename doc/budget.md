@@ -45,8 +45,9 @@ The counts of comp levels, search evaluations and grid points are those planned,
 
 | run | cores | wall time | CPU minutes |
 | --- | --- | --- | --- |
-| `make signoff` with conv at 7 corners and 40 samples, on this machine | 8 | 54.5 s | 5.6 |
-| `tclsh tests/all.tcl`, on this machine | 1 | 56 s | 0.9 |
-| `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on this machine | 2 | 4 min 25 s | 7.5 |
+| `make signoff` with conv at 7 corners and 40 samples and the best_corner fault, on this machine | 8 | 44.6 s | 5.0 |
+| `tclsh tests/all.tcl`, 466 tests, on this machine | 1 | 85 s | 1.5 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on this machine, before the search | 2 | 4 min 25 s | 7.5 |
+| the same, with the search's record, the law fit and the three attempts of the gain study in the tests | 2 | 4 min 39 s | 7.5 |
 
-The two-core run shared the machine with other work on the remaining cores, so its wall time may read a little high.
+The two-core runs shared the machine with other work on the remaining cores, so their wall times may read a little high.
