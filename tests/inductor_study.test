@@ -73,7 +73,7 @@ proc multiplier_run {name inductor settings} {
     ::sizer::search::read_figures [::sizer::spice_run $folder $deck] "multiplier run"
 }
 
-test inductor-study-multiplier "the multiplier with the smallest inductor across RF loses within 0.03 dB of the divider by hand" -body {
+test inductor-study-multiplier "the multiplier with the smallest inductor across RF loses within 0.03 dB of the hand calculation of the divider" -body {
     set fine [dict replace $::settings step_ps [format %.4g [expr {[dict get $::settings step_ps] / 4.0}]]]
     set bare [multiplier_run multiplier "" $fine]
     set found [multiplier_run multiplier_inductor inductor2_d15p48_w2_78ghz $fine]
@@ -89,7 +89,7 @@ test inductor-study-multiplier "the multiplier with the smallest inductor across
         set imaginary [expr {-$susceptance / $magnitude}]
         set hand [expr {20 * log10(2 * hypot($real, $imaginary) / hypot(50 + $real, $imaginary))}]
         set loss [expr {[dict get $found cg_${channel}_db] - [dict get $bare cg_${channel}_db]}]
-        puts "multiplier with inductor: $channel [format %.4f $loss] dB against [format %.4f $hand] dB by hand"
+        puts "multiplier with inductor: $channel [format %.4f $loss] dB against [format %.4f $hand] dB from the hand calculation"
         lappend result [expr {abs($loss - $hand) < 0.03}]
     }
     set result

@@ -205,7 +205,7 @@ test loop-log-foreign-table "the sizing log is refused a loop table that bin/siz
     }
 } -returnCodes error -match glob -result {*bias_loop.table is not a file that bin/sizer loop wrote}
 
-# the LO-off kick of the issue, on the written generator and on the first block's
+# the LO-off kick, on the written generator and on the first block's
 proc kick_run {name corner bias} {
     set folder [file join $::runs $name]
     file delete -force $folder

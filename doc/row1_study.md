@@ -188,8 +188,8 @@ The checks are tests/inductor.test and tests/inductor_study.test, run through tc
 | resistance pin to pin against the PCell's rEstim at d 15.48 um | 0.637 against 0.578 ohm, 10.3 % high | 10 % | listed miss |
 | the same at d 40 um | 1.084 against 0.578 ohm | 10 % | listed miss, rEstim stays at its default |
 | model box against the drawn PCell's box, all nine sizes | equal to 0.005 um | 0.005 um | passes |
-| Q at 78 GHz of an ngspice AC run, d 15.48 um, against omega L / R by hand | 21.0 against 21.1 | 3 % | passes |
-| loss of the d 15.48 um inductor across the RF pins of the ideal multiplier, against the divider by hand at a quarter of the bench's step | -3.640 and -2.878 dB against -3.654 and -2.894 dB at 72 and 85 GHz | 0.03 dB | passes |
+| Q at 78 GHz of an ngspice AC run, d 15.48 um, against the hand calculation of omega L / R | 21.0 against 21.1 | 3 % | passes |
+| loss of the d 15.48 um inductor across the RF pins of the ideal multiplier, against the hand calculation of the divider at a quarter of the bench's step | -3.640 and -2.878 dB against -3.654 and -2.894 dB at 72 and 85 GHz | 0.03 dB | passes |
 
 The kit's PCell in KLayout keeps lEstim at 33.303 pH and rEstim at 0.5777 ohm whatever d and w are, so it can check the model only at its default size.
 There the turn alone matches lEstim, and the model with its leads holds 50.2 pH, 51 % above it, so the lEstim check takes the turn alone; that lEstim leaves out the leads is read from this one size.
