@@ -133,6 +133,11 @@ proc ::sizer::cells::ring_core {sizes} {
     set le [value $sizes ring_le_um]
     set we [value $sizes ring_we_um]
     set ohm [value $sizes ring_base_ohm]
+    set if_cap [value $sizes ring_if_cap_um]
+    set base_cap [value $sizes ring_base_cap_um]
+    if {$base_cap > 0 && $ohm > 0 && $parallel != 1} {
+        fail "cells: the $parallel devices of a position have a base each behind their resistors, and one base shunt a position is drawn"
+    }
 
     set lines [list ".subckt ring_core IFP IFM LOP LOM RFP RFM VSS"]
     dict for {position nets} [ring_table] {
@@ -149,6 +154,13 @@ proc ::sizer::cells::ring_core {sizes} {
             if {$resistor ne ""} { lappend lines $resistor }
             lappend lines "X$name [join $terminals] VSS npn13G2 Nx=$nx le=[um $le] we=[um $we]"
         }
+        if {$base_cap > 0} {
+            lassign [base_feed $position $lo_net $ohm] base
+            lappend lines [cmim XCB[string range $position 1 end] $base VSS $base_cap]
+        }
+    }
+    if {$if_cap > 0} {
+        lappend lines [cmim XCIF IFP IFM $if_cap]
     }
     lappend lines ".ends ring_core"
     return [join $lines \n]

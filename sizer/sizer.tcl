@@ -129,6 +129,10 @@ proc ::sizer::check_entry {path key rule text} {
             }
             check_number $path $key $text $number_kind $low $high
         }
+        optional {
+            if {[string is double -strict $text] && $text == 0} { return }
+            check_entry $path $key [list geometry {*}[lrange $rule 1 end]] $text
+        }
         default {
             fail "sizer: key $key has an unknown rule $kind"
         }
@@ -181,7 +185,7 @@ proc ::sizer::views {sizes folder} {
     return [dict keys $outputs]
 }
 
-foreach module {ring cells benches loop lo_start layout log spec gummel guess law search_bench search_pick search search_record networks networks_record inductor inductor_study} {
+foreach module {ring cells benches loop lo_start layout layout_shunts log spec gummel guess law search_bench search_pick search search_record networks networks_record inductor inductor_study} {
     source [file join [file dirname [file normalize [info script]]] $module.tcl]
 }
 unset module

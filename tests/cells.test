@@ -56,7 +56,7 @@ proc ring_devices {text} {
     foreach line [split $text \n] {
         if {[string match ".subckt ring_core *" $line]} { set inside 1; continue }
         if {[string match ".ends*" $line]} { set inside 0; continue }
-        if {!$inside || ![string match X* $line]} { continue }
+        if {!$inside || ![string match X* $line] || [string match "* cap_cmim *" $line]} { continue }
         if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13G2\s+Nx=(\d+)\s} $line -> name c b e s nx]} {
             error "ring line not understood: $line"
         }
@@ -129,6 +129,43 @@ test cells-ring-nx "ring_nx reaches every ring device" -body {
     }
     set result
 } -result {3 4 10 4}
+
+# the ring's cmim lines as name, top, bottom, w and l
+proc ring_capacitors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![string match "* cap_cmim *" $line]} { continue }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s+m=1$} $line -> name top bottom w l]} {
+            error "cmim line not understood: $line"
+        }
+        lappend found [list $name $top $bottom $w $l]
+    }
+    return [lsort -index 0 $found]
+}
+
+test cells-ring-shunts "the IF shunt spans IFP and IFM and each base shunt runs from its device's base to VSS" -body {
+    ring_capacitors [dict get [views [with_size [with_size $sizes ring_if_cap_um 5] ring_base_cap_um 8]] cells/ring_core.spice]
+} -result {{XCB1 LOP VSS 8u 8u} {XCB2 LOM VSS 8u 8u} {XCB3 LOP VSS 8u 8u} {XCB4 LOM VSS 8u 8u} {XCIF IFP IFM 5u 5u}}
+
+test cells-ring-shunts-none "a side of 0 writes no shunt of its kind" -body {
+    set result {}
+    foreach {if_cap base_cap} {0 0 5 0 0 8} {
+        set text [dict get [views [with_size [with_size $sizes ring_if_cap_um $if_cap] ring_base_cap_um $base_cap]] cells/ring_core.spice]
+        lappend result [lmap capacitor [ring_capacitors $text] { lindex $capacitor 0 }]
+    }
+    set result
+} -result {{} XCIF {XCB1 XCB2 XCB3 XCB4}}
+
+test cells-ring-shunts-base-resistor "behind a base resistor the shunt sits on the device's base node" -body {
+    set text [dict get [views [with_size [with_size $sizes ring_base_cap_um 8] ring_base_ohm 10]] cells/ring_core.spice]
+    lmap capacitor [ring_capacitors $text] { lrange $capacitor 0 2 }
+} -result {{XCB1 base_q1 VSS} {XCB2 base_q2 VSS} {XCB3 base_q3 VSS} {XCB4 base_q4 VSS} {XCIF IFP IFM}}
+
+test cells-ring-shunts-parallel-resistor "base shunts with two resistor-fed devices a position are refused" -body {
+    set trial [with_size [with_size [with_size $sizes ring_base_cap_um 8] ring_base_ohm 10] ring_parallel 2]
+    catch {views $trial} message
+    string match "*one base shunt a position*" $message
+} -result 1
 
 test cells-one-file "ring_mixer.spice holds all three subcircuits with their port orders" -body {
     set text [dict get [views $sizes] cells/ring_mixer.spice]

@@ -31,6 +31,8 @@ set words {
     missing_key "is missing" garbled_number "not a whole number" nx_eleven "outside 1 to 10"
     nx_zero "outside 1 to 10" emitter_length "must be 0.9 um" unknown_device "unknown device"
     unknown_key "not a size the sizer knows" no_reason "expected {value reason}" law_out_of_range "outside"
+    if_cap_small "outside 1.14 to 100.0" if_cap_large "outside 1.14 to 100.0" base_cap_small "outside 1.14 to 100.0"
+    base_cap_large "outside 1.14 to 100.0" base_cap_garbled "not a number" base_cap_negative "outside 1.14 to 100.0"
 }
 set channel [open [file join $cases bad_sizes.txt] r]
 foreach line [split [read $channel] \n] {
@@ -65,6 +67,15 @@ test sizes-accept-edges "the legal ends of the Nx range are taken" -body {
     }
     set result
 } -result {1 10}
+
+test sizes-accept-shunt-edges "a shunt side of 0 and the ends of the cmim range are taken" -body {
+    set result {}
+    foreach side {0 1.14 100.0} {
+        set path [bad_case shunt_$side ring_if_cap_um [list $side "an end of the legal range"]]
+        lappend result [::sizer::value [::sizer::read_sizes $path] ring_if_cap_um]
+    }
+    set result
+} -result {0 1.14 100.0}
 
 test sizes-project-file "the project's sizes file is read whole" -body {
     ::sizer::value [::sizer::read_sizes [file join $root spec ring_mixer.sizes]] ring_device
