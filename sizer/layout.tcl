@@ -380,6 +380,7 @@ proc ::sizer::layout::draw_ring {nx parallel side} {
     set outline [list [expr {-$half - 2.6}] [expr {-$row_y - $oy2}] [expr {$half + 2.6}] [expr {$row_y + $oy2}]]
     dict set parts outline $outline
     dict set parts placement $placement
+    dict set parts if_side $side
     return $parts
 }
 
@@ -850,6 +851,14 @@ proc ::sizer::layout::dummy {device open} {
     return [expr {[llength [lsort -unique $wired]] == 1}]
 }
 
+# a cmim PCell with its metal5 plate, which reaches 0.6 um past the MIM, and its TopMetal1 plate 0.55 um inside it
+proc ::sizer::layout::cmim_unit {w l} {
+    return [dict create kind cmim_w[number_text $w]_l[number_text $l] pcell cmim \
+        parameters [dict create w [format %gu $w] l [format %gu $l]] size [list $w $l] \
+        landings [list {67 0} [list -0.6 -0.6 [expr {$w + 0.6}] [expr {$l + 0.6}]] \
+            {126 0} [list 0.55 0.55 [expr {$w - 0.55}] [expr {$l - 0.55}]]]]
+}
+
 proc ::sizer::layout::bias_units {devices} {
     set open [open_nets $devices]
     foreach net $open {
@@ -908,10 +917,7 @@ proc ::sizer::layout::bias_units {devices} {
                 if {[dict exists $device parameters m] && [parameter $device m] != 1} {
                     ::sizer::fail "layout: $name has m=[parameter $device m]; the layout draws one cmim per instance"
                 }
-                lappend capacitors [dict create name $name kind cmim_w[number_text $w]_l[number_text $l] pcell cmim \
-                    parameters [dict create w [format %gu $w] l [format %gu $l]] size [list $w $l] top $top bottom $bottom \
-                    landings [list {67 0} [list -0.6 -0.6 [expr {$w + 0.6}] [expr {$l + 0.6}]] \
-                        {126 0} [list 0.55 0.55 [expr {$w - 0.55}] [expr {$l - 0.55}]]]]
+                lappend capacitors [dict merge [cmim_unit $w $l] [dict create name $name top $top bottom $bottom]]
             }
         }
     }
@@ -1500,18 +1506,26 @@ proc ::sizer::layout::writer {sizes} {
     set devices [parse_bias [bias_netlist $sizes]]
     lassign [bias_units $devices] rows capacitors
 
+    set if_cap [::sizer::value $sizes ring_if_cap_um]
+    set base_cap [::sizer::value $sizes ring_base_cap_um]
+    set shunts {}
+    foreach shunt_side [list $if_cap $base_cap] {
+        if {$shunt_side > 0} { lappend shunts [cmim_unit $shunt_side $shunt_side] }
+    }
+
     set lines {}
     set kinds [list [npn_kind $nx] npn13G2 [dict create Nx $nx] [npn_landings $nx]]
-    foreach unit [concat {*}[dict values $rows] $capacitors] {
+    foreach unit [concat {*}[dict values $rows] $capacitors $shunts] {
         if {[dict get $unit kind] ni $kinds} {
             lappend kinds [dict get $unit kind] [dict get $unit pcell] [dict get $unit parameters] [dict get $unit landings]
         }
     }
 
     set ring [draw_ring $nx $parallel $side]
+    set shunt_outline [draw_shunts $ring $if_cap $base_cap]
     set ring_right [lindex [dict get $ring outline] 2]
     set bias [draw_bias $rows $capacitors [expr {$ring_right + 1.5}] 0.0]
-    set outline [union [dict get $ring outline] [dict get $bias outline]]
+    set outline [union $shunt_outline [dict get $bias outline]]
 
     emit ""
     emit "# VSS from the ring's taps to the bias tap bar"

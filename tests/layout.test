@@ -505,7 +505,7 @@ test layout-side-1 {with IF on the emitters the quad stays common-centroid} -bod
 } -result {}
 
 test layout-side-2 {with IF on the emitters IF leaves by the side straps and RF by the row straps} -body {
-    set script [magic_script [with_size $sizes ring_if_side emitter]]
+    set script [magic_script [with_size [with_size $sizes ring_if_side emitter] ring_if_cap_um 0]]
     set result {}
     foreach name {IFP IFM RFP RFM} {
         lassign [label_centre $script $name] x y
@@ -865,6 +865,113 @@ test layout-cuts-missing {the cut count stops with status 1 on a missing GDS} -b
     lassign [run_tool $folder klayout -zz -rd gds=[file join $folder none.gds] -rd layer=29/0 -rd boxes=0,0,1,1 \
         -r [file join $root tests cases layout count_cuts.py]] status output
     list $status [regexp {count_cuts: cannot read} $output]
+} -result {1 1}
+
+# the shunts' frames as the writer draws them for the project's quad, with the drawn lines kept apart
+proc shunt_frames {} {
+    set ::sizer::layout::lines {}
+    set ring [::sizer::layout::draw_ring 10 1 collector]
+    set frames {}
+    foreach name {Q1 Q2 Q3 Q4} {
+        dict set frames $name [::sizer::layout::base_shunt_frame $ring $name 8]
+    }
+    return $frames
+}
+
+proc shifted {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc shunt_moved {frames name key dx dy} {
+    dict set frames $name $key [shifted [dict get $frames $name $key] $dx $dy]
+    return $frames
+}
+
+test layout-shunts-1 {the drawn base shunts and IF shunt keep the placement rules} -body {
+    ::sizer::layout::shunt_symmetry_error [shunt_frames] [::sizer::layout::if_shunt_mim 5]
+} -result {}
+
+test layout-shunts-2 {each base shunt lies across its quadrant's centre from its LO drop} -body {
+    set result {}
+    dict for {name frame} [shunt_frames] {
+        lassign [dict get $frame mim] x1 y1 x2 y2
+        lappend result $name [dict get $frame toward] [expr {$y1 > 0 ? "above" : "below"}]
+    }
+    set result
+} -result {Q1 1 above Q2 -1 above Q3 1 below Q4 -1 below}
+
+test layout-shunts-3 {Q1's shunt moved 0.0005 um along x, inside the tolerance, passes} -body {
+    ::sizer::layout::shunt_symmetry_error [shunt_moved [shunt_frames] Q1 mim 0.0005 0.0] ""
+} -result {}
+
+test layout-shunts-4 {Q1's shunt moved 0.002 um along x breaks its mirror with Q2} -body {
+    ::sizer::layout::shunt_symmetry_error [shunt_moved [shunt_frames] Q1 mim 0.002 0.0] ""
+} -match glob -result {the shunts of Q1 and Q2 are no mirror images*}
+
+test layout-shunts-5 {Q2's shunt moved 0.002 um along y breaks the same mirror} -body {
+    ::sizer::layout::shunt_symmetry_error [shunt_moved [shunt_frames] Q2 mim 0.0 0.002] ""
+} -match glob -result {the shunts of Q1 and Q2 are no mirror images*}
+
+test layout-shunts-6 {Q3 and Q4 moved 0.002 um farther down, mirror kept, differ from the top row} -body {
+    set frames [shunt_moved [shunt_frames] Q3 mim 0.0 -0.002]
+    ::sizer::layout::shunt_symmetry_error [shunt_moved $frames Q4 mim 0.0 -0.002] ""
+} -match glob -result {the distance from the centre line of the shunt of Q3 is 8.012 um against 8.010 um at Q1}
+
+test layout-shunts-7 {Q1 and Q2 moved 0.002 um farther down, mirror kept, differ from the bottom row} -body {
+    set frames [shunt_moved [shunt_frames] Q1 mim 0.0 0.002]
+    ::sizer::layout::shunt_symmetry_error [shunt_moved $frames Q2 mim 0.0 0.002] ""
+} -match glob -result {the distance from the centre line of the shunt of Q3 is 8.010 um against 8.012 um at Q1}
+
+test layout-shunts-8 {Q3 and Q4 moved 0.002 um apart, mirror kept, stand farther from their risers} -body {
+    set frames [shunt_moved [shunt_frames] Q3 mim 0.002 0.0]
+    ::sizer::layout::shunt_symmetry_error [shunt_moved $frames Q4 mim -0.002 0.0] ""
+} -match glob -result {the gap to the riser of the shunt of Q3 is 2.602 um against 2.600 um at Q1}
+
+test layout-shunts-9 {a riser tapped 0.1 um past its via2 array is refused} -body {
+    set frames [shunt_frames]
+    lassign [dict get $frames Q4 array] ax1 ay1 ax2 ay2
+    lassign [dict get $frames Q4 tap] tx1 ty1 tx2 ty2
+    ::sizer::layout::shunt_symmetry_error [shunt_moved $frames Q4 tap 0.0 [expr {$ay2 - $ty2 + 0.1}]] ""
+} -result {the riser of Q4 leaves the LO feed off its via2 array}
+
+test layout-shunts-10 {base shunts without one for Q3 are refused} -body {
+    set frames [shunt_frames]
+    dict unset frames Q3
+    ::sizer::layout::shunt_symmetry_error $frames ""
+} -result {no base shunt for Q3}
+
+test layout-shunts-11 {the IF shunt 0.0005 um off the centre line passes, 0.002 um fails} -body {
+    set mim [::sizer::layout::if_shunt_mim 5]
+    list [::sizer::layout::shunt_symmetry_error {} [shifted $mim 0.0 0.0005]] \
+        [::sizer::layout::shunt_symmetry_error {} [shifted $mim 0.0 -0.002]]
+} -result {{} {the IF shunt spans -2.502 to 2.498 um, off the centre line}}
+
+test layout-shunts-14 {with IF on the emitters the base shunts keep the rules and an IF shunt is refused} -body {
+    set trial [with_size $sizes ring_if_side emitter]
+    list [regexp -all {identify XCB\d} [magic_script [with_size $trial ring_if_cap_um 0]]] \
+        [refusal { magic_script $trial }]
+} -match glob -result {4 {*IF shunt is drawn only with IF on the collectors, not on the emitters}}
+
+test layout-shunts-15 {a base shunt missing from the quad's top right is refused} -body {
+    set frames [shunt_frames]
+    dict set frames Q2 column -1
+    ::sizer::layout::shunt_symmetry_error $frames ""
+} -result {no base shunt in the quad's position 1,1}
+
+test layout-shunts-12 {the script places the five shunts at the project's sizes and none at 0} -body {
+    set result {}
+    foreach {if_cap base_cap} {5 8 0 0 5 0} {
+        set script [magic_script [with_size [with_size $sizes ring_if_cap_um $if_cap] ring_base_cap_um $base_cap]]
+        lappend result [lsort [regexp -all -inline {XC(?:IF|B\d)} $script]]
+    }
+    set result
+} -result {{XCB1 XCB2 XCB3 XCB4 XCIF} {} XCIF}
+
+test layout-shunts-13 {the PCell step makes the shunts' cmims with their landings} -body {
+    set pcells [dict get [::sizer::layout::writer $sizes] layout/pcells.py]
+    list [regexp {\("cmim_w5_l5", "cmim", \{"w": "5u", "l": "5u"\}} $pcells] \
+        [regexp {\("cmim_w8_l8", "cmim", \{"w": "8u", "l": "8u"\}} $pcells]
 } -result {1 1}
 
 cleanupTests
