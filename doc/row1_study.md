@@ -133,6 +133,27 @@ The RF shunts and the larger IF shunts lose gain, and the base shunts move it by
 Base resistors still lose gain at every law level that the current row allows, though the loss shrinks as the level rises.
 Row 1 stays unmet at the sign-off figures of attempt 1.
 
+### Layout
+
+The network is drawn in the cell from the sizes ring_if_cap_um and ring_base_cap_um, 5 and 8 um.
+Each base shunt sits beyond its device's row of the quad, across the quadrant's centre from that device's LO drop.
+A metal4 riser leaves the drop through one via3 array over its via2 array and reaches the top plate through TopVia1, so the shunt hangs off the LO net and adds nothing in series with any base.
+The bottom plate reaches the row's substrate tap through a stack from metal1 to metal5.
+The shunts of Q1 and Q2 and those of Q3 and Q4 are mirror images across the quad's vertical centre line, and all four stand equally far from the centre line and from their risers, as the LO feed's drops do.
+The IF shunt sits left of the quad on its centre line, and IFP and IFM reach it from the left ends of their straps on mirror images of one metal4 route.
+The writer refuses a placement that breaks these rules.
+
+| figure | plain ring | with the network |
+| --- | --- | --- |
+| LEF size | 173.955 by 74.270 um | 178.505 by 74.270 um |
+| area of the LEF box | 12920 um2 | 13258 um2 |
+| LOP and LOM, pin to Q1 and Q2 base | 1.550 ohm | 1.550 ohm |
+| LOP and LOM, pin to Q3 and Q4 base | 1.477 ohm | 1.477 ohm |
+
+The resistances are the project's extraction (pex/ring_rc.py), which keeps each shunt on its net's pin node, so on the extracted cell a base shunt sees the pin and not the base.
+DRC, LVS, LEF and extraction pass (`signoff run signoff/ring_mixer.toml --only drc,lvs,lef,pex`).
+No bench has been run on the extracted cell with the network.
+
 ## Attempt 3, an inductor in the cell
 
 Attempt 3 stayed on the schematic.
@@ -229,11 +250,12 @@ Terminating the image at LO - IF with a series resonator across RF needs a capac
 | attempt | built | worst corner of the lower channel |
 | --- | --- | --- |
 | 1, the bounded search | laid out and signed off | -12.25 dB (ch2, slow_cold) after extraction, -11.83 dB on the short bench |
-| 2, the kit's resistors and capacitors | schematic only | -11.73 dB on the short bench, 0.10 dB over attempt 1 |
+| 2, the kit's resistors and capacitors | laid out, not yet through a sign-off run | -11.73 dB on the short bench, 0.10 dB over attempt 1 |
 | 3, an inductor2 across RF or IF | schematic only | -12.05 dB on the short bench at best, 0.22 dB under attempt 1 |
 
-Row 1 stays unmet, and the block's design is attempt 1.
-Attempt 2's network gains less on the short bench than that bench moves with its step, and it was not laid out, so whether its gain survives extraction is not known.
+Row 1 stays unmet.
+The block's design is attempt 1 with attempt 2's network drawn in it.
+That network gains less on the short bench than that bench moves with its step, and no sign-off run of the cell with it has been made, so whether its gain survives extraction is not known.
 The stretch row of -6 dB is missed by the same figures.
 
 The gap of 3.25 dB at ch2 after extraction is not closed by any network inside the cell that these attempts tried.
