@@ -115,4 +115,4 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - No resistor or capacitor network in the cell lifts the worst corner of the conversion gain to -9 dB.
      - high
      - Three recorded attempts on row 1, the third an in-cell inductive network from the kit's inductor PCell with a model from closed-form expressions.
-     - The three attempts are recorded in doc/row1_study.md. Attempt 1, the bounded search, left the row at -11.63 and -12.25 dB at slow_cold after extraction. On the search's short bench the best network of kit resistors and capacitors gained 0.10 dB over it and is now drawn in the cell (sizes ring_if_cap_um and ring_base_cap_um), with no sign-off run of it yet, and a closed-form model of the kit's inductor2 (models/inductor2.lib, tests/inductor.test) across RF or IF lost 0.22 dB or more. The pending rows ring_mixer:spec:conversion_gain_ch1 and ring_mixer:spec:conversion_gain_ch2 hold the row.
+     - The three attempts are recorded in doc/row1_study.md. Attempt 1, the bounded search, left the row at -11.63 and -12.25 dB at slow_cold after extraction and is the block's design. The best network of kit capacitors lifted the worst corner by 0.10 dB on the search's short bench and by 0.12 dB in the whole schematic cell, but after extraction it read -12.29 dB at ch2, slow_hot, and left the isolation yield at 0.95, so it was not kept. A closed-form model of the kit's inductor2 (models/inductor2.lib, tests/inductor.test) across RF or IF lost 0.22 dB or more on the short bench. The pending rows ring_mixer:spec:conversion_gain_ch1 and ring_mixer:spec:conversion_gain_ch2 hold the row.

@@ -5,7 +5,7 @@ gds flatten false
 
 # Magic goes on after a failed command and ends with status 0, so every step runs inside one catch
 proc draw {} {
-    foreach kind {npn13G2_nx10 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w2p425_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 rppd_w0p5_l60 rppd_w0p5_l20 rppd_w0p5_l19p995 rppd_w0p5_l50 cmim_w25_l25 cmim_w30_l30 cmim_w5_l5 cmim_w8_l8} {
+    foreach kind {npn13G2_nx10 npn13G2_nx1 ptap1_1u nmos_w4_l1_ng1 nmos_w0p5_l1_ng1 ntap1_1u pmos_w2_l1_ng1 pmos_w0p15_l20_ng1 pmos_w2p425_l1_ng1 pmos_w60_l1_ng4 pmos_w40_l0p2_ng2 rppd_w0p5_l60 rppd_w0p5_l20 rppd_w0p5_l19p995 rppd_w0p5_l50 cmim_w25_l25 cmim_w30_l30} {
         if {![file exists build/pcells/$kind.gds]} { error "build/pcells/$kind.gds is missing" }
         gds read build/pcells/$kind.gds
         if {[cellname list exists $kind] eq 0} { error "build/pcells/$kind.gds holds no cell $kind" }
@@ -243,175 +243,6 @@ proc draw {} {
     paint via2
     box values -11.415um -0.540um -6.535um 0.540um
     paint via2
-
-    # shunt capacitors of the ring
-    box values 0um 0um 0um 0um
-    getcell cmim_w8_l8 child 0um 0um parent -11.775um 8.010um
-    identify XCB1
-    box values -14.725um -0.350um -14.025um 0.350um
-    paint via3
-    box values -14.875um -0.500um -13.875um 12.510um
-    paint metal4
-    box values -14.875um 11.510um -13.875um 12.510um
-    paint metal5
-    box values -14.725um 11.660um -14.025um 12.360um
-    paint via4
-    box values -14.685um 11.700um -14.065um 12.320um
-    paint via5
-    box values -15.275um 11.110um -9.275um 12.910um
-    paint metal6
-    box values -9.775um 6.410um -5.775um 6.910um
-    paint metal1
-    box values -9.775um 6.410um -5.775um 6.910um
-    paint metal2
-    box values -9.775um 6.410um -5.775um 6.910um
-    paint metal3
-    box values -9.775um 6.410um -5.775um 6.910um
-    paint metal4
-    box values -9.775um 6.410um -5.775um 6.910um
-    paint metal5
-    box values -9.715um 6.470um -5.835um 6.850um
-    paint via1
-    box values -9.715um 6.470um -5.835um 6.850um
-    paint via2
-    box values -9.715um 6.470um -5.835um 6.850um
-    paint via3
-    box values -9.715um 6.470um -5.835um 6.850um
-    paint via4
-    box values -9.775um 6.410um -5.775um 8.010um
-    paint metal5
-    box values 0um 0um 0um 0um
-    getcell cmim_w8_l8 child 0um 0um parent 3.775um 8.010um
-    identify XCB2
-    box values 14.025um -0.350um 14.725um 0.350um
-    paint via3
-    box values 13.875um -0.500um 14.875um 12.510um
-    paint metal4
-    box values 13.875um 11.510um 14.875um 12.510um
-    paint metal5
-    box values 14.025um 11.660um 14.725um 12.360um
-    paint via4
-    box values 14.065um 11.700um 14.685um 12.320um
-    paint via5
-    box values 9.275um 11.110um 15.275um 12.910um
-    paint metal6
-    box values 5.775um 6.410um 9.775um 6.910um
-    paint metal1
-    box values 5.775um 6.410um 9.775um 6.910um
-    paint metal2
-    box values 5.775um 6.410um 9.775um 6.910um
-    paint metal3
-    box values 5.775um 6.410um 9.775um 6.910um
-    paint metal4
-    box values 5.775um 6.410um 9.775um 6.910um
-    paint metal5
-    box values 5.835um 6.470um 9.715um 6.850um
-    paint via1
-    box values 5.835um 6.470um 9.715um 6.850um
-    paint via2
-    box values 5.835um 6.470um 9.715um 6.850um
-    paint via3
-    box values 5.835um 6.470um 9.715um 6.850um
-    paint via4
-    box values 5.775um 6.410um 9.775um 8.010um
-    paint metal5
-    box values 0um 0um 0um 0um
-    getcell cmim_w8_l8 child 0um 0um parent 11.575um -16.010um
-    identify XCB3
-    box values 8.625um -0.350um 9.325um 0.350um
-    paint via3
-    box values 8.475um -12.510um 9.475um 0.500um
-    paint metal4
-    box values 8.475um -12.510um 9.475um -11.510um
-    paint metal5
-    box values 8.625um -12.360um 9.325um -11.660um
-    paint via4
-    box values 8.665um -12.320um 9.285um -11.700um
-    paint via5
-    box values 8.075um -12.910um 14.075um -11.110um
-    paint metal6
-    box values 13.575um -6.910um 17.575um -6.410um
-    paint metal1
-    box values 13.575um -6.910um 17.575um -6.410um
-    paint metal2
-    box values 13.575um -6.910um 17.575um -6.410um
-    paint metal3
-    box values 13.575um -6.910um 17.575um -6.410um
-    paint metal4
-    box values 13.575um -6.910um 17.575um -6.410um
-    paint metal5
-    box values 13.635um -6.850um 17.515um -6.470um
-    paint via1
-    box values 13.635um -6.850um 17.515um -6.470um
-    paint via2
-    box values 13.635um -6.850um 17.515um -6.470um
-    paint via3
-    box values 13.635um -6.850um 17.515um -6.470um
-    paint via4
-    box values 13.575um -8.010um 17.575um -6.410um
-    paint metal5
-    box values 0um 0um 0um 0um
-    getcell cmim_w8_l8 child 0um 0um parent -19.575um -16.010um
-    identify XCB4
-    box values -9.325um -0.350um -8.625um 0.350um
-    paint via3
-    box values -9.475um -12.510um -8.475um 0.500um
-    paint metal4
-    box values -9.475um -12.510um -8.475um -11.510um
-    paint metal5
-    box values -9.325um -12.360um -8.625um -11.660um
-    paint via4
-    box values -9.285um -12.320um -8.665um -11.700um
-    paint via5
-    box values -14.075um -12.910um -8.075um -11.110um
-    paint metal6
-    box values -17.575um -6.910um -13.575um -6.410um
-    paint metal1
-    box values -17.575um -6.910um -13.575um -6.410um
-    paint metal2
-    box values -17.575um -6.910um -13.575um -6.410um
-    paint metal3
-    box values -17.575um -6.910um -13.575um -6.410um
-    paint metal4
-    box values -17.575um -6.910um -13.575um -6.410um
-    paint metal5
-    box values -17.515um -6.850um -13.635um -6.470um
-    paint via1
-    box values -17.515um -6.850um -13.635um -6.470um
-    paint via2
-    box values -17.515um -6.850um -13.635um -6.470um
-    paint via3
-    box values -17.515um -6.850um -13.635um -6.470um
-    paint via4
-    box values -17.575um -8.010um -13.575um -6.410um
-    paint metal5
-    box values 0um 0um 0um 0um
-    getcell cmim_w5_l5 child 0um 0um parent -31.600um -2.500um
-    identify XCIF
-    box values -20.825um 5.030um -20.025um 5.630um
-    paint via3
-    box values -29.600um 4.930um -19.925um 5.730um
-    paint metal4
-    box values -29.600um 4.100um -28.600um 6.230um
-    paint metal4
-    box values -29.450um 4.250um -28.750um 4.950um
-    paint via4
-    box values -29.600um 4.100um -28.600um 5.100um
-    paint metal5
-    box values -29.410um 4.290um -28.790um 4.910um
-    paint via5
-    box values -30.000um 0.000um -28.200um 5.500um
-    paint metal6
-    box values -20.825um -5.630um -20.025um -5.030um
-    paint via3
-    box values -29.600um -5.730um -19.925um -4.930um
-    paint metal4
-    box values -29.600um -6.230um -28.600um -4.100um
-    paint metal4
-    box values -29.450um -4.950um -28.750um -4.250um
-    paint via4
-    box values -29.600um -5.100um -28.600um -2.500um
-    paint metal5
 
     # core_bias
     box values 0um 0um 0um 0um
@@ -2278,7 +2109,7 @@ proc draw {} {
     port make 9
 
     # outline and views
-    box values -32.600um -37.135um 145.905um 37.135um
+    box values -28.050um -37.135um 145.905um 37.135um
     property FIXED_BBOX [box values]
     file mkdir build/gds build/lef build/mag
     gds write build/gds/ring_mixer.gds

@@ -6,20 +6,14 @@ set folder [file join $root build row1 network_conv]
 file delete -force $folder
 file mkdir $folder
 
-# the written cell, and the same cell with attempt 2's best network in ring_core
-set channel [open [file join $root cells ring_mixer.spice] r]
-set plain [read $channel]
-close $channel
-set network [string map [list ".ends ring_core" [join {
-    "XCIF IFP IFM cap_cmim w=5u l=5u m=1"
-    "XCB1 LOP VSS cap_cmim w=8u l=8u m=1"
-    "XCB3 LOP VSS cap_cmim w=8u l=8u m=1"
-    "XCB2 LOM VSS cap_cmim w=8u l=8u m=1"
-    "XCB4 LOM VSS cap_cmim w=8u l=8u m=1"
-    ".ends ring_core"} \n]] $plain]
-if {$network eq $plain} { error "the written cell has no ring_core to add the network to" }
-::sizer::emit [file join $folder plain.spice] $plain
-::sizer::emit [file join $folder network.spice] $network
+# the cell with the sizes file's shunts, and with attempt 2's best network
+set ::sizer::command "tests/cases/row1/network_conv.tcl"
+set cells [dict create]
+foreach {variant if_cap base_cap} [list plain [::sizer::value $sizes ring_if_cap_um] [::sizer::value $sizes ring_base_cap_um] network 5 8] {
+    dict set sizes ring_if_cap_um [list $if_cap "network_conv"]
+    dict set sizes ring_base_cap_um [list $base_cap "network_conv"]
+    ::sizer::emit [file join $folder $variant.spice] [dict get [::sizer::cells::write $sizes] cells/ring_mixer.spice]
+}
 
 # conv on the schematic at each corner but fast_hot, whose first load sweep does not converge on the schematic
 set deck [::sizer::conv_deck $sizes]

@@ -36,7 +36,7 @@ It is signoff's own extraction with two changes made by the steps in pex/.
 Each ring net (IFP, IFM, LOP, LOM, RFP, RFM) carries the resistance of its metal and vias from its pin to the metal over each device terminal's contacts or emitter windows, with the kit's typical sheet and via resistances.
 The generator's parallel MOS fingers are merged into one line with m.
 Magic's wiring capacitances stay on the nets as Magic gives them, so each ring net's capacitance sits on its pin, and the resistor network is reduced exactly to the pin and the terminals.
-The ring's shunt cmims stay on the pin nodes of their nets in the same way, so a base shunt sits at the LO pin and not behind the metal to the base.
+When the sizes file sets shunt cmims in the ring (it sets none now), they stay on the pin nodes of their nets in the same way, so a base shunt sits at the LO pin and not behind the metal to the base.
 
 ## Where the results land
 

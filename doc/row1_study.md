@@ -138,37 +138,37 @@ fast_hot was left out because the first load sweep of conv does not converge on 
 
 In the whole cell the network lifts the worst corner of the lower channel from -11.54 dB (ch2, slow_cold) to -11.42 dB (ch2, slow_hot), and the gain at tt by 0.26 dB at both channels.
 
-### Outcome
+### Layout and sign-off
 
-The best network of the kit's resistors and capacitors is a 5 um cmim across IF with an 8 um cmim from each base to VSS.
-On the short bench it improves the worst corner by 0.095 dB, within the 0.23 dB by which that bench moves with its step at the pick.
-At the fine step it improves the worst corner by 0.21 dB, just past that step error, but only because the plain ring's worst corner is the one that moves most with the step.
-At slow_hot, where the network's worst corner lies, it gains 0.04 dB or less on every bench.
-Whether it is worth a layout is left to a sign-off run of a built network, and none was built.
-The RF shunts and the larger IF shunts lose gain, and the base shunts move it by 0.03 dB or less.
-Base resistors still lose gain at every law level that the current row allows, though the loss shrinks as the level rises.
-Row 1 stays unmet at the sign-off figures of attempt 1.
-
-### Layout
-
-The network is drawn in the cell from the sizes ring_if_cap_um and ring_base_cap_um, 5 and 8 um.
+The best network was drawn in the cell from the sizes ring_if_cap_um and ring_base_cap_um at 5 and 8 um, and signed off at commit 5f9b79e (`make signoff`).
 Each base shunt sits beyond its device's row of the quad, across the quadrant's centre from that device's LO drop.
 A metal4 riser leaves the drop through one via3 array over its via2 array and reaches the top plate through TopVia1, so the shunt hangs off the LO net and adds nothing in series with any base.
 The bottom plate reaches the row's substrate tap through a stack from metal1 to metal5.
-The shunts of Q1 and Q2 and those of Q3 and Q4 are mirror images across the quad's vertical centre line, and all four stand equally far from the centre line and from their risers, as the LO feed's drops do.
-The IF shunt sits left of the quad on its centre line, and IFP and IFM reach it from the left ends of their straps on mirror images of one metal4 route.
-The writer refuses a placement that breaks these rules.
+The shunts of Q1 and Q2 and those of Q3 and Q4 are mirror images across the quad's vertical centre line.
+The IF shunt sits left of the quad on its centre line, and IFP and IFM reach it on mirror images of one metal4 route.
+The LEF grew from 173.955 by 74.270 um to 178.505 by 74.270 um (13258 um2), DRC, LVS and LEF passed, and the extracted base resistances stayed at 1.550 and 1.477 ohm.
+The project's extraction keeps each shunt on its net's pin node, so on the extracted cell a base shunt sees the pin and not the base.
 
-| figure | plain ring | with the network |
-| --- | --- | --- |
-| LEF size | 173.955 by 74.270 um | 178.505 by 74.270 um |
-| area of the LEF box | 12920 um2 | 13258 um2 |
-| LOP and LOM, pin to Q1 and Q2 base | 1.550 ohm | 1.550 ohm |
-| LOP and LOM, pin to Q3 and Q4 base | 1.477 ohm | 1.477 ohm |
+| corner | ch1, attempt 1 | ch2, attempt 1 | ch1, with the network | ch2, with the network |
+| --- | --- | --- | --- | --- |
+| tt | -10.77 dB | -11.32 dB | -10.58 dB | -11.17 dB |
+| slow_hot | -11.51 dB | -12.19 dB | -11.52 dB | -12.29 dB |
+| slow_cold | -11.63 dB | -12.25 dB | -11.37 dB | -12.07 dB |
+| fast_cold | -10.21 dB | -10.69 dB | -9.97 dB | -10.44 dB |
+| fast_hot | -10.30 dB | -10.83 dB | -10.20 dB | -10.77 dB |
+| sf | -10.77 dB | -11.32 dB | -10.58 dB | -11.17 dB |
+| fs | -10.77 dB | -11.32 dB | -10.58 dB | -11.17 dB |
 
-The resistances are the project's extraction (pex/ring_rc.py), which keeps each shunt on its net's pin node, so on the extracted cell a base shunt sees the pin and not the base.
-DRC, LVS, LEF and extraction pass (`signoff run signoff/ring_mixer.toml --only drc,lvs,lef,pex`).
-No bench has been run on the extracted cell with the network.
+The network lifts every corner but slow_hot, where ch2 falls 0.10 dB and becomes the worst corner at -12.29 dB, against attempt 1's -12.25 dB at slow_cold.
+In the same run the 40 mismatch samples at tt gave an isolation yield of 0.95, with 19.77 dB at ch2 of sample 34 and 19.93 dB at sample 20, where attempt 1's run gave 1.0 with 24.75 dB the lowest.
+
+### Outcome
+
+The best network of the kit's resistors and capacitors is a 5 um cmim across IF with an 8 um cmim from each base to VSS.
+It lifts the worst corner on the short bench by 0.095 dB and in the whole schematic cell by 0.12 dB, but after extraction its worst corner is 0.04 dB lower than attempt 1's, and it leaves the isolation yield at the row's edge.
+The block therefore keeps attempt 1, and the two shunt sizes are 0 in the sizes file, where their reasons name the sign-off run.
+The RF shunts and the larger IF shunts lose gain, and the base shunts alone move it by 0.03 dB or less.
+Base resistors still lose gain at every law level that the current row allows, though the loss shrinks as the level rises.
 
 ## Attempt 3, an inductor in the cell
 
@@ -266,12 +266,12 @@ Terminating the image at LO - IF with a series resonator across RF needs a capac
 | attempt | built | worst corner of the lower channel |
 | --- | --- | --- |
 | 1, the bounded search | laid out and signed off | -12.25 dB (ch2, slow_cold) after extraction, -11.83 dB on the short bench |
-| 2, the kit's resistors and capacitors | laid out, not yet through a sign-off run | -11.73 dB on the short bench, 0.10 dB over attempt 1 |
+| 2, the kit's resistors and capacitors | laid out and signed off at commit 5f9b79e, not kept | -12.29 dB (ch2, slow_hot) after extraction, -11.73 dB on the short bench |
 | 3, an inductor2 across RF or IF | schematic only | -12.05 dB on the short bench at best, 0.22 dB under attempt 1 |
 
 Row 1 stays unmet.
-The block's design is attempt 1 with attempt 2's network drawn in it.
-That network gains less on the short bench than that bench moves with its step, and no sign-off run of the cell with it has been made, so whether its gain survives extraction is not known.
+The block's design is attempt 1.
+Attempt 2's network lifted the schematic's worst corner but lowered it after extraction and narrowed the isolation yield, so it was not kept.
 The stretch row of -6 dB is missed by the same figures.
 
 The gap of 3.25 dB at ch2 after extraction is not closed by any network inside the cell that these attempts tried.
