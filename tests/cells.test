@@ -157,7 +157,7 @@ test cells-ring-shunts-none "a side of 0 writes no shunt of its kind" -body {
 } -result {{} XCIF {XCB1 XCB2 XCB3 XCB4}}
 
 test cells-ring-shunts-base-resistor "behind a base resistor the shunt sits on the device's base node" -body {
-    set text [dict get [views [with_size [with_size $sizes ring_base_cap_um 8] ring_base_ohm 10]] cells/ring_core.spice]
+    set text [dict get [views [with_size [with_size [with_size $sizes ring_if_cap_um 5] ring_base_cap_um 8] ring_base_ohm 10]] cells/ring_core.spice]
     lmap capacitor [ring_capacitors $text] { lrange $capacitor 0 2 }
 } -result {{XCB1 base_q1 VSS} {XCB2 base_q2 VSS} {XCB3 base_q3 VSS} {XCB4 base_q4 VSS} {XCIF IFP IFM}}
 

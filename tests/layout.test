@@ -948,7 +948,7 @@ test layout-shunts-11 {the IF shunt 0.0005 um off the centre line passes, 0.002 
 } -result {{} {the IF shunt spans -2.502 to 2.498 um, off the centre line}}
 
 test layout-shunts-14 {with IF on the emitters the base shunts keep the rules and an IF shunt is refused} -body {
-    set trial [with_size $sizes ring_if_side emitter]
+    set trial [with_size [with_size [with_size $sizes ring_if_side emitter] ring_if_cap_um 5] ring_base_cap_um 8]
     list [regexp -all {identify XCB\d} [magic_script [with_size $trial ring_if_cap_um 0]]] \
         [refusal { magic_script $trial }]
 } -match glob -result {4 {*IF shunt is drawn only with IF on the collectors, not on the emitters}}
@@ -959,7 +959,7 @@ test layout-shunts-15 {a base shunt missing from the quad's top right is refused
     ::sizer::layout::shunt_symmetry_error $frames ""
 } -result {no base shunt in the quad's position 1,1}
 
-test layout-shunts-12 {the script places the five shunts at the project's sizes and none at 0} -body {
+test layout-shunts-12 {the script places the five shunts at attempt 2's sizes and none at 0} -body {
     set result {}
     foreach {if_cap base_cap} {5 8 0 0 5 0} {
         set script [magic_script [with_size [with_size $sizes ring_if_cap_um $if_cap] ring_base_cap_um $base_cap]]
@@ -968,8 +968,8 @@ test layout-shunts-12 {the script places the five shunts at the project's sizes 
     set result
 } -result {{XCB1 XCB2 XCB3 XCB4 XCIF} {} XCIF}
 
-test layout-shunts-13 {the PCell step makes the shunts' cmims with their landings} -body {
-    set pcells [dict get [::sizer::layout::writer $sizes] layout/pcells.py]
+test layout-shunts-13 {the PCell step makes the shunts' cmims with their landings at attempt 2's sizes} -body {
+    set pcells [dict get [::sizer::layout::writer [with_size [with_size $sizes ring_if_cap_um 5] ring_base_cap_um 8]] layout/pcells.py]
     list [regexp {\("cmim_w5_l5", "cmim", \{"w": "5u", "l": "5u"\}} $pcells] \
         [regexp {\("cmim_w8_l8", "cmim", \{"w": "8u", "l": "8u"\}} $pcells]
 } -result {1 1}
