@@ -41,7 +41,7 @@ build/pex/ring_mixer.spice: need-kit layout $(wildcard pex/*.py)
 	$(PYTHON) pex/ring_netlist.py build/pex/fingers.spice build/pex/ring_rc.json $@
 
 # views rebuilt from the sizes file, for the rebuilt check
-build/views: need-kit $(SIZES) $(SPEC) spec/bias_loop.table spec/ring_search.table $(wildcard sizer/*.tcl)
+build/views: need-kit $(SIZES) $(SPEC) spec/bias_loop.table spec/ring_search.table spec/ring_networks.table spec/inductor_study.table $(wildcard sizer/*.tcl)
 	rm -rf build/views
 	tclsh bin/sizer views $(SIZES) build/views
 	tclsh bin/sizer guess $(SPEC) build/views/spec/first_guess.sizes

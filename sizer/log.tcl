@@ -65,11 +65,12 @@ proc ::sizer::generated_lines {path verb} {
 
 # where the attempts on the conversion-gain row are kept
 proc ::sizer::study_section {} {
-    set path [file join $::sizer::root spec ring_networks.table]
-    set command [string range [lindex [generated_lines $path networks] 0] 10 end]
+    set networks [string range [lindex [generated_lines [file join $::sizer::root spec ring_networks.table] networks] 0] 10 end]
+    set inductors [string range [lindex [generated_lines [file join $::sizer::root spec inductor_study.table] inductor-study] 0] 10 end]
     set text "## conversion-gain study\n\n"
     append text "The attempts on the conversion-gain row are recorded in doc/row1_study.md with their decks, corners and figures.\n"
-    append text "The search's runs are in spec/ring_search.table above, and those of the kit's resistor and capacitor networks "
-    append text "in spec/ring_networks.table, written by $command.\n\n"
+    append text "The search's runs are in spec/ring_search.table above, those of the kit's resistor and capacitor networks "
+    append text "in spec/ring_networks.table, written by $networks, and those of the inductor in spec/inductor_study.table, "
+    append text "written by $inductors.\n\n"
     return $text
 }
