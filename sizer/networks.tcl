@@ -121,23 +121,7 @@ proc ::sizer::networks::deck {network condition settings} {
 
 # every condition of one network, each in its own folder, as the search evaluates a point
 proc ::sizer::networks::evaluate {network conditions settings folder workers} {
-    set jobs {}
-    set decks [dict create]
-    foreach condition $conditions {
-        set name [dict get $condition name]
-        set text [deck $network $condition $settings]
-        lappend jobs [file join $folder $name] $text {}
-        dict set decks $name [list [file join $folder $name deck.sp] [hash $text]]
-    }
-    set outputs [::sizer::gummel::run $jobs $workers]
-    set result [dict create]
-    foreach condition $conditions {
-        set name [dict get $condition name]
-        set run [file join $folder $name]
-        set found [read_figures [dict get $outputs $run] "networks: run in $run"]
-        dict set result $name [dict merge $found [dict create deck [dict get $decks $name]]]
-    }
-    return $result
+    return [::sizer::search::evaluate $network $conditions $settings $folder $workers ::sizer::networks::deck networks]
 }
 
 proc ::sizer::networks::capacitor_area {network} {

@@ -10,19 +10,8 @@ proc ::sizer::networks::network_text {index network} {
 }
 
 proc ::sizer::networks::figures_text {verdict plain} {
-    set gain [dict get $verdict gain]
-    set flat [dict get $verdict flatness]
-    set current [dict get $verdict current]
-    set short {}
-    dict for {row constraint} [dict get $verdict constraints] {
-        if {[dict get $constraint excess] > 0} { lappend short $row }
-    }
-    set holds [expr {[llength $short] ? "short [join $short ,]" : "holds"}]
-    return [format "  figures  gain %.4f %s %s  flatness %.4f %s %s  current %.3f %s  area %.1f  %s  move %+.4f" \
-        [dict get $gain value] [dict get $gain channel] [dict get $gain corner] \
-        [dict get $flat value] [dict get $flat channel] [dict get $flat corner] \
-        [dict get $current value] [dict get $current corner] [dict get $verdict area] $holds \
-        [expr {[dict get $gain value] - $plain}]]
+    set move [expr {[dict get $verdict gain value] - $plain}]
+    return [::sizer::search::figures_line $verdict [format "move %+.4f" $move]]
 }
 
 proc ::sizer::networks::objective_text {label gain} {

@@ -335,12 +335,12 @@ proc ::sizer::search::hash {text} {
 }
 
 # every condition of one point, each in its own folder; returns the figures and decks by condition
-proc ::sizer::search::evaluate {point conditions settings folder workers} {
+proc ::sizer::search::evaluate {point conditions settings folder workers {writer ::sizer::search::deck} {label search}} {
     set jobs {}
     set decks [dict create]
     foreach condition $conditions {
         set name [dict get $condition name]
-        set text [deck $point $condition $settings]
+        set text [$writer $point $condition $settings]
         lappend jobs [file join $folder $name] $text {}
         dict set decks $name [list [file join $folder $name deck.sp] [hash $text]]
     }
@@ -349,7 +349,7 @@ proc ::sizer::search::evaluate {point conditions settings folder workers} {
     foreach condition $conditions {
         set name [dict get $condition name]
         set run [file join $folder $name]
-        set found [read_figures [dict get $outputs $run] "search: run in $run"]
+        set found [read_figures [dict get $outputs $run] "$label: run in $run"]
         dict set result $name [dict merge $found [dict create deck [dict get $decks $name]]]
     }
     return $result

@@ -40,6 +40,11 @@ proc ::sizer::search::point_text {point} {
 }
 
 proc ::sizer::search::verdict_text {verdict kept} {
+    return [figures_line $verdict [expr {$kept ? "kept" : "passed over"}]]
+}
+
+# a point's figures line of a record, with the words that end it
+proc ::sizer::search::figures_line {verdict tail} {
     set gain [dict get $verdict gain]
     set flat [dict get $verdict flatness]
     set current [dict get $verdict current]
@@ -51,8 +56,7 @@ proc ::sizer::search::verdict_text {verdict kept} {
     return [format "  figures  gain %.4f %s %s  flatness %.4f %s %s  current %.3f %s  area %.1f  %s  %s" \
         [dict get $gain value] [dict get $gain channel] [dict get $gain corner] \
         [dict get $flat value] [dict get $flat channel] [dict get $flat corner] \
-        [dict get $current value] [dict get $current corner] [dict get $verdict area] $holds \
-        [expr {$kept ? "kept" : "passed over"}]]
+        [dict get $current value] [dict get $current corner] [dict get $verdict area] $holds $tail]
 }
 
 # the committed record, as bin/sizer search writes it and the sizing log reads it
