@@ -258,7 +258,7 @@ Whether signoff's DRC, LVS and extraction can serve an inductor2 PCell was not t
 ### Outcome
 
 Attempt 3 leaves row 1 where attempt 1 left it, at -11.63 dB for ch1 and -12.25 dB for ch2 at sign-off.
-On the short bench the best inductor lowered the lower channel's worst-corner gain from -11.83 to -12.21 dB.
+On the short bench the inductor that lost least, d 200 um across IF, lowered the lower channel's worst-corner gain from -11.83 to -12.05 dB, and the best across RF, d 25 um, to -12.21 dB.
 Terminating the image at LO - IF with a series resonator across RF needs a capacitor with the inductor and was not run.
 
 ## Where the row stands
