@@ -48,6 +48,7 @@ The counts of comp levels, search evaluations and grid points are those planned,
 | `make signoff` with conv at 7 corners and 40 samples and the best_corner fault, on this machine | 8 | 44.6 s | 5.0 |
 | `tclsh tests/all.tcl`, 466 tests, on this machine | 1 | 85 s | 1.5 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on this machine, before the search | 2 | 4 min 25 s | 7.5 |
-| the same, with the search's record, the law fit and the three attempts of the gain study in the tests | 2 | 4 min 39 s | 7.5 |
+| the same, with the search's record, the law fit and the three attempts of the gain study in the tests, shared with other work | 2 | 4 min 39 s | 7.5 |
+| the same at the final commit of this table, with the machine otherwise idle | 2 | 3 min 28 s | 5.8 |
 
-The two-core runs shared the machine with other work on the remaining cores, so their wall times may read a little high.
+The first two two-core runs shared the machine with other work on the remaining cores, so their wall times read high.
