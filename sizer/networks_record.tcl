@@ -105,11 +105,7 @@ proc ::sizer::networks::read_record {path} {
         }
         switch -- [lindex $line 0] {
             budget {
-                if {[llength $line] != 9 || [lindex $line 2] ne "own_ua" || [lindex $line 4] ne "vbias_v"} {
-                    fail "networks: $path line $number is not a budget line of 9 words"
-                }
-                lassign $line - corner - own - vbias
-                dict set record budget $corner [dict create own_ua $own vbias_v $vbias]
+                dict set record budget {*}[::sizer::search::budget_entry $line "networks: $path line $number"]
             }
             network {
                 if {[llength $line] != 19 || [lindex $line 1] != [llength [dict get $record entries]] + 1} {

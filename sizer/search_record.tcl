@@ -137,11 +137,7 @@ proc ::sizer::search::read_record {path} {
         }
         switch -- [lindex $line 0] {
             budget {
-                if {[llength $line] != 9 || [lindex $line 2] ne "own_ua" || [lindex $line 4] ne "vbias_v"} {
-                    fail "search: $path line $number is not a budget line of 9 words"
-                }
-                lassign $line - corner - own - vbias
-                dict set record budget $corner [dict create own_ua $own vbias_v $vbias]
+                dict set record budget {*}[budget_entry $line "search: $path line $number"]
                 dict lappend record decks [lrange $line 7 8]
             }
             evaluation {
@@ -314,4 +310,13 @@ proc ::sizer::search_section {} {
     append text "It ran only the decks listed below, each under build/search, and no deck under benches/.\n\n"
     append text [join [lrange $lines 1 end] \n] "\n\n"
     return $text
+}
+
+# a record's budget line as the corner and its generator figures
+proc ::sizer::search::budget_entry {line where} {
+    if {[llength $line] != 9 || [lindex $line 2] ne "own_ua" || [lindex $line 4] ne "vbias_v"} {
+        fail "$where is not a budget line of 9 words"
+    }
+    lassign $line - corner - own - vbias
+    return [list $corner [dict create own_ua $own vbias_v $vbias]]
 }
