@@ -58,39 +58,9 @@ op
 let vbias_v = v(VBIAS)
 print vbias_v
 
-ac dec 40 1k 10g
+* the sizer reads the margins from the frequency, real and imaginary part of the loop
+ac dec 40 1000 1e+10
 let loop = -v(VBIAS)/v(fb)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let loop_dc_db = loop_db[0]
-print loop_dc_db
-
-* A loop that starts near 180 degrees feeds back positively.
-let phase_start = loop_deg[0]
-if abs(phase_start) > 90
-  echo "Error: loop: the loop phase at 1 kHz is $&phase_start degrees, so the feedback is positive"
-end
-
-* crossings of 0 dB and of -180 degrees, counted over the sweep
-let last = length(loop_db) - 1
-let before = last - 1
-let flips = abs((loop_db[1,$&last] gt 0) - (loop_db[0,$&before] gt 0))
-let unity_crossings = mean(flips)*length(flips)
-let flips = abs((loop_deg[1,$&last] lt -180) - (loop_deg[0,$&before] lt -180))
-let phase_crossings = mean(flips)*length(flips)
-print unity_crossings phase_crossings
-
-if unity_crossings > 0
-  meas ac unity_hz when loop_db=0 fall=1
-  meas ac unity_deg find loop_deg at=unity_hz
-  let pm_deg = 180 + unity_deg
-  print pm_deg
-end
-if phase_crossings > 0
-  meas ac phase_hz when loop_deg=-180 fall=1
-  meas ac phase_db find loop_db at=phase_hz
-  let gain_margin_db = -phase_db
-  print gain_margin_db
-end
+wrdata loop.data loop
 .endc
 .end
