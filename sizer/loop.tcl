@@ -26,7 +26,7 @@ namespace eval ::sizer::loop {
 
 proc ::sizer::loop::deck {sizes} {
     variable sweep
-    lassign [::sizer::cells::ring_load $sizes 12] load mean
+    lassign [::sizer::cells::ring_load $sizes 12] load
     set points [dict get $sweep per_decade]
     set start [format %g [dict get $sweep start_hz]]
     set stop [format %g [dict get $sweep stop_hz]]
@@ -170,17 +170,10 @@ proc ::sizer::loop::between {low high share} {
     return [expr {$low * pow($high / $low, $share)}]
 }
 
-# crossings of 0 dB and of +-180 degrees, with the phase margin taken from the wrapped phase
-proc ::sizer::loop::margins {frequencies gains phases} {
-    set continuous [unwrap $phases]
-    set point [dict create loop_dc_db [lindex $gains 0] start_deg [lindex $continuous 0] \
-        end_db [lindex $gains end] unity {} phase {}]
-    set above 0
-    foreach gain $gains {
-        if {$gain > 0} { set above 1 }
-    }
-    dict set point state [expr {$above ? "closed" : "open"}]
-
+# crossings of 0 dB, each with its wrapped phase and margin, and of odd multiples of 180 degrees, each with its gain
+proc ::sizer::loop::crossings {frequencies gains continuous} {
+    set unity {}
+    set phase {}
     for {set k 1} {$k < [llength $frequencies]} {incr k} {
         set low [lindex $frequencies $k-1]
         set high [lindex $frequencies $k]
@@ -193,10 +186,10 @@ proc ::sizer::loop::margins {frequencies gains phases} {
         if {($gain0 > 0) != ($gain1 > 0)} {
             set share [expr {double($gain0) / ($gain0 - $gain1)}]
             set wrapped [wrap [expr {$phase0 + $share * ($phase1 - $phase0)}]]
-            dict lappend point unity [list [between $low $high $share] $wrapped [expr {180.0 - abs($wrapped)}]]
+            lappend unity [list [between $low $high $share] $wrapped [expr {180.0 - abs($wrapped)}]]
         }
 
-        # odd multiples of 180 degrees
+        # +-180 degrees
         set band0 [expr {floor(($phase0 - 180.0) / 360.0)}]
         set band1 [expr {floor(($phase1 - 180.0) / 360.0)}]
         for {set band [expr {min($band0, $band1)}]} {$band < max($band0, $band1)} {set band [expr {$band + 1}]} {
@@ -204,22 +197,33 @@ proc ::sizer::loop::margins {frequencies gains phases} {
             set share [expr {($boundary - $phase0) / ($phase1 - $phase0)}]
             set gain [expr {$gain0 + $share * ($gain1 - $gain0)}]
             set sense [expr {$phase1 < $phase0 ? -180 : 180}]
-            dict lappend point phase [list [between $low $high $share] $gain $sense]
+            lappend phase [list [between $low $high $share] $gain $sense]
         }
     }
+    return [list $unity $phase]
+}
 
-    # least margins, none when the loop is open
-    if {!$above} {
+# the figures of one response, with the least margins when the loop gain rises above 0 dB
+proc ::sizer::loop::margins {frequencies gains phases} {
+    set continuous [unwrap $phases]
+    lassign [crossings $frequencies $gains $continuous] unity phase
+    set point [dict create loop_dc_db [lindex $gains 0] start_deg [lindex $continuous 0] \
+        end_db [lindex $gains end] unity $unity phase $phase state open]
+    foreach gain $gains {
+        if {$gain > 0} { dict set point state closed }
+    }
+    if {[dict get $point state] eq "open"} {
         return $point
     }
-    foreach crossing [dict get $point unity] {
+
+    foreach crossing $unity {
         lassign $crossing frequency wrapped margin
         if {![dict exists $point pm_deg] || $margin < [dict get $point pm_deg]} {
             dict set point pm_deg $margin
             dict set point unity_hz $frequency
         }
     }
-    foreach crossing [dict get $point phase] {
+    foreach crossing $phase {
         lassign $crossing frequency gain
         if {$gain < 0 && (![dict exists $point gain_margin_db] || -$gain < [dict get $point gain_margin_db])} {
             dict set point gain_margin_db [expr {-$gain}]
@@ -342,11 +346,9 @@ proc ::sizer::loop::row_at {rows name amplitude} {
     fail "loop: no run at $name and $amplitude V"
 }
 
-# The onset is the LO amplitude at which the loop gain at the first frequency of the
-# sweep falls through 0 dB, where the pass device's limit takes over from the loop.
-proc ::sizer::loop::onsets {setup names fixed workers} {
+# the first bracket of the onset at each corner, the lowest and highest amplitudes with their loop gains
+proc ::sizer::loop::brackets {names fixed} {
     variable amplitudes
-    variable onset_steps
     variable sweep
     set brackets [dict create]
     foreach name $names {
@@ -360,6 +362,14 @@ proc ::sizer::loop::onsets {setup names fixed workers} {
         }
         dict set brackets $name $bracket
     }
+    return $brackets
+}
+
+# The onset is the LO amplitude at which the loop gain at the first frequency of the
+# sweep falls through 0 dB, where the pass device's limit takes over from the loop.
+proc ::sizer::loop::onsets {setup names fixed workers} {
+    variable onset_steps
+    set brackets [brackets $names $fixed]
 
     for {set step 1} {$step <= $onset_steps} {incr step} {
         set pairs {}
@@ -404,6 +414,7 @@ proc ::sizer::loop::corner_amplitudes {onset} {
 # rows of the table in the limits file's corner order and the onset at each corner
 proc ::sizer::loop::run {sizes spec folder {workers 2} {bias ""}} {
     variable amplitudes
+    variable law_corner
     if {$bias eq ""} {
         set bias [::sizer::cells::core_bias $sizes]
     }
@@ -428,7 +439,6 @@ proc ::sizer::loop::run {sizes spec folder {workers 2} {bias ""}} {
     set near [measure $setup $pairs $workers]
     puts "loop: [llength $near] points about the onsets done"
 
-    variable law_corner
     set law [law_run $sizes $spec $law_corner [file join $folder law] $bias]
     puts "loop: onset at $law_corner by the bias law [format %.4f $law] V"
 
