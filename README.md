@@ -51,7 +51,7 @@ When the sizes file sets shunt cmims in the ring (it sets none now), they stay o
 | build/networks/ | the run folders of attempt 2, one a deck |
 | models/ | the inductor2 models written by `bin/sizer inductor`, not yet given to signoff |
 | spec/inductor_study.table, spec/inductor_study_fine.table | the runs and worst-corner gains of attempt 3 at the short bench's step and at a quarter of it |
-| spec/bias_loop.table | loop gain, unity gain and margins of the VBIAS loop at every corner and LO amplitude, written by `bin/sizer loop spec/ring_mixer.sizes` |
+| spec/bias_loop.table | loop gain, unity gain and margins of the VBIAS loop at every corner, at LO amplitudes of 0, 0.1, 0.2 and 0.6 V and at the onset of the current limit and 20 mV either side, with each corner's onset, written by `bin/sizer loop spec/ring_mixer.sizes` |
 | build/cache/gummel/ | the extracted Gummel tables, one file a corner, reused while the models, corner and sweep are unchanged |
 | build/law/ | the runs of the reference with its mirror copies that `bin/sizer law` reads, one folder a round of the fit and a temperature |
 | cells/ | the SPICE subcircuits ring_core, core_bias and ring_mixer |
