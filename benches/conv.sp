@@ -2,7 +2,7 @@ conv bench of ring_mixer
 * made by bin/sizer views spec/ring_mixer.sizes
 
 .param port_ohm=50 if_emf=0.02 lo_amp=0.2
-.param step_ps=0.9765625 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_passes=16 vbias_band_mv=1 tap_step_mv=1
+.param step_ps=0.9765625 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_steps=20 base_ceiling_v=1.1 vbias_band_mv=1 tap_step_mv=1
 .csparam iso_min_db={iso_min_db}
 .csparam if_emf={if_emf}
 .csparam lo_amp={lo_amp}
@@ -10,7 +10,8 @@ conv bench of ring_mixer
 .csparam settle_ns={settle_ns}
 .csparam phase_points={phase_points}
 .csparam bias_tolerance_uv={bias_tolerance_uv}
-.csparam bias_passes={bias_passes}
+.csparam bias_steps={bias_steps}
+.csparam base_ceiling_v={base_ceiling_v}
 .csparam vbias_band_mv={vbias_band_mv}
 .csparam tap_step_mv={tap_step_mv}
 
@@ -23,15 +24,21 @@ vdd vdd 0 {vdd}
 iload vbias 0 dc 0
 gload vbias 0 vbias 0 0
 
+* forcing source of the load solution, open once the load is solved
+rforce vbias force 1e12
+vforce force 0 dc 0
+
 * The nodeset starts each cold dc solution at the bias law's level. Without it
 * the generator's Newton iteration does not converge on the extracted cell, and
 * every solution falls back on gmin stepping, which fails in some mismatch draws.
 .nodeset v(vbias)=0.6747
 
-* tone frequencies in GHz and the LO phase in steps of the sweep
+* tone frequencies in GHz, the LO phase in steps of the sweep, and the LO
+* amplitude per side, which the load solution sets
 vlofrequency lofrequency 0 dc 55
 viffrequency iffrequency 0 dc 17.125
 vphase phase 0 dc 0
+vloamp loamp 0 dc 0
 
 * IF port
 bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
@@ -43,7 +50,7 @@ xifbalun ifsource ifp ifm 0 balun
 * The kit's npn13G2 adds a false base current in transients that would
 * otherwise load the current-limited generator. vtapstep moves the tap from
 * vbias in the sweeps that measure the ring's conductance.
-blo loemf 0 v = 2*{lo_amp}*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
+blo loemf 0 v = 2*v(loamp)*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
 elotap lotapsource 0 vbias 0 1
 vtapstep lotap lotapsource dc 0
 xlobalun loemf lop lom lotap balun
@@ -96,80 +103,110 @@ set phase_last = "$&phase_last"
 
 * A failed sweep, operating point or transient prints an error and sets
 * failed, and the steps after it are skipped, so no figure comes from the
-* values of an earlier pass.
+* values of an earlier step.
 setplot const
 let failed = 0
 
 * quasi-static ring load
-* The load is solved on a log scale, by substitution until the residual changes
-* sign and then by regula falsi with the Illinois step, because the ring current
-* is exponential in vbias and a generator past its current limit makes plain
-* substitution swing from side to side. The residual is held within a factor
-* of e^2 so that a collapsed pass cannot stall the regula falsi. The state is
-* kept in the const plot, because text variables hold only six digits. A pass
-* converges when vbias moved less than the tolerance and the load is within
-* 0.01 % of the swept ring current, or 1 pA of a ring that draws none. A pass
-* whose sweep fails stops the load solution.
+* The pin is forced through 1 ohm, and each step sweeps the LO phase once at
+* the forced vbias: the forcing source then carries the generator's output
+* current and the tap the ring's mean current, and the sign of their
+* difference halves the bracket. Past its current limit the generator's vbias
+* falls steeply with its load, so the solution bisects on vbias and never
+* iterates on the load. The bracket runs from VSS to the base ceiling less the
+* LO amplitude, so the LO peak at its high end reaches the same base voltage
+* at any amplitude. The state is kept in the const plot, because text
+* variables hold only six digits.
 setplot const
-let load = 1e-6
-let log_a = 0
-let residual_a = 0
-let log_b = 0
-let residual_b = 0
-let bracketed = 0
+let vbias_now = 0
 let ring = 0
-let vbias_last = -1
-let pass = 0
-let converged = 0
-while (pass lt bias_passes) & (converged eq 0) & (failed eq 0)
-  set load_text = "$&load"
-  alter iload dc = $load_text
+
+* A dc analysis gives time the last swept value, a phase of up to 63 s, where
+* a tone's phase of 2 pi f time turns each Newton step's change of the
+* frequency node into radians and stopped sweeps at fast_cold. The load is
+* therefore solved with both tones at 0 Hz, and each transient sets its own.
+alter vlofrequency dc = 0
+alter viffrequency dc = 0
+alter iload dc = 0
+alter gload gain = 0
+alter vloamp dc = lo_amp
+alter rforce = 1
+let low = 0
+let high = base_ceiling_v - (lo_amp)
+* bracket ends
+alter vforce dc = low
+setplot const
+let swept = 0
+dc vphase 0 $phase_last 1
+let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30) & (abs(i(vforce)) lt 1e30))
+let vbias_now = mean(v(vbias))
+let generator_now = mean(i(vforce))
+let ring_now = -mean(i(elotap))
+set sweep = $curplot
+setplot const
+let swept = {$sweep}.finite_points
+if swept lt phase_points
+  echo "Error: conv: the dc sweep at the bracket's low end held $&swept of $&phase_points phases with finite values"
+  let failed = 1
+end
+if failed eq 0
+  let vbias_low = {$sweep}.vbias_now
+  let surplus_low = {$sweep}.generator_now - {$sweep}.ring_now
+  alter vforce dc = high
   setplot const
   let swept = 0
   dc vphase 0 $phase_last 1
-  let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30))
-  let vbias_now = v(vbias)[0]
+  let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30) & (abs(i(vforce)) lt 1e30))
+  let vbias_now = mean(v(vbias))
+  let generator_now = mean(i(vforce))
   let ring_now = -mean(i(elotap))
   set sweep = $curplot
   setplot const
   let swept = {$sweep}.finite_points
   if swept lt phase_points
-    echo "Error: conv: the dc sweep of load pass $&pass held $&swept of $&phase_points phases with finite values"
+    echo "Error: conv: the dc sweep at the bracket's high end held $&swept of $&phase_points phases with finite values"
+    let failed = 1
+  end
+end
+if failed eq 0
+  let vbias_high = {$sweep}.vbias_now
+  let surplus_high = {$sweep}.generator_now - {$sweep}.ring_now
+  echo "conv: bracket from vbias $&vbias_low V, generator surplus $&surplus_low A, to $&vbias_high V, surplus $&surplus_high A"
+  if (surplus_low le 0) | (surplus_high ge 0)
+    echo "Error: conv: the generator's output current and the ring's mean current do not cross between vbias $&vbias_low and $&vbias_high V"
+    let failed = 1
+  end
+end
+
+let step = 0
+while (step lt bias_steps) & (failed eq 0)
+  let trial = (low + high)/2
+  alter vforce dc = trial
+  setplot const
+  let swept = 0
+  dc vphase 0 $phase_last 1
+  let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30) & (abs(i(vforce)) lt 1e30))
+  let vbias_now = mean(v(vbias))
+  let generator_now = mean(i(vforce))
+  let ring_now = -mean(i(elotap))
+  set sweep = $curplot
+  setplot const
+  let swept = {$sweep}.finite_points
+  if swept lt phase_points
+    echo "Error: conv: the dc sweep of step $&step held $&swept of $&phase_points phases with finite values"
     let failed = 1
   end
   if failed eq 0
-    let applied = $load_text
     let vbias_now = {$sweep}.vbias_now
+    let generator = {$sweep}.generator_now
     let ring = {$sweep}.ring_now
-    let log_load = ln(applied)
-    let residual = ln((ring gt 1e-15)*ring + (ring le 1e-15)*1e-15) - log_load
-    let residual = (residual gt 2)*2 + (residual lt -2)*(-2) + (abs(residual) le 2)*residual
-    let change = abs(vbias_now - vbias_last)
-    let vbias_last = vbias_now
-    echo "conv: pass $&pass, load $load_text A, vbias $&vbias_now V, ring $&ring A"
-    let converged = (change lt bias_tolerance_uv*1e-6) & (abs(ring - applied) lt 1e-4*abs(ring) + 1e-12)
-    if bracketed
-      if residual*residual_b gt 0
-        let residual_a = residual_a/2
-      else
-        let log_a = log_b
-        let residual_a = residual_b
-      end
+    echo "conv: step $&step, vbias $&vbias_now V, generator $&generator A, ring $&ring A"
+    if generator gt ring
+      let low = trial
     else
-      if (pass gt 0) & (residual*residual_b lt 0)
-        let bracketed = 1
-        let log_a = log_b
-        let residual_a = residual_b
-      end
+      let high = trial
     end
-    let log_b = log_load
-    let residual_b = residual
-    if bracketed
-      let load = exp(log_b - residual_b*(log_b - log_a)/(residual_b - residual_a))
-    else
-      let load = (ring gt 1e-15)*ring + (ring le 1e-15)*1e-15
-    end
-    let pass = pass + 1
+    let step = step + 1
   end
 end
 set ring = "$&ring"
@@ -177,10 +214,10 @@ set ring = "$&ring"
 if failed eq 0
   * ring conductance
   * Two more sweeps move the tap from vbias by the step either way, with the pin
-  * still under the last pass's load, and g is the slope of the swept ring
-  * current against the mean tap voltage. The pin is then loaded by I0 - g v0
-  * in iload and g in gload, which carry the last pass's ring current I0 at its
-  * vbias v0 with the ring's slope about it.
+  * still forced at the last step, and g is the slope of the swept ring current
+  * against the mean tap voltage. The forcing source is then opened, and the pin
+  * is loaded by I0 - g v0 in iload and g in gload, which carry the last step's
+  * ring current I0 at its vbias v0 with the ring's slope about it.
   setplot const
   let vbias_solved = vbias_now
   let ring_solved = ring
@@ -189,7 +226,7 @@ if failed eq 0
   setplot const
   let swept = 0
   dc vphase 0 $phase_last 1
-  let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30))
+  let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30) & (abs(i(vforce)) lt 1e30))
   let tap_now = mean(v(lotap))
   let ring_now = -mean(i(elotap))
   set sweep = $curplot
@@ -206,7 +243,7 @@ if failed eq 0
     setplot const
     let swept = 0
     dc vphase 0 $phase_last 1
-    let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30))
+    let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30) & (abs(i(vforce)) lt 1e30))
     let tap_now = mean(v(lotap))
     let ring_now = -mean(i(elotap))
     set sweep = $curplot
@@ -218,6 +255,7 @@ if failed eq 0
     end
   end
   alter vtapstep dc = 0
+  alter rforce = 1e12
   if failed eq 0
     let tap_below = {$sweep}.tap_now
     let ring_below = {$sweep}.ring_now
@@ -348,10 +386,6 @@ set fault = 0
 if failed ne 0
   set fault = 1
 else
-  if converged eq 0
-    echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
-    set fault = 1
-  end
   if $op_held = 0
     echo "Error: conv: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
     set fault = 1

@@ -10,7 +10,8 @@ namespace eval ::sizer {
 ::sizer::require bench_settle_ns number 0.1 20
 ::sizer::require bench_phase_points integer 16 1024
 ::sizer::require bench_bias_tolerance_uv number 1 1000
-::sizer::require bench_bias_passes integer 2 30
+::sizer::require bench_bias_steps integer 8 40
+::sizer::require bench_base_ceiling_v number 0.8 1.5
 ::sizer::require bench_vbias_band_mv number 0.01 50
 ::sizer::require bench_tap_step_mv number 0.1 10
 
@@ -114,99 +115,114 @@ proc ::sizer::conv_channels {spec} {
 # one phase sweep read into the const plot, stopped unless every phase has finite values
 # A failed analysis leaves an empty or short plot, and reading it prints ngspice
 # errors and creates nothing, so the count is set to zero before the sweep.
-proc ::sizer::conv_sweep {what reads} {
-    return [string map [list @what@ $what @reads@ $reads] {setplot const
+proc ::sizer::load_sweep {bench what reads} {
+    return [string map [list @bench@ $bench @what@ $what @reads@ $reads] {setplot const
 let swept = 0
 dc vphase 0 $phase_last 1
-let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30))
+let finite_points = length(v(vbias))*mean((abs(v(vbias)) lt 1e30) & (abs(i(elotap)) lt 1e30) & (abs(i(vforce)) lt 1e30))
 @reads@
 set sweep = $curplot
 setplot const
 let swept = {$sweep}.finite_points
 if swept lt phase_points
-  echo "Error: conv: the dc sweep @what@ held $&swept of $&phase_points phases with finite values"
+  echo "Error: @bench@: the dc sweep @what@ held $&swept of $&phase_points phases with finite values"
   let failed = 1
 end
 }]
 }
 
-# solution of the quasi-static ring load, in the control section
-proc ::sizer::conv_load {} {
-    set sweep [indent [conv_sweep {of load pass $&pass} "let vbias_now = v(vbias)\[0\]\nlet ring_now = -mean(i(elotap))"]]
-    return [string map [list @sweep@ $sweep] {* quasi-static ring load
-* The load is solved on a log scale, by substitution until the residual changes
-* sign and then by regula falsi with the Illinois step, because the ring current
-* is exponential in vbias and a generator past its current limit makes plain
-* substitution swing from side to side. The residual is held within a factor
-* of e^2 so that a collapsed pass cannot stall the regula falsi. The state is
-* kept in the const plot, because text variables hold only six digits. A pass
-* converges when vbias moved less than the tolerance and the load is within
-* 0.01 % of the swept ring current, or 1 pA of a ring that draws none. A pass
-* whose sweep fails stops the load solution.
+# the forced pin's voltage, the generator's output current and the ring's mean current
+proc ::sizer::load_reads {} {
+    return "let vbias_now = mean(v(vbias))\nlet generator_now = mean(i(vforce))\nlet ring_now = -mean(i(elotap))"
+}
+
+# both ends of the bracket, which must hold the crossing of the two currents
+proc ::sizer::load_ends {bench} {
+    set reads [load_reads]
+    set low [load_sweep $bench {at the bracket's low end} $reads]
+    set high [indent [load_sweep $bench {at the bracket's high end} $reads]]
+    return [string map [list @bench@ $bench @low@ $low @high@ $high] {* bracket ends
+alter vforce dc = low
+@low@if failed eq 0
+  let vbias_low = {$sweep}.vbias_now
+  let surplus_low = {$sweep}.generator_now - {$sweep}.ring_now
+  alter vforce dc = high
+@high@end
+if failed eq 0
+  let vbias_high = {$sweep}.vbias_now
+  let surplus_high = {$sweep}.generator_now - {$sweep}.ring_now
+  echo "@bench@: bracket from vbias $&vbias_low V, generator surplus $&surplus_low A, to $&vbias_high V, surplus $&surplus_high A"
+  if (surplus_low le 0) | (surplus_high ge 0)
+    echo "Error: @bench@: the generator's output current and the ring's mean current do not cross between vbias $&vbias_low and $&vbias_high V"
+    let failed = 1
+  end
+end
+}]
+}
+
+# solution of the quasi-static ring load at an LO amplitude, in the control section
+# The amplitude is a control-section expression, so each RF bench names its own.
+proc ::sizer::load_solution {bench amplitude} {
+    set sweep [indent [load_sweep $bench {of step $&step} [load_reads]]]
+    return [string map [list @bench@ $bench @amplitude@ $amplitude @ends@ [load_ends $bench] @sweep@ $sweep] {* quasi-static ring load
+* The pin is forced through 1 ohm, and each step sweeps the LO phase once at
+* the forced vbias: the forcing source then carries the generator's output
+* current and the tap the ring's mean current, and the sign of their
+* difference halves the bracket. Past its current limit the generator's vbias
+* falls steeply with its load, so the solution bisects on vbias and never
+* iterates on the load. The bracket runs from VSS to the base ceiling less the
+* LO amplitude, so the LO peak at its high end reaches the same base voltage
+* at any amplitude. The state is kept in the const plot, because text
+* variables hold only six digits.
 setplot const
-let load = 1e-6
-let log_a = 0
-let residual_a = 0
-let log_b = 0
-let residual_b = 0
-let bracketed = 0
+let vbias_now = 0
 let ring = 0
-let vbias_last = -1
-let pass = 0
-let converged = 0
-while (pass lt bias_passes) & (converged eq 0) & (failed eq 0)
-  set load_text = "$&load"
-  alter iload dc = $load_text
+
+* A dc analysis gives time the last swept value, a phase of up to 63 s, where
+* a tone's phase of 2 pi f time turns each Newton step's change of the
+* frequency node into radians and stopped sweeps at fast_cold. The load is
+* therefore solved with both tones at 0 Hz, and each transient sets its own.
+alter vlofrequency dc = 0
+alter viffrequency dc = 0
+alter iload dc = 0
+alter gload gain = 0
+alter vloamp dc = @amplitude@
+alter rforce = 1
+let low = 0
+let high = base_ceiling_v - (@amplitude@)
+@ends@
+let step = 0
+while (step lt bias_steps) & (failed eq 0)
+  let trial = (low + high)/2
+  alter vforce dc = trial
 @sweep@  if failed eq 0
-    let applied = $load_text
     let vbias_now = {$sweep}.vbias_now
+    let generator = {$sweep}.generator_now
     let ring = {$sweep}.ring_now
-    let log_load = ln(applied)
-    let residual = ln((ring gt 1e-15)*ring + (ring le 1e-15)*1e-15) - log_load
-    let residual = (residual gt 2)*2 + (residual lt -2)*(-2) + (abs(residual) le 2)*residual
-    let change = abs(vbias_now - vbias_last)
-    let vbias_last = vbias_now
-    echo "conv: pass $&pass, load $load_text A, vbias $&vbias_now V, ring $&ring A"
-    let converged = (change lt bias_tolerance_uv*1e-6) & (abs(ring - applied) lt 1e-4*abs(ring) + 1e-12)
-    if bracketed
-      if residual*residual_b gt 0
-        let residual_a = residual_a/2
-      else
-        let log_a = log_b
-        let residual_a = residual_b
-      end
+    echo "@bench@: step $&step, vbias $&vbias_now V, generator $&generator A, ring $&ring A"
+    if generator gt ring
+      let low = trial
     else
-      if (pass gt 0) & (residual*residual_b lt 0)
-        let bracketed = 1
-        let log_a = log_b
-        let residual_a = residual_b
-      end
+      let high = trial
     end
-    let log_b = log_load
-    let residual_b = residual
-    if bracketed
-      let load = exp(log_b - residual_b*(log_b - log_a)/(residual_b - residual_a))
-    else
-      let load = (ring gt 1e-15)*ring + (ring le 1e-15)*1e-15
-    end
-    let pass = pass + 1
+    let step = step + 1
   end
 end
 set ring = "$&ring"
 }]
 }
 
-# ring conductance about the solved load, and the pin's load made from it
-proc ::sizer::conv_conductance {} {
+# ring conductance about the solved vbias, and the pin's load made from it
+proc ::sizer::load_conductance {bench} {
     set reads "let tap_now = mean(v(lotap))\nlet ring_now = -mean(i(elotap))"
-    set above [conv_sweep {with the tap $&tap_step_mv mV above vbias} $reads]
-    set below [indent [conv_sweep {with the tap $&tap_step_mv mV below vbias} $reads]]
-    return [string map [list @above@ $above @below@ $below] {* ring conductance
+    set above [load_sweep $bench {with the tap $&tap_step_mv mV above vbias} $reads]
+    set below [indent [load_sweep $bench {with the tap $&tap_step_mv mV below vbias} $reads]]
+    return [string map [list @bench@ $bench @above@ $above @below@ $below] {* ring conductance
 * Two more sweeps move the tap from vbias by the step either way, with the pin
-* still under the last pass's load, and g is the slope of the swept ring
-* current against the mean tap voltage. The pin is then loaded by I0 - g v0
-* in iload and g in gload, which carry the last pass's ring current I0 at its
-* vbias v0 with the ring's slope about it.
+* still forced at the last step, and g is the slope of the swept ring current
+* against the mean tap voltage. The forcing source is then opened, and the pin
+* is loaded by I0 - g v0 in iload and g in gload, which carry the last step's
+* ring current I0 at its vbias v0 with the ring's slope about it.
 setplot const
 let vbias_solved = vbias_now
 let ring_solved = ring
@@ -218,13 +234,14 @@ alter vtapstep dc = tap_step
   alter vtapstep dc = -tap_step
 @below@end
 alter vtapstep dc = 0
+alter rforce = 1e12
 if failed eq 0
   let tap_below = {$sweep}.tap_now
   let ring_below = {$sweep}.ring_now
   let conductance = (ring_above - ring_below)/(tap_above - tap_below)
   alter iload dc = ring_solved - conductance*vbias_solved
   alter gload gain = conductance
-  echo "conv: ring conductance $&conductance S about vbias $&vbias_solved V, from taps $&tap_step_mv mV either side"
+  echo "@bench@: ring conductance $&conductance S about vbias $&vbias_solved V, from taps $&tap_step_mv mV either side"
 end
 }]
 }
@@ -243,7 +260,9 @@ fminus single 0 vminus -0.5
 } \n]
 }
 
-proc ::sizer::conv_deck {sizes {spec ""}} {
+# With transients 0 the deck stops after the operating point under the ring
+# load and prints its vbias and supply current, for tests of the load alone.
+proc ::sizer::conv_deck {sizes {spec ""} {transients 1}} {
     variable if_dbm
     variable period_ns
     variable window_points
@@ -256,21 +275,17 @@ proc ::sizer::conv_deck {sizes {spec ""}} {
     set port_ohm [dict get $spec port_ohm]
     set if_emf [format %.6g [expr {sqrt(8.0 * $port_ohm * 1e-3 * pow(10.0, $if_dbm / 10.0))}]]
     set settings {}
-    foreach key {bench_step_ps bench_settle_ns bench_phase_points bench_bias_tolerance_uv bench_bias_passes bench_vbias_band_mv bench_tap_step_mv} {
+    foreach key {bench_step_ps bench_settle_ns bench_phase_points bench_bias_tolerance_uv bench_bias_steps bench_base_ceiling_v bench_vbias_band_mv bench_tap_step_mv} {
         lappend settings "[string range $key 6 end]=[value $sizes $key]"
     }
 
     set channel_blocks {}
-    set checks {if converged eq 0
-  echo "Error: conv: vbias still moved more than $&bias_tolerance_uv uV after $&bias_passes passes"
-  set fault = 1
-end
-if $op_held = 0
+    set checks {if $op_held = 0
   echo "Error: conv: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
   set fault = 1
 end
 }
-    foreach {name channel} $channels {
+    foreach {name channel} [expr {$transients ? $channels : {}}] {
         append channel_blocks [conv_channel $name $channel]
         append checks [string map [list @name@ $name] {if $samples_@name@ ne $&points
   echo "Error: conv: the @name@ window holds $samples_@name@ points, not $&points"
@@ -303,8 +318,9 @@ end
         @points@ $window_points \
         @lo_ghz@ [dict get [lindex $channels 1] lo_ghz] \
         @if_ghz@ [dict get [lindex $channels 1] if_ghz] \
-        @load@ [conv_load] \
-        @conductance@ [indent [conv_conductance]] \
+        @load@ [load_solution conv lo_amp] \
+        @conductance@ [indent [load_conductance conv]] \
+        @figures@ [indent [expr {$transients ? [conv_print] : [conv_print_operating]}]] \
         @channels@ $channel_blocks \
         @checks@ [indent $checks]] {conv bench of ring_mixer
 * @made_by@
@@ -318,7 +334,8 @@ end
 .csparam settle_ns={settle_ns}
 .csparam phase_points={phase_points}
 .csparam bias_tolerance_uv={bias_tolerance_uv}
-.csparam bias_passes={bias_passes}
+.csparam bias_steps={bias_steps}
+.csparam base_ceiling_v={base_ceiling_v}
 .csparam vbias_band_mv={vbias_band_mv}
 .csparam tap_step_mv={tap_step_mv}
 
@@ -331,15 +348,21 @@ vdd vdd 0 {vdd}
 iload vbias 0 dc 0
 gload vbias 0 vbias 0 0
 
+* forcing source of the load solution, open once the load is solved
+rforce vbias force 1e12
+vforce force 0 dc 0
+
 * The nodeset starts each cold dc solution at the bias law's level. Without it
 * the generator's Newton iteration does not converge on the extracted cell, and
 * every solution falls back on gmin stepping, which fails in some mismatch draws.
 .nodeset v(vbias)=@vbias_guess@
 
-* tone frequencies in GHz and the LO phase in steps of the sweep
+* tone frequencies in GHz, the LO phase in steps of the sweep, and the LO
+* amplitude per side, which the load solution sets
 vlofrequency lofrequency 0 dc @lo_ghz@
 viffrequency iffrequency 0 dc @if_ghz@
 vphase phase 0 dc 0
+vloamp loamp 0 dc 0
 
 * IF port
 bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
@@ -351,7 +374,7 @@ xifbalun ifsource ifp ifm 0 balun
 * The kit's npn13G2 adds a false base current in transients that would
 * otherwise load the current-limited generator. vtapstep moves the tap from
 * vbias in the sweeps that measure the ring's conductance.
-blo loemf 0 v = 2*{lo_amp}*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
+blo loemf 0 v = 2*v(loamp)*sin(2*pi*v(lofrequency)*1e9*time + 2*pi*v(phase)/{phase_points})
 elotap lotapsource 0 vbias 0 1
 vtapstep lotap lotapsource dc 0
 xlobalun loemf lop lom lotap balun
@@ -396,7 +419,7 @@ set phase_last = "$&phase_last"
 
 * A failed sweep, operating point or transient prints an error and sets
 * failed, and the steps after it are skipped, so no figure comes from the
-* values of an earlier pass.
+* values of an earlier step.
 setplot const
 let failed = 0
 
@@ -439,18 +462,30 @@ else
 @checks@end
 * figures
 if $fault = 0
-  setplot const
-  let cg_ch1_db = $cg_ch1
-  let cg_ch2_db = $cg_ch2
-  let iso_ch1_db = $iso_ch1
-  let iso_ch2_db = $iso_ch2
-  let iso_ok = (iso_ch1_db ge iso_min_db) & (iso_ch2_db ge iso_min_db)
-  let idd_ua = $idd
-  print cg_ch1_db cg_ch2_db iso_ch1_db iso_ch2_db iso_ok idd_ua
-end
+@figures@end
 .endc
 .end
 }]
+}
+
+proc ::sizer::conv_print {} {
+    return {setplot const
+let cg_ch1_db = $cg_ch1
+let cg_ch2_db = $cg_ch2
+let iso_ch1_db = $iso_ch1
+let iso_ch2_db = $iso_ch2
+let iso_ok = (iso_ch1_db ge iso_min_db) & (iso_ch2_db ge iso_min_db)
+let idd_ua = $idd
+print cg_ch1_db cg_ch2_db iso_ch1_db iso_ch2_db iso_ok idd_ua
+}
+}
+
+proc ::sizer::conv_print_operating {} {
+    return {setplot const
+let vbias_op_v = {$op_plot}.vbias_op
+let idd_ua = {$op_plot}.idd
+print vbias_op_v idd_ua
+}
 }
 
 proc ::sizer::conv_views {sizes} {

@@ -165,16 +165,44 @@ test conv-op-held-past {an operating point 55 uV from the solved vbias fails the
 } -returnCodes error -match glob -result {*vbias under the linearised ring load is off the solved*}
 
 # 20 uA into 30k loaded by 2 vbias / 10k gives vbias = 0.6 / 7 = 85.714 mV.
-test conv-bias-limited {the bias loop settles where plain substitution diverges} -body {
+test conv-bias-limited {the load solution settles where plain substitution diverges} -body {
     set output [conv_run bias_limited [file join $cases multiplier_limited.spice]]
     set figures [::sizer::conv_read $output]
     regexp {conv: operating point vbias (\S+) V} $output -> vbias
     list [near $vbias [expr {0.6 / 7}] 50e-6] [near [dict get $figures idd_ua] 20.0 1e-3]
 } -result {1 1}
 
-test conv-bias-unconverged {a bias loop that runs out of passes fails the run} -body {
-    conv_figures bias_unconverged [file join $cases multiplier_limited.spice] bias_passes=2
-} -returnCodes error -match glob -result {*vbias still moved more than*}
+# The bisection of the limited case in the deck's own arithmetic. The pin sits
+# 1 ohm above the forcing source, so a force f holds it at
+# (f + 20u x 1) / (1 + 1 / 30k), and a step keeps the half below 0.6 / 7 V
+# while the pin lies below it. The operating point under the exact linear
+# load is 0.6 / 7 V, so the distance of the last step's pin from it is the
+# miss that the 50 uV check sees: 51.15 uV after 14 steps, 23.68 uV after 15.
+proc limited_miss_uv {steps} {
+    set root [expr {0.6 / 7}]
+    set low 0.0
+    set high [expr {[::sizer::value $::sizes bench_base_ceiling_v] - 0.2}]
+    for {set step 0} {$step < $steps} {incr step} {
+        set force [expr {($low + $high) / 2.0}]
+        set pin [expr {($force + 20e-6) / (1 + 1 / 30e3)}]
+        if {$pin < $root} { set low $force } else { set high $force }
+    }
+    return [expr {($pin - $root) * 1e6}]
+}
+
+test conv-steps-enough {15 steps bring the limited case within the 50 uV that the operating point must hold} -body {
+    set miss [limited_miss_uv 15]
+    set output [conv_run steps_enough [file join $cases multiplier_limited.spice] bias_steps=15]
+    regexp {conv: step 14, vbias (\S+) V} $output -> vbias
+    puts "15 steps: last step at $vbias V, $miss uV from 0.6 / 7 V by the hand calculation"
+    list [expr {abs($miss) < 50}] [near $vbias [expr {0.6 / 7 + $miss * 1e-6}] 2e-6] [dict size [::sizer::conv_read $output]]
+} -result {1 1 6}
+
+test conv-steps-short {14 steps leave the limited case past the 50 uV and fail the run} -body {
+    set miss [limited_miss_uv 14]
+    if {abs($miss) <= 50} { error "the hand calculation puts 14 steps inside the tolerance" }
+    conv_figures steps_short [file join $cases multiplier_limited.spice] bias_steps=14
+} -returnCodes error -match glob -result {*vbias under the linearised ring load is off the solved*}
 
 # Drift of vbias at the start of the window in the band cases, in mV. The 4 uA
 # step of the LO coupling meets a loop of a 10 uS integrator into Ci and a 1 mS
@@ -314,23 +342,23 @@ proc figure_lines {output} {
     return [regexp -all -line {^\s*(cg_ch1_db|cg_ch2_db|iso_ch1_db|iso_ch2_db|iso_ok|idd_ua)\s*=} $output]
 }
 
-# The guard of the case has no solution at phases 33 and 63 of the second pass,
-# whose sweep then stops at phase 33 and holds 33 of the 64 phases.
-test conv-sweep-fails {a dc sweep that fails in a later pass stops the run with no figures} -body {
+# The guard of the case has no solution at phases 33 and 63 of step 3, whose
+# sweep then stops at phase 33 and holds 33 of the 64 phases.
+test conv-sweep-fails {a dc sweep that fails in a later step stops the run with no figures} -body {
     set output [failed_run sweep_fails [file join $cases sweep_fails.spice]]
-    list [regexp {conv: pass 0, } $output] [regexp {conv: pass 1, } $output] \
-        [regexp {Error: conv: the dc sweep of load pass 1 held 33 of 64 phases with finite values} $output] \
+    list [regexp {conv: step 2, } $output] [regexp {conv: step 3, } $output] \
+        [regexp {Error: conv: the dc sweep of step 3 held 33 of 64 phases with finite values} $output] \
         [regexp {conv: ring conductance} $output] [regexp {conv: ch1 at} $output] [figure_lines $output] \
         [catch {::sizer::conv_read $output}]
 } -result {1 0 1 0 0 0 1}
 
 # ngspice's transient operating point gives the same case a point for every
-# phase, so each pass goes on; the deck turns it off for that reason.
+# phase, so each step goes on; the deck turns it off for that reason.
 test conv-sweep-fails-transient-op {with ngspice's transient operating point on, the failing phases pass unseen} -body {
     set broken [string map {"optran 1 1 1 0 1u 0\n" ""} $deck]
     if {$broken eq $deck} { error "the deck does not turn the transient operating point off" }
     set output [failed_run sweep_fails_transient_op [file join $cases sweep_fails.spice] $broken]
-    list [regexp {conv: pass 1, } $output] [regexp {Error: conv: the dc sweep} $output] [regexp {Transient op finished successfully} $output]
+    list [regexp {conv: step 3, } $output] [regexp {Error: conv: the dc sweep} $output] [regexp {Transient op finished successfully} $output]
 } -result {1 0 1}
 
 test conv-op-fails {an operating point that does not solve stops the run before the transients} -body {
@@ -459,5 +487,118 @@ test conv-step {the gain at half the chosen step is within 0.05 dB} -body {
     }
     set result
 } -result {1 1}
+
+# bracket of the load solution
+test conv-no-crossing {a generator that gives less than the ring at every vbias stops the run with no figures} -body {
+    set output [conv_run no_crossing [file join $cases no_crossing.spice]]
+    regexp {conv: bracket from vbias \S+ V, generator surplus (\S+) A} $output -> surplus
+    list [near $surplus -15e-6 0.1e-6] \
+        [regexp {Error: conv: the generator's output current and the ring's mean current do not cross between vbias \S+ and \S+ V} $output] \
+        [regexp {conv: step 0, } $output] [regexp {conv: ring conductance} $output] [figure_lines $output] \
+        [catch {::sizer::conv_read $output}]
+} -result {1 1 0 0 0 1}
+
+# The multiplier's curves cross at 0.6 / 1.1 V, so a base ceiling of 0.2 V more
+# puts the bracket's high end on the crossing, and 1 mV either side of it
+# keeps the crossing inside the bracket or leaves it out.
+foreach {kind offset result} {inside 0.001 6 outside -0.001 error} {
+    test conv-high-end-$kind "a crossing 1 mV [expr {$offset > 0 ? "below" : "above"}] the bracket's high end is [expr {$offset > 0 ? "solved" : "refused"}]" -body {
+        set ceiling [expr {0.2 + 0.6 / 1.1 + $offset}]
+        set output [conv_run high_end_$kind [file join $cases multiplier.spice] base_ceiling_v=$ceiling]
+        if {[catch {::sizer::conv_read $output} figures]} {
+            return [expr {[regexp {Error: conv: the generator's output current and the ring's mean current do not cross} $output] ? "error" : $figures}]
+        }
+        dict size $figures
+    } -result $result
+}
+
+test conv-writer-amplitude {the load solution sets the LO amplitude and names the bench that calls it} -body {
+    set text [::sizer::load_solution comp lo_amp_comp]
+    list [regexp {\nalter vloamp dc = lo_amp_comp\n} $text] [regexp {\nlet high = base_ceiling_v - \(lo_amp_comp\)\n} $text] \
+        [regexp {Error: comp: the dc sweep of step} $text] [regexp {conv} $text]
+} -result {1 1 1 0}
+
+test conv-writer-no-ceiling {a sizes file without the base ceiling stops the writer} -body {
+    ::sizer::conv_deck [dict remove $sizes bench_base_ceiling_v]
+} -returnCodes error -result {sizes: no value for key bench_base_ceiling_v}
+
+# the deck after a corner's header and a circuit, with the LO amplitude given
+proc corner_run {name corner circuit text {parameters {}}} {
+    global runs
+    if {![file isfile $circuit]} {
+        error "conv test $name: no circuit $circuit"
+    }
+    set folder [file join $runs $name]
+    file delete -force $folder
+    set body [list "* conv test $name" [::sizer::loop::header $corner] ".include \"$circuit\"" [::sizer::deck_body $text]]
+    lappend body ".param vdd_nom=1.2 temp_nom=27 iso_min_db=20 $parameters" .end
+    return [::sizer::spice_run $folder [join $body \n]]
+}
+
+# vbias of the load solution alone, without the transients
+proc solved_vbias {name corner circuit amplitude} {
+    set text [::sizer::conv_deck $::sizes {} 0]
+    set output [corner_run $name $corner $circuit $text lo_amp=$amplitude]
+    return [dict get [::sizer::bench_read $output {vbias_op_v idd_ua} "conv test $name"] vbias_op_v]
+}
+
+# vbias of the bias bench, whose twelve phase devices at the LO amplitude load
+# the generator as lo_start's held ring does at its settled point
+proc bias_vbias {name corner circuit amplitude} {
+    global runs
+    set ::sizer::command "bin/sizer views spec/ring_mixer.sizes"
+    set bench [dict get [::sizer::cells::write $::sizes] benches/bias.sp]
+    set folder [file join $runs $name]
+    file delete -force $folder
+    set body [list "* bias bench for conv test $name" [::sizer::loop::header $corner] ".include \"$circuit\"" \
+        [::sizer::deck_body $bench] ".param lo_amp=$amplitude" .end]
+    set output [::sizer::spice_run $folder [join $body \n]]
+    return [dict get [::sizer::bench_read $output {vbias_v} "conv test $name"] vbias_v]
+}
+
+set spec [::sizer::spec::read [file join $root spec ring_mixer.spec]]
+set extracted [file join $root build pex ring_mixer.spice]
+set corners [dict create]
+foreach corner [::sizer::spec::corners $spec] {
+    dict set corners [dict get $corner name] $corner
+}
+
+# The figures of the former load solution, by substitution and regula falsi on
+# the load, from signoff sim signoff/ring_mixer.toml conv --corner tt on the
+# project's extraction at commit 9ad13f6.
+test conv-former-tt {at 0.2 V and tt the bisection repeats the former figures within 0.01 dB and 0.1 uA} -body {
+    set text [::sizer::conv_deck $sizes]
+    set output [corner_run former_tt [dict get $corners tt] $extracted $text]
+    set figures [::sizer::conv_read $output "conv test former_tt"]
+    set result {}
+    foreach {name former tolerance} {cg_ch1_db -10.7693 0.01 cg_ch2_db -11.3181 0.01 idd_ua 70.9217 0.1} {
+        puts "former tt: $name [dict get $figures $name] against $former"
+        lappend result [near [dict get $figures $name] $former $tolerance]
+    }
+    set result
+} -result {1 1 1}
+
+# At 0.6 V the generator is in its current limit, and the load solution's vbias
+# is held against the bias bench's on the same extraction.
+dict for {name corner} $corners {
+    test conv-lo06-lo-start-$name "at 0.6 V and $name the solved vbias is within 1 mV of the LO-start operating point" -body {
+        set solved [solved_vbias lo06_$name $corner $extracted 0.6]
+        set held [bias_vbias lo06_bias_$name $corner $extracted 0.6]
+        puts "0.6 V at $name: conv vbias $solved V, bias bench $held V, difference [expr {1e3 * ($solved - $held)}] mV"
+        near $solved $held 1e-3
+    } -result 1
+}
+
+# On the schematic the ring's wiring has no resistance, so both benches load the
+# generator with the same ring, and the solutions meet far within 1 mV.
+foreach name {fast_hot slow_cold} {
+    test conv-lo06-schematic-$name "at 0.6 V and $name the solved vbias of the schematic is within 20 uV of the bias bench's" -body {
+        set schematic [file join $root cells ring_mixer.spice]
+        set solved [solved_vbias lo06_schematic_$name [dict get $corners $name] $schematic 0.6]
+        set held [bias_vbias lo06_schematic_bias_$name [dict get $corners $name] $schematic 0.6]
+        puts "0.6 V at $name on the schematic: conv vbias $solved V, bias bench $held V, difference [expr {1e6 * ($solved - $held)}] uV"
+        near $solved $held 20e-6
+    } -result 1
+}
 
 cleanupTests
