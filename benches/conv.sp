@@ -109,7 +109,7 @@ let failed = 0
 
 * quasi-static ring load
 * The pin is forced through 1 ohm, and each step sweeps the LO phase once at
-* the forced vbias: the forcing source then carries the generator's output
+* the forced vbias. The forcing source then carries the generator's output
 * current and the tap the ring's mean current, and the sign of their
 * difference halves the bracket. Past its current limit the generator's vbias
 * falls steeply with its load, so the solution bisects on vbias and never
@@ -120,19 +120,20 @@ let failed = 0
 setplot const
 let vbias_now = 0
 let ring = 0
-
-* A dc analysis gives time the last swept value, a phase of up to 63 s, where
-* a tone's phase of 2 pi f time turns each Newton step's change of the
-* frequency node into radians and stopped sweeps at fast_cold. The load is
-* therefore solved with both tones at 0 Hz, and each transient sets its own.
-alter vlofrequency dc = 0
-alter viffrequency dc = 0
 alter iload dc = 0
 alter gload gain = 0
 alter vloamp dc = lo_amp
 alter rforce = 1
 let low = 0
 let high = base_ceiling_v - (lo_amp)
+
+* A dc sweep sets time to the last swept phase, up to 62, so a tone's phase of
+* 2 pi f time turns each Newton step's change of the frequency node into
+* whole radians, which stopped sweeps at fast_cold. The load is therefore
+* solved with both tones at 0 Hz, and each transient sets its own.
+alter vlofrequency dc = 0
+alter viffrequency dc = 0
+
 * bracket ends
 alter vforce dc = low
 setplot const

@@ -166,7 +166,7 @@ proc ::sizer::load_solution {bench amplitude} {
     set sweep [indent [load_sweep $bench {of step $&step} [load_reads]]]
     return [string map [list @bench@ $bench @amplitude@ $amplitude @ends@ [load_ends $bench] @sweep@ $sweep] {* quasi-static ring load
 * The pin is forced through 1 ohm, and each step sweeps the LO phase once at
-* the forced vbias: the forcing source then carries the generator's output
+* the forced vbias. The forcing source then carries the generator's output
 * current and the tap the ring's mean current, and the sign of their
 * difference halves the bracket. Past its current limit the generator's vbias
 * falls steeply with its load, so the solution bisects on vbias and never
@@ -177,19 +177,20 @@ proc ::sizer::load_solution {bench amplitude} {
 setplot const
 let vbias_now = 0
 let ring = 0
-
-* A dc analysis gives time the last swept value, a phase of up to 63 s, where
-* a tone's phase of 2 pi f time turns each Newton step's change of the
-* frequency node into radians and stopped sweeps at fast_cold. The load is
-* therefore solved with both tones at 0 Hz, and each transient sets its own.
-alter vlofrequency dc = 0
-alter viffrequency dc = 0
 alter iload dc = 0
 alter gload gain = 0
 alter vloamp dc = @amplitude@
 alter rforce = 1
 let low = 0
 let high = base_ceiling_v - (@amplitude@)
+
+* A dc sweep sets time to the last swept phase, up to 62, so a tone's phase of
+* 2 pi f time turns each Newton step's change of the frequency node into
+* whole radians, which stopped sweeps at fast_cold. The load is therefore
+* solved with both tones at 0 Hz, and each transient sets its own.
+alter vlofrequency dc = 0
+alter viffrequency dc = 0
+
 @ends@
 let step = 0
 while (step lt bias_steps) & (failed eq 0)
