@@ -522,7 +522,7 @@ test conv-writer-no-ceiling {a sizes file without the base ceiling stops the wri
     ::sizer::conv_deck [dict remove $sizes bench_base_ceiling_v]
 } -returnCodes error -result {sizes: no value for key bench_base_ceiling_v}
 
-# the deck after a corner's header and a circuit, with the LO amplitude given
+# the deck after a corner's header and a circuit, with extra parameters last
 proc corner_run {name corner circuit text {parameters {}}} {
     global runs
     if {![file isfile $circuit]} {
