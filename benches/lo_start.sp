@@ -1,4 +1,4 @@
-lo_start bench of ring_mixer, VBIAS after the LO starts
+lo_start bench of ring_mixer, VBIAS after the LO starts, changes and stops
 * made by bin/sizer views spec/ring_mixer.sizes
 
 .param wait_ns=20 ramp_ns=10 run_ns=3000 hold_ns=500 step_ns=1 vbias_band_mv=1
@@ -21,10 +21,11 @@ Elo_m LOM 0 VBIAS 0 1
 
 * LO amplitude
 * An op takes the dc value of vfraction and a transient starts from its pwl at
-* time 0, so op solves the final amplitude and the transient starts with the LO off.
+* time 0, so op solves the final amplitude and the transient starts from the first.
+Vstart amp_start 0 dc 0
 Vfinal amp_final 0 dc 0
 Vfraction amp_fraction 0 dc 1 pwl(0 0 {wait_ns*1e-9} 0 {(wait_ns + ramp_ns)*1e-9} 1)
-Bamp amp 0 v = v(amp_fraction)*v(amp_final)
+Bamp amp 0 v = v(amp_start) + v(amp_fraction)*(v(amp_final) - v(amp_start))
 
 * ring base current and conductance, one device per LO phase
 * Each phase device follows VBIAS, so the generator sees the ring's conductance
@@ -78,7 +79,8 @@ set tmax = "$&tmax"
 let hold_from = tstop - hold_ns*1e-9
 set fault = 0
 
-* ramp to 0.2 V
+* LO from off to 0.2 V
+alter vstart dc = 0
 alter vfinal dc = 0.2
 op
 let vbias_final = v(vbias)
@@ -93,10 +95,21 @@ let start_v = v(vbias)[0]
 let dip_v = vecmin(v(vbias))
 let peak_v = vecmax(v(vbias))
 * VBIAS settles where it last leaves the band around the final operating point
-let outside = (deviation gt band) & (time ge start)
+let after = time ge start
+let outside = (deviation gt band) & after
 let last = vecmax(outside*vector(points))
+* A move of VBIAS smaller than the band has no direction, so its overshoot is
+* its largest excursion from the final value either way.
+let move_v = final_v - start_v
+if abs(move_v) lt band
+  let excursion = deviation*after
+else
+  let sense = move_v/abs(move_v)
+  let excursion = sense*(v(vbias) - final_v)*after
+end
+let overshoot_mv = 1e3*vecmax(excursion)
 if end_mv gt vbias_band_mv
-  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run of the 0.2 V ramp"
+  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run from off to 0.2 V"
   set fault = 1
 else
   if mean(outside) gt 0
@@ -108,17 +121,19 @@ else
   let settle_ns = 1e9*(leaves - start)
   if leaves gt hold_from
     let leaves_ns = 1e9*leaves
-    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run of the 0.2 V ramp, inside its last $&hold_ns ns"
+    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run from off to 0.2 V, inside its last $&hold_ns ns"
     set fault = 1
   else
-    echo "lo_start: 0.2 V ramp, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns and ended $&end_mv mV from its final value"
+    echo "lo_start: LO from off to 0.2 V, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns with $&overshoot_mv mV of overshoot and ended $&end_mv mV from its final value"
     setplot const
     let settle_lo02_ns = {$tran_plot}.settle_ns
+    let overshoot_lo02_mv = {$tran_plot}.overshoot_mv
     let vbias_lo02_v = {$tran_plot}.final_v
   end
 end
 
-* ramp to 0.6 V
+* LO from off to 0.6 V
+alter vstart dc = 0
 alter vfinal dc = 0.6
 op
 let vbias_final = v(vbias)
@@ -133,10 +148,21 @@ let start_v = v(vbias)[0]
 let dip_v = vecmin(v(vbias))
 let peak_v = vecmax(v(vbias))
 * VBIAS settles where it last leaves the band around the final operating point
-let outside = (deviation gt band) & (time ge start)
+let after = time ge start
+let outside = (deviation gt band) & after
 let last = vecmax(outside*vector(points))
+* A move of VBIAS smaller than the band has no direction, so its overshoot is
+* its largest excursion from the final value either way.
+let move_v = final_v - start_v
+if abs(move_v) lt band
+  let excursion = deviation*after
+else
+  let sense = move_v/abs(move_v)
+  let excursion = sense*(v(vbias) - final_v)*after
+end
+let overshoot_mv = 1e3*vecmax(excursion)
 if end_mv gt vbias_band_mv
-  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run of the 0.6 V ramp"
+  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run from off to 0.6 V"
   set fault = 1
 else
   if mean(outside) gt 0
@@ -148,20 +174,229 @@ else
   let settle_ns = 1e9*(leaves - start)
   if leaves gt hold_from
     let leaves_ns = 1e9*leaves
-    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run of the 0.6 V ramp, inside its last $&hold_ns ns"
+    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run from off to 0.6 V, inside its last $&hold_ns ns"
     set fault = 1
   else
-    echo "lo_start: 0.6 V ramp, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns and ended $&end_mv mV from its final value"
+    echo "lo_start: LO from off to 0.6 V, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns with $&overshoot_mv mV of overshoot and ended $&end_mv mV from its final value"
     setplot const
     let settle_lo06_ns = {$tran_plot}.settle_ns
+    let overshoot_lo06_mv = {$tran_plot}.overshoot_mv
     let vbias_lo06_v = {$tran_plot}.final_v
+  end
+end
+
+* LO from 0.2 V to 0.6 V
+alter vstart dc = 0.2
+alter vfinal dc = 0.6
+op
+let vbias_final = v(vbias)
+set op_plot = $curplot
+tran $tmax $tstop 0 $tmax
+set tran_plot = $curplot
+let final_v = {$op_plot}.vbias_final
+let deviation = abs(v(vbias) - final_v)
+let points = length(time)
+let end_mv = 1e3*deviation[points - 1]
+let start_v = v(vbias)[0]
+let dip_v = vecmin(v(vbias))
+let peak_v = vecmax(v(vbias))
+* VBIAS settles where it last leaves the band around the final operating point
+let after = time ge start
+let outside = (deviation gt band) & after
+let last = vecmax(outside*vector(points))
+* A move of VBIAS smaller than the band has no direction, so its overshoot is
+* its largest excursion from the final value either way.
+let move_v = final_v - start_v
+if abs(move_v) lt band
+  let excursion = deviation*after
+else
+  let sense = move_v/abs(move_v)
+  let excursion = sense*(v(vbias) - final_v)*after
+end
+let overshoot_mv = 1e3*vecmax(excursion)
+if end_mv gt vbias_band_mv
+  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run from 0.2 V to 0.6 V"
+  set fault = 1
+else
+  if mean(outside) gt 0
+    let share = (deviation[last] - band)/(deviation[last] - deviation[last + 1])
+    let leaves = time[last] + share*(time[last + 1] - time[last])
+  else
+    let leaves = start
+  end
+  let settle_ns = 1e9*(leaves - start)
+  if leaves gt hold_from
+    let leaves_ns = 1e9*leaves
+    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run from 0.2 V to 0.6 V, inside its last $&hold_ns ns"
+    set fault = 1
+  else
+    echo "lo_start: LO from 0.2 V to 0.6 V, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns with $&overshoot_mv mV of overshoot and ended $&end_mv mV from its final value"
+    setplot const
+    let settle_lo02_lo06_ns = {$tran_plot}.settle_ns
+    let overshoot_lo02_lo06_mv = {$tran_plot}.overshoot_mv
+  end
+end
+
+* LO from 0.6 V to 0.2 V
+alter vstart dc = 0.6
+alter vfinal dc = 0.2
+op
+let vbias_final = v(vbias)
+set op_plot = $curplot
+tran $tmax $tstop 0 $tmax
+set tran_plot = $curplot
+let final_v = {$op_plot}.vbias_final
+let deviation = abs(v(vbias) - final_v)
+let points = length(time)
+let end_mv = 1e3*deviation[points - 1]
+let start_v = v(vbias)[0]
+let dip_v = vecmin(v(vbias))
+let peak_v = vecmax(v(vbias))
+* VBIAS settles where it last leaves the band around the final operating point
+let after = time ge start
+let outside = (deviation gt band) & after
+let last = vecmax(outside*vector(points))
+* A move of VBIAS smaller than the band has no direction, so its overshoot is
+* its largest excursion from the final value either way.
+let move_v = final_v - start_v
+if abs(move_v) lt band
+  let excursion = deviation*after
+else
+  let sense = move_v/abs(move_v)
+  let excursion = sense*(v(vbias) - final_v)*after
+end
+let overshoot_mv = 1e3*vecmax(excursion)
+if end_mv gt vbias_band_mv
+  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run from 0.6 V to 0.2 V"
+  set fault = 1
+else
+  if mean(outside) gt 0
+    let share = (deviation[last] - band)/(deviation[last] - deviation[last + 1])
+    let leaves = time[last] + share*(time[last + 1] - time[last])
+  else
+    let leaves = start
+  end
+  let settle_ns = 1e9*(leaves - start)
+  if leaves gt hold_from
+    let leaves_ns = 1e9*leaves
+    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run from 0.6 V to 0.2 V, inside its last $&hold_ns ns"
+    set fault = 1
+  else
+    echo "lo_start: LO from 0.6 V to 0.2 V, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns with $&overshoot_mv mV of overshoot and ended $&end_mv mV from its final value"
+    setplot const
+    let settle_lo06_lo02_ns = {$tran_plot}.settle_ns
+    let overshoot_lo06_lo02_mv = {$tran_plot}.overshoot_mv
+  end
+end
+
+* LO from 0.6 V to off
+alter vstart dc = 0.6
+alter vfinal dc = 0
+op
+let vbias_final = v(vbias)
+set op_plot = $curplot
+tran $tmax $tstop 0 $tmax
+set tran_plot = $curplot
+let final_v = {$op_plot}.vbias_final
+let deviation = abs(v(vbias) - final_v)
+let points = length(time)
+let end_mv = 1e3*deviation[points - 1]
+let start_v = v(vbias)[0]
+let dip_v = vecmin(v(vbias))
+let peak_v = vecmax(v(vbias))
+* VBIAS settles where it last leaves the band around the final operating point
+let after = time ge start
+let outside = (deviation gt band) & after
+let last = vecmax(outside*vector(points))
+* A move of VBIAS smaller than the band has no direction, so its overshoot is
+* its largest excursion from the final value either way.
+let move_v = final_v - start_v
+if abs(move_v) lt band
+  let excursion = deviation*after
+else
+  let sense = move_v/abs(move_v)
+  let excursion = sense*(v(vbias) - final_v)*after
+end
+let overshoot_mv = 1e3*vecmax(excursion)
+if end_mv gt vbias_band_mv
+  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run from 0.6 V to off"
+  set fault = 1
+else
+  if mean(outside) gt 0
+    let share = (deviation[last] - band)/(deviation[last] - deviation[last + 1])
+    let leaves = time[last] + share*(time[last + 1] - time[last])
+  else
+    let leaves = start
+  end
+  let settle_ns = 1e9*(leaves - start)
+  if leaves gt hold_from
+    let leaves_ns = 1e9*leaves
+    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run from 0.6 V to off, inside its last $&hold_ns ns"
+    set fault = 1
+  else
+    echo "lo_start: LO from 0.6 V to off, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns with $&overshoot_mv mV of overshoot and ended $&end_mv mV from its final value"
+    setplot const
+    let settle_lo06_off_ns = {$tran_plot}.settle_ns
+    let overshoot_lo06_off_mv = {$tran_plot}.overshoot_mv
+  end
+end
+
+* LO from 0.2 V to off
+alter vstart dc = 0.2
+alter vfinal dc = 0
+op
+let vbias_final = v(vbias)
+set op_plot = $curplot
+tran $tmax $tstop 0 $tmax
+set tran_plot = $curplot
+let final_v = {$op_plot}.vbias_final
+let deviation = abs(v(vbias) - final_v)
+let points = length(time)
+let end_mv = 1e3*deviation[points - 1]
+let start_v = v(vbias)[0]
+let dip_v = vecmin(v(vbias))
+let peak_v = vecmax(v(vbias))
+* VBIAS settles where it last leaves the band around the final operating point
+let after = time ge start
+let outside = (deviation gt band) & after
+let last = vecmax(outside*vector(points))
+* A move of VBIAS smaller than the band has no direction, so its overshoot is
+* its largest excursion from the final value either way.
+let move_v = final_v - start_v
+if abs(move_v) lt band
+  let excursion = deviation*after
+else
+  let sense = move_v/abs(move_v)
+  let excursion = sense*(v(vbias) - final_v)*after
+end
+let overshoot_mv = 1e3*vecmax(excursion)
+if end_mv gt vbias_band_mv
+  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run from 0.2 V to off"
+  set fault = 1
+else
+  if mean(outside) gt 0
+    let share = (deviation[last] - band)/(deviation[last] - deviation[last + 1])
+    let leaves = time[last] + share*(time[last + 1] - time[last])
+  else
+    let leaves = start
+  end
+  let settle_ns = 1e9*(leaves - start)
+  if leaves gt hold_from
+    let leaves_ns = 1e9*leaves
+    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run from 0.2 V to off, inside its last $&hold_ns ns"
+    set fault = 1
+  else
+    echo "lo_start: LO from 0.2 V to off, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns with $&overshoot_mv mV of overshoot and ended $&end_mv mV from its final value"
+    setplot const
+    let settle_lo02_off_ns = {$tran_plot}.settle_ns
+    let overshoot_lo02_off_mv = {$tran_plot}.overshoot_mv
   end
 end
 
 * figures
 if $fault = 0
   setplot const
-  print settle_lo02_ns vbias_lo02_v settle_lo06_ns vbias_lo06_v
+  print settle_lo02_ns vbias_lo02_v overshoot_lo02_mv settle_lo06_ns vbias_lo06_v overshoot_lo06_mv settle_lo02_lo06_ns overshoot_lo02_lo06_mv settle_lo06_lo02_ns overshoot_lo06_lo02_mv settle_lo06_off_ns overshoot_lo06_off_mv settle_lo02_off_ns overshoot_lo02_off_mv
 end
 .endc
 .end

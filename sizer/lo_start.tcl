@@ -7,32 +7,78 @@
 
 namespace eval ::sizer::lo_start {
     namespace path ::sizer
+
+    # the project's aim for VBIAS after every LO change
+    variable aim {settle_ns 500 overshoot_mv 50}
 }
 
-# figure suffix of an LO amplitude, lo02 for 0.2 V
+# figure suffix of an LO amplitude, lo02 for 0.2 V and off for none
 proc ::sizer::lo_start::suffix {amplitude} {
+    if {$amplitude == 0} {
+        return off
+    }
     return "lo[string map {. {}} [format %g $amplitude]]"
 }
 
-# the final LO amplitudes of the ramps, from the spec file
+# the LO amplitudes in use, from the spec file
 proc ::sizer::lo_start::amplitudes {spec} {
     return [list [dict get $spec lo_amp_v] [dict get $spec lo_amp_comp_v]]
 }
 
+# every change between off and the two amplitudes, the starts first
+proc ::sizer::lo_start::moves {spec} {
+    lassign [amplitudes $spec] low high
+    return [list [list 0 $low] [list 0 $high] [list $low $high] [list $high $low] [list $high 0] [list $low 0]]
+}
+
+# A start keeps the name of its final amplitude, lo02; other moves name both ends, lo06_lo02.
+proc ::sizer::lo_start::move_name {move} {
+    lassign $move from to
+    if {$from == 0} {
+        return [suffix $to]
+    }
+    return "[suffix $from]_[suffix $to]"
+}
+
+proc ::sizer::lo_start::move_text {move} {
+    lassign $move from to
+    set ends {}
+    foreach amplitude $move {
+        lappend ends [expr {$amplitude == 0 ? "off" : "$amplitude V"}]
+    }
+    return "from [lindex $ends 0] to [lindex $ends 1]"
+}
+
+proc ::sizer::lo_start::move_figures {move} {
+    set name [move_name $move]
+    set names [list settle_${name}_ns]
+    if {[lindex $move 0] == 0} {
+        lappend names vbias_${name}_v
+    }
+    lappend names overshoot_${name}_mv
+    return $names
+}
+
 proc ::sizer::lo_start::figures {spec} {
     set names {}
-    foreach amplitude [amplitudes $spec] {
-        set suffix [suffix $amplitude]
-        lappend names settle_${suffix}_ns vbias_${suffix}_v
+    foreach move [moves $spec] {
+        lappend names {*}[move_figures $move]
     }
     return $names
 }
 
-# one ramp from the LO-off operating point to the final amplitude
-proc ::sizer::lo_start::ramp {amplitude} {
-    return [string map [list @amplitude@ $amplitude @suffix@ [suffix $amplitude]] {
-* ramp to @amplitude@ V
-alter vfinal dc = @amplitude@
+# one LO change, from the operating point at its first amplitude to its last
+proc ::sizer::lo_start::run {move} {
+    lassign $move from to
+    set name [move_name $move]
+    set keep "let settle_${name}_ns = {\$tran_plot}.settle_ns\n    let overshoot_${name}_mv = {\$tran_plot}.overshoot_mv"
+    if {$from == 0} {
+        append keep "\n    let vbias_${name}_v = {\$tran_plot}.final_v"
+    }
+    return [string map [list @from@ $from @to@ $to @move@ [move_text $move] @keep@ $keep] {
+* LO @move@
+alter vstart dc = @from@
+alter vfinal dc = @to@
 op
 let vbias_final = v(vbias)
 set op_plot = $curplot
@@ -46,10 +92,21 @@ let start_v = v(vbias)[0]
 let dip_v = vecmin(v(vbias))
 let peak_v = vecmax(v(vbias))
 * VBIAS settles where it last leaves the band around the final operating point
-let outside = (deviation gt band) & (time ge start)
+let after = time ge start
+let outside = (deviation gt band) & after
 let last = vecmax(outside*vector(points))
+* A move of VBIAS smaller than the band has no direction, so its overshoot is
+* its largest excursion from the final value either way.
+let move_v = final_v - start_v
+if abs(move_v) lt band
+  let excursion = deviation*after
+else
+  let sense = move_v/abs(move_v)
+  let excursion = sense*(v(vbias) - final_v)*after
+end
+let overshoot_mv = 1e3*vecmax(excursion)
 if end_mv gt vbias_band_mv
-  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run of the @amplitude@ V ramp"
+  echo "Error: lo_start: vbias ends $&end_mv mV from its final value in the run @move@"
   set fault = 1
 else
   if mean(outside) gt 0
@@ -61,13 +118,12 @@ else
   let settle_ns = 1e9*(leaves - start)
   if leaves gt hold_from
     let leaves_ns = 1e9*leaves
-    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run of the @amplitude@ V ramp, inside its last $&hold_ns ns"
+    echo "Error: lo_start: vbias last leaves the band at $&leaves_ns ns in the run @move@, inside its last $&hold_ns ns"
     set fault = 1
   else
-    echo "lo_start: @amplitude@ V ramp, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns and ended $&end_mv mV from its final value"
+    echo "lo_start: LO @move@, vbias from $&start_v V to $&final_v V, between $&dip_v and $&peak_v V, settled in $&settle_ns ns with $&overshoot_mv mV of overshoot and ended $&end_mv mV from its final value"
     setplot const
-    let settle_@suffix@_ns = {$tran_plot}.settle_ns
-    let vbias_@suffix@_v = {$tran_plot}.final_v
+    @keep@
   end
 end
 }]
@@ -86,17 +142,17 @@ proc ::sizer::lo_start::deck {sizes {spec ""}} {
     }
     lassign [::sizer::cells::ring_load $sizes [value $sizes bench_lo_phases] v(amp)] load
 
-    set ramps {}
-    foreach amplitude [amplitudes $spec] {
-        append ramps [ramp $amplitude]
+    set runs {}
+    foreach move [moves $spec] {
+        append runs [run $move]
     }
     return [string map [list \
         @made_by@ [made_by] \
         @settings@ "wait_ns=$wait ramp_ns=$ramp run_ns=$run hold_ns=$hold step_ns=[value $sizes bench_lo_step_ns] vbias_band_mv=[value $sizes bench_vbias_band_mv]" \
         @held_ring@ [::sizer::cells::held_ring] \
         @load@ $load \
-        @ramps@ $ramps \
-        @figures@ [join [figures $spec]]] {lo_start bench of ring_mixer, VBIAS after the LO starts
+        @runs@ $runs \
+        @figures@ [join [figures $spec]]] {lo_start bench of ring_mixer, VBIAS after the LO starts, changes and stops
 * @made_by@
 
 .param @settings@
@@ -111,10 +167,11 @@ proc ::sizer::lo_start::deck {sizes {spec ""}} {
 
 * LO amplitude
 * An op takes the dc value of vfraction and a transient starts from its pwl at
-* time 0, so op solves the final amplitude and the transient starts with the LO off.
+* time 0, so op solves the final amplitude and the transient starts from the first.
+Vstart amp_start 0 dc 0
 Vfinal amp_final 0 dc 0
 Vfraction amp_fraction 0 dc 1 pwl(0 0 {wait_ns*1e-9} 0 {(wait_ns + ramp_ns)*1e-9} 1)
-Bamp amp 0 v = v(amp_fraction)*v(amp_final)
+Bamp amp 0 v = v(amp_start) + v(amp_fraction)*(v(amp_final) - v(amp_start))
 
 * ring base current and conductance, one device per LO phase
 * Each phase device follows VBIAS, so the generator sees the ring's conductance
@@ -131,7 +188,7 @@ set tstop = "$&tstop"
 set tmax = "$&tmax"
 let hold_from = tstop - hold_ns*1e-9
 set fault = 0
-@ramps@
+@runs@
 * figures
 if $fault = 0
   setplot const
@@ -142,18 +199,45 @@ end
 }]
 }
 
-# figures of a lo_start run; a negative settling time is unreadable too
+# figures of a lo_start run; a negative settling time or overshoot is unreadable too
 proc ::sizer::lo_start_read {output {spec ""} {where "lo_start run"}} {
     if {$spec eq ""} {
         set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
     }
     set figures [bench_read $output [lo_start::figures $spec] $where]
     dict for {name number} $figures {
-        if {[string match settle_* $name] && $number < 0} {
+        if {[regexp {^(settle|overshoot)_} $name] && $number < 0} {
             fail "$where: $name is $number, below zero"
         }
     }
     return $figures
+}
+
+# the LO changes of a reading that miss the aim, each with its figures
+proc ::sizer::lo_start::misses {figures spec} {
+    variable aim
+    set misses {}
+    foreach move [moves $spec] {
+        set name [move_name $move]
+        set failed {}
+        foreach {figure unit} {settle ns overshoot mv} {
+            set key ${figure}_${name}_$unit
+            if {![dict exists $figures $key]} {
+                fail "lo_start aim: no value for $key"
+            }
+            set number [dict get $figures $key]
+            if {![string is double -strict $number]} {
+                fail "lo_start aim: $key is '$number', not a number"
+            }
+            if {$number > [dict get $aim ${figure}_$unit]} {
+                lappend failed "$key $number"
+            }
+        }
+        if {[llength $failed] > 0} {
+            lappend misses [list $name {*}$failed]
+        }
+    }
+    return $misses
 }
 
 proc ::sizer::lo_start::views {sizes} {

@@ -50,7 +50,8 @@ proc lo_start_run {name circuit sizes {parameters ""}} {
 
 # The first-order stand-in rises by 40 mV through 100 ns once the ramp passes
 # its switch, which lies between the LO-off load and the load at 0.2 V.
-set first_order {level_v 0.62 rise_mv 40 tau_ns 100 switch_ua 1 bump_mv 0 bump_ns 1500 bump_width_ns 100}
+set first_order {level_v 0.62 rise_mv 40 tau_ns 100 switch_ua 1 bump_mv 0 bump_ns 1500 bump_width_ns 100
+                 second_mv 0 second_ns 2000 second_width_ns 100}
 
 proc stand_in_run {name changes {sizes ""}} {
     if {$sizes eq ""} { set sizes $::sizes }
@@ -76,8 +77,11 @@ proc bump_exit_ns {bump_mv bump_ns width_ns} {
 }
 
 # A 1 ns ramp passes the switch, with its 0.5 ns smoothing, within 1.5 ns of its start.
+# A stop from 0.6 V passes it some 5 ns later, as the smoothed load falls from
+# the ring's milliamperes to the switch's 1 uA.
 set quick [with_size $sizes bench_lo_ramp_ns 1]
 set late 1.5
+set late_stop 6
 
 test lo-start-writer-load "the ring load is the bias bench's twelve phases at the ramped amplitude" -body {
     set ::sizer::command "bin/sizer views spec/ring_mixer.sizes"
@@ -91,8 +95,20 @@ test lo-start-writer-load "the ring load is the bias bench's twelve phases at th
 test lo-start-writer-names "the figures take their names from the spec file's amplitudes" -body {
     set changed [dict replace $spec lo_amp_comp_v 0.5]
     set bench [::sizer::lo_start::deck $sizes $changed]
-    list [::sizer::lo_start::figures $changed] [lsearch -inline -regexp [split $bench \n] {^\s*print }]
-} -result {{settle_lo02_ns vbias_lo02_v settle_lo05_ns vbias_lo05_v} {  print settle_lo02_ns vbias_lo02_v settle_lo05_ns vbias_lo05_v}}
+    set names [::sizer::lo_start::figures $changed]
+    list $names [expr {[lsearch -inline -regexp [split $bench \n] {^\s*print }] eq "  print $names"}]
+} -result {{settle_lo02_ns vbias_lo02_v overshoot_lo02_mv settle_lo05_ns vbias_lo05_v overshoot_lo05_mv settle_lo02_lo05_ns overshoot_lo02_lo05_mv settle_lo05_lo02_ns overshoot_lo05_lo02_mv settle_lo05_off_ns overshoot_lo05_off_mv settle_lo02_off_ns overshoot_lo02_off_mv} 1}
+
+test lo-start-writer-moves "the bench runs every change between off and the two amplitudes, up and down" -body {
+    set bench [::sizer::lo_start::deck $sizes $spec]
+    set moves {}
+    foreach line [split $bench \n] {
+        if {[regexp {^alter v(start|final) dc = (\S+)$} $line -> source amplitude]} {
+            lappend moves $amplitude
+        }
+    }
+    set moves
+} -result {0 0.2 0 0.6 0.2 0.6 0.6 0.2 0.6 0 0.2 0}
 
 test lo-start-writer-short-run "a run that leaves no time between the ramp and the held end is refused" -body {
     set run [expr {$wait_ns + [::sizer::value $sizes bench_lo_ramp_ns] + [::sizer::value $sizes bench_lo_hold_ns]}]
@@ -111,8 +127,17 @@ foreach {direction changes} {rises {} falls {level_v 0.66 rise_mv -40}} {
             puts "hand $direction $suffix: settled in $settle ns against $expected ns, final [dict get $figures vbias_${suffix}_v] V against $final V"
             lappend result [within $settle $expected [expr {$expected + $late}]] [near [dict get $figures vbias_${suffix}_v] $final 1e-6]
         }
+        # The stops move VBIAS back by the same step, and the changes between the two amplitudes not at all.
+        foreach name {lo06_off lo02_off} {
+            set settle [dict get $figures settle_${name}_ns]
+            puts "hand $direction $name: settled in $settle ns against $expected ns"
+            lappend result [within $settle $expected [expr {$expected + $late_stop}]]
+        }
+        foreach name {lo02_lo06 lo06_lo02} {
+            lappend result [dict get $figures settle_${name}_ns]
+        }
         set result
-    } -result {1 1 1 1}
+    } -result {1 1 1 1 1 1 0.0 0.0}
 }
 
 # The switch is passed partway up the 10 ns ramp, later on the lower final
@@ -159,7 +184,7 @@ test lo-start-bump-early "a larger bump before the step has settled does not mov
 
 test lo-start-still-moving "a VBIAS still moving at the end fails the run" -body {
     stand_in_figures still_moving {tau_ns 2000} $quick
-} -returnCodes error -match glob -result {*ngspice reported 'Error: lo_start: vbias ends * mV from its final value in the run of the 0.2 V ramp'}
+} -returnCodes error -match glob -result {*ngspice reported 'Error: lo_start: vbias ends * mV from its final value in the run from off to 0.2 V'}
 
 # With tau chosen so that VBIAS ends 1.02 or 0.98 mV from its final value, the
 # first fails on its end and the second on its last exit, inside the held end.
@@ -168,7 +193,7 @@ foreach {case end_mv message} {past 1.02 {vbias ends 1.02* mV from its final val
         set run [::sizer::value $sizes bench_lo_run_ns]
         set tau [expr {($run - $wait_ns) / log(40 / $end_mv)}]
         stand_in_figures end_$case [list tau_ns $tau] $quick
-    } -returnCodes error -match glob -result "*Error: lo_start: $message in the run of the 0.2 V ramp*"
+    } -returnCodes error -match glob -result "*Error: lo_start: $message in the run from off to 0.2 V*"
 }
 
 # A 1.5 mV bump 20 ns wide leaves the band 12.74 ns after its peak, placed so
@@ -187,7 +212,58 @@ test lo-start-hold-before "a last exit 1 ns before the held end of the run is th
 
 test lo-start-hold-after "a last exit 1 ns into the held end of the run fails the run" -body {
     hold_run hold_after 1
-} -returnCodes error -match glob -result {*Error: lo_start: vbias last leaves the band at 2501* ns in the run of the 0.2 V ramp, inside its last 500 ns*}
+} -returnCodes error -match glob -result {*Error: lo_start: vbias last leaves the band at 2501* ns in the run from off to 0.2 V, inside its last 500 ns*}
+
+# overshoot, with the stand-in rising by 40 mV on each start and falling on
+# each stop, and a 30 mV bump long after the step. The bump is the overshoot
+# of the moves it lies past in their direction and of the changes between the
+# two amplitudes, which move VBIAS less than the band; against a move it reads nil.
+foreach {sense bump expected} {above 30 {30 30 30 30 0 0} below -30 {0 0 30 30 30 30}} {
+    test lo-start-overshoot-$sense "a bump of $bump mV is the overshoot of the moves it lies past" -body {
+        set figures [stand_in_figures overshoot_$sense [list bump_mv $bump] $quick]
+        set result {}
+        foreach name {lo02 lo06 lo02_lo06 lo06_lo02 lo06_off lo02_off} {
+            set overshoot [dict get $figures overshoot_${name}_mv]
+            puts "overshoot $sense $name: $overshoot mV"
+            if {[near $overshoot 30 0.05]} {
+                lappend result 30
+            } elseif {[near $overshoot 0 0.05]} {
+                lappend result 0
+            } else {
+                lappend result $overshoot
+            }
+        }
+        set result
+    } -result $expected
+}
+
+foreach {order first second} {larger_first 30 20 larger_last 20 30} {
+    test lo-start-overshoot-$order "the overshoot is the larger of two bumps of $first and $second mV" -body {
+        set figures [stand_in_figures overshoot_$order [list bump_mv $first bump_ns 1000 second_mv $second second_ns 1800] $quick]
+        list [near [dict get $figures overshoot_lo02_mv] 30 0.05] [near [dict get $figures overshoot_lo06_off_mv] 0 0.05]
+    } -result {1 1}
+}
+
+# The aim of 50 mV, with a 50 ns step and a bump 20 ns wide at 400 ns, where
+# the step is 0.02 mV from its end, so that every change settles inside 500 ns.
+foreach {case bump expected} {past 50.2 {lo02 lo06 lo02_lo06 lo06_lo02} inside 49.8 {}} {
+    test lo-start-aim-overshoot-$case "a $bump mV overshoot is judged against the aim of 50 mV" -body {
+        set figures [stand_in_figures aim_overshoot_$case [list tau_ns 50 bump_mv $bump bump_ns 400 bump_width_ns 20] $quick]
+        puts "aim overshoot $case: [dict get $figures overshoot_lo02_mv] mV"
+        lmap miss [::sizer::lo_start::misses $figures $spec] { lindex $miss 0 }
+    } -result $expected
+}
+
+# The aim of 500 ns, with a first-order step of 40 mV that settles in tau ln(40)
+# plus at most 6 ns.
+foreach {case settle_ns expected} {past 501 {lo02 lo06 lo06_off lo02_off} inside 493 {}} {
+    test lo-start-aim-settle-$case "a settling time near $settle_ns ns is judged against the aim of 500 ns" -body {
+        set tau [expr {$settle_ns / log(40 / $band_mv)}]
+        set figures [stand_in_figures aim_settle_$case [list tau_ns $tau] $quick]
+        puts "aim settle $case: [dict get $figures settle_lo02_ns] and [dict get $figures settle_lo06_off_ns] ns"
+        lmap miss [::sizer::lo_start::misses $figures $spec] { lindex $miss 0 }
+    } -result $expected
+}
 
 test lo-start-prints-only-figures "a run prints no other name = number line" -body {
     set output [stand_in_run only_figures {} $quick]
@@ -198,17 +274,28 @@ test lo-start-prints-only-figures "a run prints no other name = number line" -bo
         }
     }
     set names
-} -result {settle_lo02_ns vbias_lo02_v settle_lo06_ns vbias_lo06_v}
+} -result [::sizer::lo_start::figures $spec]
 
 # reading of printed lines
 set good {settle_lo02_ns = 3.163193e+02
 vbias_lo02_v = 6.816032e-01
+overshoot_lo02_mv = 2.998713e+01
 settle_lo06_ns = 3.535801e+02
-vbias_lo06_v = 3.495522e-01}
+vbias_lo06_v = 3.495522e-01
+overshoot_lo06_mv = 2.064712e-02
+settle_lo02_lo06_ns = 3.430412e+02
+overshoot_lo02_lo06_mv = 2.411735e-02
+settle_lo06_lo02_ns = 6.437903e+02
+overshoot_lo06_lo02_mv = 4.523418e+01
+settle_lo06_off_ns = 6.677012e+02
+overshoot_lo06_off_mv = 1.621734e+02
+settle_lo02_off_ns = 2.603915e+02
+overshoot_lo02_off_mv = 5.415712e+01}
 
-test lo-start-read-good "four printed figures are read" -body {
-    dict get [::sizer::lo_start_read $good $spec] settle_lo06_ns
-} -result 353.5801
+test lo-start-read-good "fourteen printed figures are read" -body {
+    set figures [::sizer::lo_start_read $good $spec]
+    list [dict size $figures] [dict get $figures settle_lo06_ns] [dict get $figures overshoot_lo06_off_mv]
+} -result {14 353.5801 162.1734}
 
 test lo-start-read-missing "a missing figure fails the reading" -body {
     ::sizer::lo_start_read [string map {"vbias_lo06_v = 3.495522e-01" ""} $good] $spec
@@ -230,9 +317,33 @@ test lo-start-read-negative "a negative settling time fails the reading" -body {
     ::sizer::lo_start_read [string map {3.163193e+02 -3.163193e+02} $good] $spec
 } -returnCodes error -result {lo_start run: settle_lo02_ns is -316.3193, below zero}
 
+test lo-start-read-overshoot-missing "a missing overshoot fails the reading" -body {
+    ::sizer::lo_start_read [string map {"overshoot_lo06_lo02_mv = 4.523418e+01" ""} $good] $spec
+} -returnCodes error -result {lo_start run: no value for overshoot_lo06_lo02_mv}
+
+test lo-start-read-overshoot-garbled "an overshoot that is not a number fails the reading" -body {
+    ::sizer::lo_start_read [string map {1.621734e+02 1.62l734e+02} $good] $spec
+} -returnCodes error -match glob -result {*overshoot_lo06_off_mv = 1.62l734e+02' holds no number}
+
+test lo-start-read-overshoot-negative "a negative overshoot fails the reading" -body {
+    ::sizer::lo_start_read [string map {5.415712e+01 -5.415712e+01} $good] $spec
+} -returnCodes error -result {lo_start run: overshoot_lo02_off_mv is -54.15712, below zero}
+
 test lo-start-read-error "an error line fails the reading" -body {
-    ::sizer::lo_start_read "Error: lo_start: vbias ends 2 mV from its final value in the run of the 0.6 V ramp\n$good" $spec
+    ::sizer::lo_start_read "Error: lo_start: vbias ends 2 mV from its final value in the run from off to 0.6 V\n$good" $spec
 } -returnCodes error -match glob -result {*ngspice reported 'Error: lo_start: vbias ends 2 mV*}
+
+test lo-start-aim-reading "each change past the aim is listed with its figures past it" -body {
+    ::sizer::lo_start::misses [::sizer::lo_start_read $good $spec] $spec
+} -result {{lo06_lo02 {settle_lo06_lo02_ns 643.7903}} {lo06_off {settle_lo06_off_ns 667.7012} {overshoot_lo06_off_mv 162.1734}} {lo02_off {overshoot_lo02_off_mv 54.15712}}}
+
+test lo-start-aim-missing "a reading without a figure fails the aim" -body {
+    ::sizer::lo_start::misses [dict remove [::sizer::lo_start_read $good $spec] settle_lo02_off_ns] $spec
+} -returnCodes error -result {lo_start aim: no value for settle_lo02_off_ns}
+
+test lo-start-aim-garbled "a figure that is not a number fails the aim" -body {
+    ::sizer::lo_start::misses [dict replace [::sizer::lo_start_read $good $spec] overshoot_lo06_mv 2.0x] $spec
+} -returnCodes error -result {lo_start aim: overshoot_lo06_mv is '2.0x', not a number}
 
 # The schematic ring_mixer at tt, with its final VBIAS against the bias bench
 # at the same LO amplitude, which solves the same circuit with a fixed amplitude.
