@@ -20,8 +20,8 @@ Elo_p LOP 0 VBIAS 0 1
 Elo_m LOM 0 VBIAS 0 1
 
 * LO amplitude
-* An op takes the dc value of vfraction and a transient starts from its pwl at
-* time 0, so op solves the final amplitude and the transient starts from the first.
+* A DC analysis takes the dc value of vfraction and a transient starts from its
+* pwl at time 0, so DC solves the final amplitude and the transient starts from the first.
 Vstart amp_start 0 dc 0
 Vfinal amp_final 0 dc 0
 Vfraction amp_fraction 0 dc 1 pwl(0 0 {wait_ns*1e-9} 0 {(wait_ns + ramp_ns)*1e-9} 1)
@@ -80,10 +80,17 @@ let hold_from = tstop - hold_ns*1e-9
 set fault = 0
 
 * LO from off to 0.2 V
+reset
 alter vstart dc = 0
 alter vfinal dc = 0.2
-op
-let vbias_final = v(vbias)
+dc vfinal 0 0.2 0.025
+let swept = length(v(vbias)) - 1
+let vbias_final = v(vbias)[swept]
+let amp_end = v(amp)[swept]
+if abs(amp_end - 0.2) gt 1e-9
+  echo "Error: lo_start: the sweep to the final operating point ends at an LO of $&amp_end V in the run from off to 0.2 V"
+  set fault = 1
+end
 set op_plot = $curplot
 tran $tmax $tstop 0 $tmax
 set tran_plot = $curplot
@@ -133,10 +140,17 @@ else
 end
 
 * LO from off to 0.6 V
+reset
 alter vstart dc = 0
 alter vfinal dc = 0.6
-op
-let vbias_final = v(vbias)
+dc vfinal 0 0.6 0.075
+let swept = length(v(vbias)) - 1
+let vbias_final = v(vbias)[swept]
+let amp_end = v(amp)[swept]
+if abs(amp_end - 0.6) gt 1e-9
+  echo "Error: lo_start: the sweep to the final operating point ends at an LO of $&amp_end V in the run from off to 0.6 V"
+  set fault = 1
+end
 set op_plot = $curplot
 tran $tmax $tstop 0 $tmax
 set tran_plot = $curplot
@@ -186,10 +200,17 @@ else
 end
 
 * LO from 0.2 V to 0.6 V
+reset
 alter vstart dc = 0.2
 alter vfinal dc = 0.6
-op
-let vbias_final = v(vbias)
+dc vfinal 0 0.6 0.075
+let swept = length(v(vbias)) - 1
+let vbias_final = v(vbias)[swept]
+let amp_end = v(amp)[swept]
+if abs(amp_end - 0.6) gt 1e-9
+  echo "Error: lo_start: the sweep to the final operating point ends at an LO of $&amp_end V in the run from 0.2 V to 0.6 V"
+  set fault = 1
+end
 set op_plot = $curplot
 tran $tmax $tstop 0 $tmax
 set tran_plot = $curplot
@@ -238,10 +259,17 @@ else
 end
 
 * LO from 0.6 V to 0.2 V
+reset
 alter vstart dc = 0.6
 alter vfinal dc = 0.2
-op
-let vbias_final = v(vbias)
+dc vfinal 0 0.2 0.025
+let swept = length(v(vbias)) - 1
+let vbias_final = v(vbias)[swept]
+let amp_end = v(amp)[swept]
+if abs(amp_end - 0.2) gt 1e-9
+  echo "Error: lo_start: the sweep to the final operating point ends at an LO of $&amp_end V in the run from 0.6 V to 0.2 V"
+  set fault = 1
+end
 set op_plot = $curplot
 tran $tmax $tstop 0 $tmax
 set tran_plot = $curplot
@@ -290,6 +318,7 @@ else
 end
 
 * LO from 0.6 V to off
+reset
 alter vstart dc = 0.6
 alter vfinal dc = 0
 op
@@ -342,6 +371,7 @@ else
 end
 
 * LO from 0.2 V to off
+reset
 alter vstart dc = 0.2
 alter vfinal dc = 0
 op

@@ -75,12 +75,28 @@ proc ::sizer::lo_start::run {move} {
     if {$from == 0} {
         append keep "\n    let vbias_${name}_v = {\$tran_plot}.final_v"
     }
-    return [string map [list @from@ $from @to@ $to @move@ [move_text $move] @keep@ $keep] {
+    # The final operating point under an LO is reached by a sweep of its amplitude
+    # from LO off, in eight steps so that the last falls on it exactly. At
+    # slow_hot on the extracted cell an op under 0.6 V of LO failed from a cold
+    # start, and a sweep after an earlier run ended 40 mV away unless reset.
+    if {$to > 0} {
+        set final [string map [list @to@ $to @step@ [expr {$to / 8.0}] @move@ [move_text $move]] {dc vfinal 0 @to@ @step@
+let swept = length(v(vbias)) - 1
+let vbias_final = v(vbias)[swept]
+let amp_end = v(amp)[swept]
+if abs(amp_end - @to@) gt 1e-9
+  echo "Error: lo_start: the sweep to the final operating point ends at an LO of $&amp_end V in the run @move@"
+  set fault = 1
+end}]
+    } else {
+        set final "op\nlet vbias_final = v(vbias)"
+    }
+    return [string map [list @from@ $from @to@ $to @final@ $final @move@ [move_text $move] @keep@ $keep] {
 * LO @move@
+reset
 alter vstart dc = @from@
 alter vfinal dc = @to@
-op
-let vbias_final = v(vbias)
+@final@
 set op_plot = $curplot
 tran $tmax $tstop 0 $tmax
 set tran_plot = $curplot
@@ -166,8 +182,8 @@ proc ::sizer::lo_start::deck {sizes {spec ""}} {
 @held_ring@
 
 * LO amplitude
-* An op takes the dc value of vfraction and a transient starts from its pwl at
-* time 0, so op solves the final amplitude and the transient starts from the first.
+* A DC analysis takes the dc value of vfraction and a transient starts from its
+* pwl at time 0, so DC solves the final amplitude and the transient starts from the first.
 Vstart amp_start 0 dc 0
 Vfinal amp_final 0 dc 0
 Vfraction amp_fraction 0 dc 1 pwl(0 0 {wait_ns*1e-9} 0 {(wait_ns + ramp_ns)*1e-9} 1)
