@@ -28,7 +28,10 @@ XMN5 drive vref tail VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
 XMP6 sense sense VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 XMP7 drive sense VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 * current limit and pass device
-XMP5 limit gate_p VDD VDD sg13_lv_pmos w=60u l=1u ng=4 m=4
+XMN7 gate_limit gate_n source_limit VSS sg13_lv_nmos w=4u l=1u ng=1 m=8
+XRL source_limit VSS VSS rppd w=0.5u l=60u m=1 b=0
+XMP9 gate_limit gate_limit VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XMP5 limit gate_limit VDD VDD sg13_lv_pmos w=60u l=1u ng=4 m=4
 XMP8 VBIAS drive limit VDD sg13_lv_pmos w=40u l=0.2u ng=2 m=1
 XMN6 VBIAS gate_n VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=2
 * miller compensation and decoupling

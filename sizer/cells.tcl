@@ -192,7 +192,7 @@ proc ::sizer::cells::reference {sizes} {
 }
 
 proc ::sizer::cells::core_bias {sizes} {
-    foreach key {res_w_um ref_nmos_w_um ref_nmos_l_um ref_pmos_w_um ref_pmos_l_um rep_nx rep_feed_m
+    foreach key {res_w_um ref_nmos_w_um ref_nmos_l_um ref_ratio ref_pmos_w_um ref_pmos_l_um ref_res_l_um rep_nx rep_feed_m
                  div_top_l_um div_bottom_l_um div_bottom_segments ptat_w_um tail_m pair_w_um pair_l_um pair_m
                  load_w_um load_l_um limit_w_um limit_l_um limit_ng limit_m pass_w_um pass_l_um pass_ng
                  comp_side_um null_l_um decap_side_um bleed_m} {
@@ -227,8 +227,15 @@ proc ::sizer::cells::core_bias {sizes} {
     lappend lines [pmos XMP6 sense sense VDD $load_w_um $load_l_um 1 1]
     lappend lines [pmos XMP7 drive sense VDD $load_w_um $load_l_um 1 1]
 
+    # XMP5 takes its gate from a copy of the reference's XMN2 branch and not from
+    # gate_p. The limit node swings some 0.4 V as the pass device enters and
+    # leaves the limit, and the charge this moves on XMP5's gate displaced the
+    # reference and vref for some 600 ns.
     lappend lines "* current limit and pass device"
-    lappend lines [pmos XMP5 limit gate_p VDD $limit_w_um $limit_l_um $limit_ng $limit_m]
+    lappend lines [nmos XMN7 gate_limit gate_n source_limit $nw $nl 1 $ref_ratio]
+    lappend lines [rppd XRL source_limit VSS $res_w_um $ref_res_l_um]
+    lappend lines [pmos XMP9 gate_limit gate_limit VDD $pw $pl 1 1]
+    lappend lines [pmos XMP5 limit gate_limit VDD $limit_w_um $limit_l_um $limit_ng $limit_m]
     lappend lines [pmos XMP8 VBIAS drive limit $pass_w_um $pass_l_um $pass_ng 1]
     lappend lines [nmos XMN6 VBIAS gate_n VSS $nw $nl 1 $bleed_m]
 

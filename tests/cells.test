@@ -224,6 +224,21 @@ test cells-law-divider "VREF from the divider formula within 2 mV of the simulat
     set difference
 } -match regexp -result {^[0-9.e+-]+$}
 
+# XMP5's own gate branch copies XMN2, XRS and XMP2, so its gate sits on gate_p's voltage
+test cells-limit-gate "the current limit's gate is within 1 mV of gate_p at tt" -body {
+    set deck [join [list "core_bias limit gate check" [tt_header] \
+        [dict get [views $sizes] cells/ring_mixer.spice] \
+        "xdut 0 0 VBIAS VBIAS 0 0 VBIAS VDD 0 ring_mixer" \
+        "Vsupply VDD 0 {vdd}" \
+        ".control" "set num_threads=1" "op" \
+        "let gate_p_v = v(xdut.xbias.gate_p)" "let gate_limit_v = v(xdut.xbias.gate_limit)" \
+        "print gate_p_v gate_limit_v" ".endc" ".end"] \n]
+    set found [figures [::sizer::spice_run [file join $::runs limit_gate] $deck] {gate_p_v gate_limit_v}]
+    set difference [expr {1e3 * ([dict get $found gate_limit_v] - [dict get $found gate_p_v])}]
+    puts "limit gate: [dict get $found gate_limit_v] V against gate_p [dict get $found gate_p_v] V, $difference mV"
+    expr {abs($difference) < 1.0}
+} -result 1
+
 # the bias bench as signoff runs it, at tt
 proc bench_run {name sizes {cells ""}} {
     set written [views $sizes]

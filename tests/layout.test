@@ -361,13 +361,13 @@ test layout-rows-1 {every rppd of the generator is in a row above the device row
     set misplaced
 } -result {}
 
-test layout-rows-2 {the resistors take three rows, with the segments of R2 in pairs} -body {
+test layout-rows-2 {the resistors take four rows, with the segments of R2 in pairs} -body {
     set rows [bias_rows $sizes]
     names_by_row [lmap row [lsort -integer [dict keys $rows]] {
         if {$row < 3} { continue }
         dict get $rows $row
     }]
-} -result {{XRS XRZ XR1} {XR2_1 XR2_2} {XR2_3 XR2_4}}
+} -result {{XRS XRZ XR1} XRL {XR2_1 XR2_2} {XR2_3 XR2_4}}
 
 test layout-rows-3 {two resistors a tenth longer than the widest device row share a row} -body {
     names_by_row [::sizer::layout::resistor_rows [resistor_units RA 54.2 RB 54.2] 100.0]
