@@ -6,6 +6,7 @@ Each finding is listed here with its failing case, its severity, the fix now in 
 Where the covering test belongs to a later step, the row of signoff/pending that stands for it is named.
 Rows 1 to 9 come from the first review of the plan and rows 10 to 13 from the second.
 Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
+Rows 21 to 25 are findings 17 to 21 of the review of the block after the generator repair, the project's own extraction and the search.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +117,28 @@ Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
      - high
      - Three recorded attempts on row 1, the third an in-cell inductive network from the kit's inductor PCell with a model from closed-form expressions.
      - The three attempts are recorded in doc/row1_study.md. Attempt 1, the bounded search, left the row at -11.63 and -12.25 dB at slow_cold after extraction and is the block's design. The best network of kit capacitors lifted the worst corner by 0.10 dB on the search's short bench and by 0.12 dB in the whole schematic cell, but after extraction it read -12.29 dB at ch2, slow_hot, and left the isolation yield at 0.95, so it was not kept. A closed-form model of the kit's inductor2 (models/inductor2.lib, tests/inductor.test) across RF or IF lost 0.22 dB or more on the short bench. The pending rows ring_mixer:spec:conversion_gain_ch1 and ring_mixer:spec:conversion_gain_ch2 hold the row.
+   * - 21
+     - The loop table passed an unwrapped phase, and its LO amplitudes stepped over the onset of the current limit.
+     - medium
+     - The loop deck writes its response and the sizer reads every figure from it, with the phase wrapped into -180 to 180 degrees. A point falls short when the phase passes 180 degrees with the loop gain above 0 dB, or when the gain crosses 0 dB more than once with the phase past 180 degrees between, and a point whose gain stays below 0 dB is given as open loop in the limit with its VBIAS. At each corner the onset of the current limit, the LO amplitude at which the loop gain at 1 kHz falls through 0 dB, is found by 10 bisection steps between 0 and 0.6 V, and the table holds it and the points 20 mV either side.
+     - The case held. On the generator as it stood before row 22's change, the new metric found the onset less 20 mV short at slow_cold (0.2369 V) and fast_cold (0.248 V), where the broken loop's phase rose through 180 degrees at 0.67 and 0.92 MHz with the loop gain near 20 dB, though the kick case tests/cases/bias/onset_kick.sp decayed at both points. On the present generator the table (bin/sizer loop spec/ring_mixer.sizes, 49 points) has no point short, a least phase margin of 70.8 degrees at slow_cold with the LO off, a least gain margin of 31.3 dB at fast_hot and 0.1 V, and 21 points open loop in the limit, with the onsets between 0.2435 V at slow_hot and 0.2874 V at fast_hot. loop-margins, loop-points and loop-table-committed rerun the bisection and the 49 points in CI. loop-hand-four-pole fails a four-pole stand-in whose phase passes 180 degrees above 0 dB, the loop-unwrap tests give one margin for readings offset by 360 degrees either way, and the loop-margin and loop-gain-margin tests hold each least margin just inside and just past. loop-onset-kick-slow_cold and loop-onset-kick-tt hold the kick at the onset under 1 mV between 3.2 and 4.2 us. The second reading of the onset at tt, where VBIAS in the LO-start bench's DC solution falls 5 mV below the bias law, is 0.2433 V against 0.2658 V, 22.5 mV apart against the 20 mV asked, so loop-onset-law-tt is a listed miss. VBIAS sits 5.8 mV above the law with the LO off and sags below it as the loop gain falls, before the limit takes over.
+   * - 22
+     - Lowering or stopping the LO overshoots VBIAS, and no bench covered it.
+     - medium
+     - benches/lo_start.sp runs every LO change between off, 0.2 and 0.6 V, up and down, and prints for each the time to settle within 1 mV and the overshoot past the final value. The slow tail after the LO fell came from the reference, not the drive node. The limit node rose some 0.4 V, and the charge this moved on XMP5's gate shifted gate_p by 45 mV and vref by 52 mV on the schematic at tt, which took about 600 ns to recover. XMP5 now takes its gate from its own diode XMP9, fed by XMN7 and XRL, copies of the reference's XMN2 and XRS, so the limit and VBIAS at 0.6 V are unchanged (within 0.01 mV at the seven corners, signoff sim signoff/ring_mixer.toml bias) and the limit node no longer moves the reference. The cell grew from 12922 to 14615 um2 and the supply current by about 3 uA.
+     - The case held. On the extracted layout (signoff sim signoff/ring_mixer.toml lo_start, seven corners) the falls from 0.6 V settled in 604 to 819 ns before the change and 136 to 311 ns after it, and every change now settles in 66 to 311 ns, inside the project's aim of 500 ns. The aim of at most 50 mV of overshoot is not met. Stopping the LO from 0.6 V overshoots 118 to 192 mV, stopping it from 0.2 V 53 to 67 mV at five corners, and lowering it from 0.6 to 0.2 V 50.5 and 58.5 mV at fast_cold and fast_hot, because the pass device carries the limit with its gate at the amplifier's rail. A clamp from the limit's gate to drive cut the overshoot at tt from 153 to 45 mV but lowered the limit by up to 33 % and VBIAS at 0.6 V by up to 16 mV, so none is drawn, and the project row sizer:lo_changes of signoff/pending holds the aim. The tests in tests/lo_start.test hold the settling and overshoot readings against first-order stand-ins with hand figures, and cells-limit-gate holds XMP5's gate within 1 mV of gate_p in DC at tt.
+   * - 23
+     - conv's load solution cannot reach the 0.6 V operating point.
+     - high
+     - The RF benches solve the ring load by bisection on VBIAS, 20 steps between VSS and 1.1 V less the LO amplitude, with the pin forced through 1 ohm. Each step runs the 64-phase sweep once, and the sign of the generator's output current less the ring's mean current halves the bracket, so the solution converges with the generator in its limit, where VBIAS falls steeply with the load. A bracket whose ends do not hold a crossing stops the run. The LO amplitude is a source that the solution sets, so the lift and comp benches can call it at their own amplitude. The load is solved with both tones at 0 Hz, because a DC sweep in ngspice leaves time at the previous swept value, and the tones' phase term then moved each Newton step by whole radians, which also caused the case's non-finite phases.
+     - The case held. At 0.2 V the bisection gave conv's former figures within 0.0005 dB and 0.062 uA at the seven corners (signoff sim signoff/ring_mixer.toml conv at each corner before and after), and conv-former-tt holds tt. At 0.6 V full conv runs converged at the seven corners (signoff sim with --at lo_amp=0.6), and conv-lo06-lo-start holds the solved VBIAS on the project's extraction within 1 mV of the LO-start bench's DC solution at six corners. At fast_hot it is 1.23 mV apart, a listed miss, since the bench's twelve phase devices carry no wire resistance; on the schematic the two agree within 9.4 uV at every corner (conv-lo06-schematic). conv-no-crossing stops a stand-in whose generator gives less than the ring at every VBIAS. The 40 mismatch samples at 0.6 V and tt are given in the sizing log's reason of bench_bias_steps.
+   * - 24
+     - A short of one rppd of the replica divider is not caught by row 2.
+     - high
+     - The rppd_short fault is to short R2, the divider's lower rppd, as drawn from vref to VSS across its four segments, and a short of one segment is to be run as a project test and listed as a miss if row 2 does not catch it. R2's drawing stays as the design needs it.
+     - Not built yet. The fault and the lift bench that must catch it are held by the pending rows sizer:fault:rppd_short and ring_mixer:spec:bias_lift_ch1.
+   * - 25
+     - Row 1 is out of reach inside the cell under the bias-current row.
+     - high
+     - None in the cell. The locked rows conversion_gain_ch1 and conversion_gain_ch2 carry out_of_reach records that name the three attempts, the limit is unchanged, and the rows stay printed as unmet with their best figures.
+     - The locked limits were copied again (rsync -rl --exclude pending from the lock), and signoff/ring_mixer.limits.toml names spec/ring_search.table, spec/ring_networks.table and spec/inductor_study.table under out_of_reach. The attempts are those of row 20, recorded in doc/row1_study.md, and the pending rows of the two conversion-gain rows hold their figures.

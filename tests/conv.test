@@ -563,17 +563,21 @@ foreach corner [::sizer::spec::corners $spec] {
     dict set corners [dict get $corner name] $corner
 }
 
-# The figures of the former load solution, by substitution and regula falsi on
-# the load, from signoff sim signoff/ring_mixer.toml conv --corner tt on the
-# project's extraction at commit 9ad13f6.
+# The former load solution, by substitution and regula falsi on the load, is
+# the conv deck of commit 9ad13f6, kept in tests/cases/conv/former_load.sp and
+# run on the present extraction as a second simulation.
 test conv-former-tt {at 0.2 V and tt the bisection repeats the former figures within 0.01 dB and 0.1 uA} -body {
+    set channel [open [file join $cases former_load.sp] r]
+    set former_text [read $channel]
+    close $channel
+    set former [::sizer::conv_read [corner_run former_tt_former [dict get $corners tt] $extracted $former_text] \
+        "conv test former_tt_former"]
     set text [::sizer::conv_deck $sizes]
-    set output [corner_run former_tt [dict get $corners tt] $extracted $text]
-    set figures [::sizer::conv_read $output "conv test former_tt"]
+    set figures [::sizer::conv_read [corner_run former_tt [dict get $corners tt] $extracted $text] "conv test former_tt"]
     set result {}
-    foreach {name former tolerance} {cg_ch1_db -10.7693 0.01 cg_ch2_db -11.3181 0.01 idd_ua 70.9217 0.1} {
-        puts "former tt: $name [dict get $figures $name] against $former"
-        lappend result [near [dict get $figures $name] $former $tolerance]
+    foreach {name tolerance} {cg_ch1_db 0.01 cg_ch2_db 0.01 idd_ua 0.1} {
+        puts "former tt: $name [dict get $figures $name] against [dict get $former $name]"
+        lappend result [near [dict get $figures $name] [dict get $former $name] $tolerance]
     }
     set result
 } -result {1 1 1}
