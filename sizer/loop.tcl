@@ -95,21 +95,25 @@ proc ::sizer::loop::sweep_points {} {
     return [expr {int(round($decades * [dict get $sweep per_decade])) + 1}]
 }
 
-# frequencies, gains in dB and phases in degrees of a run's loop.data
-proc ::sizer::loop::response {folder} {
-    variable sweep
-    set path [file join $folder loop.data]
+# the rows of a data file that a run wrote, refused when missing or of another length
+proc ::sizer::loop::data_rows {folder name run expected} {
+    set path [file join $folder $name]
     if {![file isfile $path]} {
-        fail "loop: the run in $folder wrote no loop.data"
+        fail "loop: $run in $folder wrote no $name"
     }
     set channel [open $path r]
     set lines [split [string trim [::read $channel]] \n]
     close $channel
-
-    set expected [sweep_points]
     if {[llength $lines] != $expected} {
-        fail "loop: loop.data of the run in $folder holds [llength $lines] rows, not the $expected of the sweep"
+        fail "loop: $name of the run in $folder holds [llength $lines] rows, not the $expected of the sweep"
     }
+    return $lines
+}
+
+# frequencies, gains in dB and phases in degrees of a run's loop.data
+proc ::sizer::loop::response {folder} {
+    variable sweep
+    set lines [data_rows $folder loop.data "the run" [sweep_points]]
     set frequencies {}
     set gains {}
     set phases {}
@@ -543,20 +547,10 @@ wrdata law.data sag_mv
 proc ::sizer::loop::law_onset {folder} {
     variable law_sweep
     variable law_departure_mv
-    set path [file join $folder law.data]
-    if {![file isfile $path]} {
-        fail "loop: the law run in $folder wrote no law.data"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [::read $channel]] \n]
-    close $channel
-
     dict with law_sweep {
         set expected [expr {int(round(($stop_v - $start_v) / $step_v)) + 1}]
     }
-    if {[llength $lines] != $expected} {
-        fail "loop: law.data of the run in $folder holds [llength $lines] rows, not the $expected of the sweep"
-    }
+    set lines [data_rows $folder law.data "the law run" $expected]
     set previous {}
     set row 0
     foreach line $lines {
