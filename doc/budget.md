@@ -41,12 +41,12 @@ The grid is counted at the short bench's 0.69 s for each HBT and temperature poi
 | fault rppd_short, lift at 7 corners and its rebuild | 7 | 4 | 7.2 |
 | fault best_corner, the sizer's own corner test | 1 | none | 0.1 |
 | grid, 10 Nx x 16 bias levels | 1440 | 2 | 16.6 |
-| sizer tests, layout, extraction, DRC, LVS and LEF, measured below | none | none | 12.0 |
-| total | | | 130.9 |
+| sizer tests, measured below, with the layout and extraction of `make` (1.1) and signoff's DRC, LVS and LEF (0.3) | none | none | 10.1 |
+| total | | | 129.0 |
 
-At these figures the planned benches and faults come to 131 CPU minutes, over the 120 that two cores give in 60 minutes.
+At these figures the planned benches and faults come to 129 CPU minutes, over the 120 that two cores give in 60 minutes.
 The counts that the specification allows to be cut are the comp levels, pvt's reference halves (one reference a corner in one deck) and the grid, which issue 17 already lets run under `make grid` and not in CI.
-Without the grid, the total is 114.3 CPU minutes, inside 120 but over the project's own 100, so the comp levels and pvt's references are to be counted again when those benches are built.
+Without the grid, the total is 112.4 CPU minutes, inside 120 but over the project's own 100, so the comp levels and pvt's references are to be counted again when those benches are built.
 
 ## Measured CI
 
@@ -55,7 +55,7 @@ Without the grid, the total is 114.3 CPU minutes, inside 120 but over the projec
 | `bash .ci/run` on a clean clone of the final commit of issues 7 to 10 with an empty HOME, earlier machine | 8 | 1 min 45 s | 5.8 |
 | `taskset -c 0,1 bash .ci/run`, the same commit, earlier machine, otherwise idle | 2 | 3 min 28 s | 5.8 |
 | `bash .ci/run` on a clean clone of this issue's work before its last pending row was renamed, this machine, otherwise idle | 8 | 12 min 21 s | 34.3 |
-| `tclsh tests/all.tcl` in the same run, from its first test file to signoff | 1 to 4 | about 7 min | about 12 |
+| `tclsh tests/all.tcl` at the same commit, this machine, otherwise idle | 1 to 2 | 8 min 8 s | 8.7 |
 
 The last two rows are this machine's.
 The sizer's tests grew with the load solution's tests at 0.2 and 0.6 V on the extraction, the loop table's bisection and the lo_start bench's six LO changes.
