@@ -56,6 +56,7 @@ Without the grid, the total is 112.4 CPU minutes, inside 120 but over the projec
 | `taskset -c 0,1 bash .ci/run`, the same commit, earlier machine, otherwise idle | 2 | 3 min 28 s | 5.8 |
 | `bash .ci/run` on a clean clone of this issue's work before its last pending row was renamed, this machine, otherwise idle | 8 | 12 min 21 s | 34.3 |
 | `tclsh tests/all.tcl` at the same commit, this machine, otherwise idle | 1 to 2 | 8 min 8 s | 8.7 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone of this issue's work with its pending rows as submitted, this machine, otherwise idle | 2 | 20 min 47 s | 33.4 |
 
-The last two rows are this machine's.
+The last three rows are this machine's.
 The sizer's tests grew with the load solution's tests at 0.2 and 0.6 V on the extraction, the loop table's bisection and the lo_start bench's six LO changes.
