@@ -55,7 +55,7 @@ Without the grid, the total is 112.4 CPU minutes, inside 120 but over the projec
 | `bash .ci/run` on a clean clone of the final commit of issues 7 to 10 with an empty HOME, earlier machine | 8 | 1 min 45 s | 5.8 |
 | `taskset -c 0,1 bash .ci/run`, the same commit, earlier machine, otherwise idle | 2 | 3 min 28 s | 5.8 |
 | `bash .ci/run` on a clean clone of this issue's work before its last pending row was renamed, this machine, otherwise idle | 8 | 12 min 21 s | 34.3 |
-| `tclsh tests/all.tcl` at the same commit, this machine, otherwise idle | 1 to 2 | 8 min 8 s | 8.7 |
+| `tclsh tests/all.tcl` after that row was renamed, this machine, otherwise idle | 1 to 2 | 8 min 8 s | 8.7 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of this issue's work with its pending rows as submitted, this machine, otherwise idle | 2 | 20 min 47 s | 33.4 |
 
 The last three rows are this machine's.
