@@ -7,6 +7,7 @@ Where the covering test belongs to a later step, the row of signoff/pending that
 Rows 1 to 9 come from the first review of the plan and rows 10 to 13 from the second.
 Rows 14 to 20 are findings 10 to 16 of the review of the first block as built.
 Rows 21 to 25 are findings 17 to 21 of the review of the block after the generator repair, the project's own extraction and the search.
+The figures of a row are those of the runs it names, made when its fix went in. Rows 21 and 22 give the loop table and the LO-start figures of the present generator, whose current limit takes its gate from its own branch.
 
 .. list-table::
    :header-rows: 1
