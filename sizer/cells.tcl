@@ -289,10 +289,15 @@ Elo_p LOP 0 VBIAS 0 1
 Elo_m LOM 0 VBIAS 0 1}
 }
 
-proc ::sizer::cells::bias_bench {sizes} {
+# the bias law at the run's temperature as a bench source on node law
+proc ::sizer::cells::law_source {sizes} {
     set level [value $sizes law_vbias_v]
     set slope [value $sizes law_slope_mv_per_k]
     set reference [value $sizes law_temp_c]
+    return "Blaw law 0 v = $level + ($slope)*1e-3*(temper - $reference)"
+}
+
+proc ::sizer::cells::bias_bench {sizes} {
     lassign [ring_load $sizes 12] load mean
 
     return "ring_mixer core bias at the ring's quasi-static load
@@ -305,7 +310,7 @@ proc ::sizer::cells::bias_bench {sizes} {
 $load
 
 * bias law at the run's temperature
-Blaw law 0 v = $level + ($slope)*1e-3*(temper - $reference)
+[law_source $sizes]
 
 * forcing source for the current limit, open until switched in
 Rforce VBIAS force 1e12

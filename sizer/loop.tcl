@@ -514,9 +514,6 @@ proc ::sizer::loop::table_text {result} {
 proc ::sizer::loop::law_deck {sizes} {
     variable law_sweep
     lassign [::sizer::cells::ring_load $sizes 12 v(amp)] load
-    set level [value $sizes law_vbias_v]
-    set slope [value $sizes law_slope_mv_per_k]
-    set reference [value $sizes law_temp_c]
     return "ring_mixer core bias at the ring's quasi-static load, against the bias law over the LO amplitude
 * [made_by]
 .include corner.inc
@@ -531,7 +528,7 @@ Vamp amp 0 0
 $load
 
 * bias law at the run's temperature
-Blaw law 0 v = $level + ($slope)*1e-3*(temper - $reference)
+[::sizer::cells::law_source $sizes]
 
 .control
 set num_threads=1
