@@ -34,7 +34,9 @@ proc ::sizer::conv_bin {ghz} {
     return [expr {round($bin)}]
 }
 
-proc ::sizer::conv_channel {name channel} {
+# one channel's transient and its reading, under a run label of the bench's own
+proc ::sizer::conv_channel {name channel {bench conv} {label ""}} {
+    if {$label eq ""} { set label $name }
     variable period_ns
     set lo [dict get $channel lo_ghz]
     set if [dict get $channel if_ghz]
@@ -45,7 +47,7 @@ proc ::sizer::conv_channel {name channel} {
     set lo_bin [conv_bin $lo]
     set rf_bin [conv_bin $rf]
     conv_bin $if
-    set run {echo "conv: @name@ at LO @lo@ GHz, IF @if@ GHz, RF @rf@ GHz"
+    set run {echo "@bench@: @name@ at LO @lo@ GHz, IF @if@ GHz, RF @rf@ GHz"
 alter vlofrequency dc = @lo@
 alter viffrequency dc = @if@
 setplot const
@@ -56,15 +58,15 @@ set tran_plot = $curplot
 setplot const
 let reached = {$tran_plot}.transient_whole
 if reached lt 1
-  echo "Error: conv: the @name@ transient did not reach $run_stop s with finite values"
+  echo "Error: @bench@: the @name@ transient did not reach $run_stop s with finite values"
   let failed = 1
 end
 }
     set reading {setplot $tran_plot
 let drift = vecmax(abs(v(vbias) - $vbias_op))*1e3
-set drift_@name@ = "$&drift"
+set drift_@run@ = "$&drift"
 let peak = vecmax(abs(v(rfload)))
-set peak_@name@ = "$&peak"
+set peak_@run@ = "$&peak"
 
 setplot new
 let time = tstart + dt*vector(points)
@@ -72,22 +74,22 @@ settype time time
 setscale time
 let rf = interpolate({$tran_plot}.v(rfload))
 let samples = length(rf)
-let overshoot = vecmax(abs(rf))/$peak_@name@
-set samples_@name@ = "$&samples"
-set overshoot_@name@ = "$&overshoot"
+let overshoot = vecmax(abs(rf))/$peak_@run@
+set samples_@run@ = "$&samples"
+set overshoot_@run@ = "$&overshoot"
 fft rf
 let frequency_error = abs(real(frequency[@rf_bin@])/@rf@e9 - 1)
-set frequency_error_@name@ = "$&frequency_error"
+set frequency_error_@run@ = "$&frequency_error"
 let rf_amplitude = mag(rf[@rf_bin@])
 let lo_amplitude = mag(rf[@lo_bin@])
 let cg = 20*log10(2*rf_amplitude/if_emf)
 let iso = 20*log10(lo_amp/lo_amplitude)
-set cg_@name@ = "$&cg"
-set iso_@name@ = "$&iso"
-echo "conv: @name@ window $samples_@name@ points, vbias drift $drift_@name@ mV, cg $&cg dB, iso $&iso dB"
+set cg_@run@ = "$&cg"
+set iso_@run@ = "$&iso"
+echo "@bench@: @run@ window $samples_@run@ points, vbias drift $drift_@run@ mV, cg $&cg dB, iso $&iso dB"
 }
     set text "\nif failed eq 0\n[indent $run]end\nif failed eq 0\n[indent $reading]end\n"
-    return [string map [list @name@ $name @lo@ $lo @if@ $if @rf@ $rf @lo_bin@ $lo_bin @rf_bin@ $rf_bin] $text]
+    return [string map [list @bench@ $bench @run@ $label @name@ $name @lo@ $lo @if@ $if @rf@ $rf @lo_bin@ $lo_bin @rf_bin@ $rf_bin] $text]
 }
 
 # The transient runs at its largest step throughout, so the circuit's harmonics
@@ -261,16 +263,39 @@ fminus single 0 vminus -0.5
 } \n]
 }
 
-# With transients 0 the deck stops after the operating point under the ring
-# load and prints its vbias and supply current, for tests of the load alone.
-proc ::sizer::conv_deck {sizes {spec ""} {transients 1}} {
-    variable if_dbm
-    variable period_ns
-    variable window_points
+# the checks of one channel's run, after its figures are read
+proc ::sizer::channel_checks {bench run} {
+    return [string map [list @bench@ $bench @run@ $run] {if $samples_@run@ ne $&points
+  echo "Error: @bench@: the @run@ window holds $samples_@run@ points, not $&points"
+  set fault = 1
+end
+if $overshoot_@run@ gt 1.25
+  echo "Error: @bench@: the refilled @run@ window peaks at $overshoot_@run@ times the simulated peak"
+  set fault = 1
+end
+if $frequency_error_@run@ gt 1e-4
+  echo "Error: @bench@: bin of the @run@ RF tone is off its frequency by $frequency_error_@run@"
+  set fault = 1
+end
+if $drift_@run@ gt $&vbias_band_mv
+  echo "Error: @bench@: vbias moved $drift_@run@ mV from its operating point in the @run@ window"
+  set fault = 1
+end
+}]
+}
 
-    if {$spec eq ""} {
-        set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
-    }
+# the check that the operating point holds the solved vbias
+proc ::sizer::operating_check {bench {held op_held}} {
+    return [string map [list @bench@ $bench @held@ $held] {if $@held@ = 0
+  echo "Error: @bench@: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
+  set fault = 1
+end
+}]
+}
+
+# the RF benches' parameters, circuit and sources, after the title line
+proc ::sizer::rf_netlist {sizes spec {parameters {}}} {
+    variable if_dbm
     set channels [conv_channels $spec]
     conv_step [value $sizes bench_step_ps]
     set port_ohm [dict get $spec port_ohm]
@@ -279,66 +304,23 @@ proc ::sizer::conv_deck {sizes {spec ""} {transients 1}} {
     foreach key {bench_step_ps bench_settle_ns bench_phase_points bench_bias_tolerance_uv bench_bias_steps bench_base_ceiling_v bench_vbias_band_mv bench_tap_step_mv} {
         lappend settings "[string range $key 6 end]=[value $sizes $key]"
     }
-
-    set channel_blocks {}
-    set checks {if $op_held = 0
-  echo "Error: conv: vbias under the linearised ring load is off the solved $&vbias_solved V by $&bias_tolerance_uv uV or more"
-  set fault = 1
-end
-}
-    foreach {name channel} [expr {$transients ? $channels : {}}] {
-        append channel_blocks [conv_channel $name $channel]
-        append checks [string map [list @name@ $name] {if $samples_@name@ ne $&points
-  echo "Error: conv: the @name@ window holds $samples_@name@ points, not $&points"
-  set fault = 1
-end
-if $overshoot_@name@ gt 1.25
-  echo "Error: conv: the refilled @name@ window peaks at $overshoot_@name@ times the simulated peak"
-  set fault = 1
-end
-if $frequency_error_@name@ gt 1e-4
-  echo "Error: conv: bin of the @name@ RF tone is off its frequency by $frequency_error_@name@"
-  set fault = 1
-end
-if $drift_@name@ gt $&vbias_band_mv
-  echo "Error: conv: vbias moved $drift_@name@ mV from its operating point in the @name@ window"
-  set fault = 1
-end
-}]
+    set csparams {}
+    foreach name [list {*}$parameters iso_min_db if_emf lo_amp step_ps settle_ns phase_points bias_tolerance_uv bias_steps base_ceiling_v vbias_band_mv tap_step_mv] {
+        lappend csparams ".csparam $name=\{$name\}"
     }
 
     return [string map [list \
-        @made_by@ [made_by] \
         @balun@ [balun] \
         @settings@ [join $settings " "] \
+        @csparams@ [join $csparams \n] \
         @port_ohm@ $port_ohm \
         @if_emf@ $if_emf \
         @lo_amp@ [dict get $spec lo_amp_v] \
-        @period@ ${period_ns}e-9 \
         @vbias_guess@ [value $sizes law_vbias_v] \
-        @points@ $window_points \
         @lo_ghz@ [dict get [lindex $channels 1] lo_ghz] \
-        @if_ghz@ [dict get [lindex $channels 1] if_ghz] \
-        @load@ [load_solution conv lo_amp] \
-        @conductance@ [indent [load_conductance conv]] \
-        @figures@ [indent [expr {$transients ? [conv_print] : [conv_print_operating]}]] \
-        @channels@ $channel_blocks \
-        @checks@ [indent $checks]] {conv bench of ring_mixer
-* @made_by@
-
-.param port_ohm=@port_ohm@ if_emf=@if_emf@ lo_amp=@lo_amp@
+        @if_ghz@ [dict get [lindex $channels 1] if_ghz]] {.param port_ohm=@port_ohm@ if_emf=@if_emf@ lo_amp=@lo_amp@
 .param @settings@
-.csparam iso_min_db={iso_min_db}
-.csparam if_emf={if_emf}
-.csparam lo_amp={lo_amp}
-.csparam step_ps={step_ps}
-.csparam settle_ns={settle_ns}
-.csparam phase_points={phase_points}
-.csparam bias_tolerance_uv={bias_tolerance_uv}
-.csparam bias_steps={bias_steps}
-.csparam base_ceiling_v={base_ceiling_v}
-.csparam vbias_band_mv={vbias_band_mv}
-.csparam tap_step_mv={tap_step_mv}
+@csparams@
 
 xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
 vdd vdd 0 {vdd}
@@ -385,8 +367,14 @@ rrf rfload 0 {port_ohm}
 xrfbalun rfload rfp rfm 0 balun
 
 @balun@
+}]
+}
 
-.control
+# the control section's start, with the window of the RF benches
+proc ::sizer::rf_window {} {
+    variable period_ns
+    variable window_points
+    return [string map [list @period@ ${period_ns}e-9 @points@ $window_points] {.control
 set num_threads=1
 set specwindow=none
 
@@ -423,8 +411,12 @@ set phase_last = "$&phase_last"
 * values of an earlier step.
 setplot const
 let failed = 0
+}]
+}
 
-@load@
+# the ring load solved at an LO amplitude, and the operating point under it
+proc ::sizer::rf_operating {bench amplitude} {
+    return [string map [list @bench@ $bench @load@ [load_solution $bench $amplitude] @conductance@ [indent [load_conductance $bench]]] {@load@
 if failed eq 0
 @conductance@end
 
@@ -439,7 +431,7 @@ if failed eq 0
   setplot const
   let solved = {$op_plot}.op_finite
   if solved eq 0
-    echo "Error: conv: the operating point under the linearised ring load did not solve"
+    echo "Error: @bench@: the operating point under the linearised ring load did not solve"
     let failed = 1
   end
 end
@@ -451,9 +443,14 @@ if failed eq 0
   set idd = "$&idd"
   set vbias_op = "$&vbias_op"
   set op_held = "$&op_held"
-  echo "conv: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
+  echo "@bench@: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
 end
-@channels@
+}]
+}
+
+# the checks and figures that end a control section
+proc ::sizer::rf_end {checks figures} {
+    return [string map [list @checks@ [indent $checks] @figures@ [indent $figures]] {
 * checks
 setplot const
 set fault = 0
@@ -467,6 +464,22 @@ if $fault = 0
 .endc
 .end
 }]
+}
+
+# With transients 0 the deck stops after the operating point under the ring
+# load and prints its vbias and supply current, for tests of the load alone.
+proc ::sizer::conv_deck {sizes {spec ""} {transients 1}} {
+    if {$spec eq ""} {
+        set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
+    }
+    set channel_blocks {}
+    set checks [operating_check conv]
+    foreach {name channel} [expr {$transients ? [conv_channels $spec] : {}}] {
+        append channel_blocks [conv_channel $name $channel]
+        append checks [channel_checks conv $name]
+    }
+    set figures [expr {$transients ? [conv_print] : [conv_print_operating]}]
+    return "conv bench of ring_mixer\n* [made_by]\n\n[rf_netlist $sizes $spec]\n[rf_window]\n[rf_operating conv lo_amp]$channel_blocks[rf_end $checks $figures]"
 }
 
 proc ::sizer::conv_print {} {
