@@ -1,12 +1,8 @@
+::sizer::require bench_floor_bins integer 4 64
+::sizer::require bench_floor_margin_db number 10 60
+
 namespace eval ::sizer::lift {
     namespace path ::sizer
-
-    # The floor is read over this many bins either side of the RF tone. No
-    # mixing product of either channel up to the ninth order falls inside.
-    variable floor_bins 16
-
-    # the least margin of the zero-bias tone over the floor, in dB
-    variable floor_margin_db 20
 }
 
 # run labels of a channel, with the tap on VBIAS and on 0 V
@@ -24,8 +20,7 @@ proc ::sizer::lift::figures {spec} {
 
 # largest bin either side of the RF tone in the zero-bias spectrum, as a gain
 # The spectrum plot of the channel's run is still the current plot here.
-proc ::sizer::lift::floor {name channel} {
-    variable floor_bins
+proc ::sizer::lift::floor {name channel floor_bins} {
     set bin [conv_bin [dict get $channel rf_ghz]]
     set label ${name}_zero
     return [string map [list @label@ $label @below_first@ [expr {$bin - $floor_bins}] @below_last@ [expr {$bin - 1}] \
@@ -64,7 +59,8 @@ proc ::sizer::lift::print {spec} {
 # The zero-bias runs set the tap's gain to 0, so the bases sit at 0 V while
 # the pin keeps its ring load from the biased runs' solution.
 proc ::sizer::lift::deck {sizes {spec ""}} {
-    variable floor_margin_db
+    set floor_bins [value $sizes bench_floor_bins]
+    set floor_margin_db [value $sizes bench_floor_margin_db]
     if {$spec eq ""} {
         set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
     }
@@ -75,7 +71,7 @@ proc ::sizer::lift::deck {sizes {spec ""}} {
     foreach {name channel} $channels {
         lassign [labels $name] bias_label zero_label
         append biased [conv_channel $name $channel lift $bias_label]
-        append zero [conv_channel $name $channel lift $zero_label] [floor $name $channel]
+        append zero [conv_channel $name $channel lift $zero_label] [floor $name $channel $floor_bins]
         append checks [channel_checks lift $bias_label] [channel_checks lift $zero_label]
     }
     foreach name [dict keys $channels] {
