@@ -42,8 +42,9 @@ viffrequency iffrequency 0 dc 17.125
 vphase phase 0 dc 0
 vloamp loamp 0 dc 0
 
-* IF port
-bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
+* IF port, with its EMF on a node so that a bench can step the level
+vifamp ifamp 0 dc {if_emf}
+bif ifemf 0 v = v(ifamp)*sin(2*pi*v(iffrequency)*1e9*time)
 rif ifemf ifsource {port_ohm}
 xifbalun ifsource ifp ifm 0 balun
 

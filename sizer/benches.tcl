@@ -34,20 +34,12 @@ proc ::sizer::conv_bin {ghz} {
     return [expr {round($bin)}]
 }
 
-# one channel's transient and its reading, under a run label of the bench's own
-proc ::sizer::conv_channel {name channel {bench conv} {label ""}} {
-    if {$label eq ""} { set label $name }
-    variable period_ns
+# one channel's transient, under a run label of the bench's own
+proc ::sizer::channel_transient {name channel bench} {
     set lo [dict get $channel lo_ghz]
     set if [dict get $channel if_ghz]
     set rf [dict get $channel rf_ghz]
-    if {abs($lo + $if - $rf) > 1e-9} {
-        fail "conv bench: channel $name has RF $rf GHz, not LO plus IF"
-    }
-    set lo_bin [conv_bin $lo]
-    set rf_bin [conv_bin $rf]
-    conv_bin $if
-    set run {echo "@bench@: @name@ at LO @lo@ GHz, IF @if@ GHz, RF @rf@ GHz"
+    return [string map [list @bench@ $bench @name@ $name @lo@ $lo @if@ $if @rf@ $rf] {echo "@bench@: @name@ at LO @lo@ GHz, IF @if@ GHz, RF @rf@ GHz"
 alter vlofrequency dc = @lo@
 alter viffrequency dc = @if@
 setplot const
@@ -61,8 +53,12 @@ if reached lt 1
   echo "Error: @bench@: the @name@ transient did not reach $run_stop s with finite values"
   let failed = 1
 end
+}]
 }
-    set reading {setplot $tran_plot
+
+# the run's drift and refilled window, and its spectrum checked at a tone's bin
+proc ::sizer::channel_spectrum {label bin ghz} {
+    return [string map [list @run@ $label @bin@ $bin @ghz@ $ghz] {setplot $tran_plot
 let drift = vecmax(abs(v(vbias) - $vbias_op))*1e3
 set drift_@run@ = "$&drift"
 let peak = vecmax(abs(v(rfload)))
@@ -78,18 +74,34 @@ let overshoot = vecmax(abs(rf))/$peak_@run@
 set samples_@run@ = "$&samples"
 set overshoot_@run@ = "$&overshoot"
 fft rf
-let frequency_error = abs(real(frequency[@rf_bin@])/@rf@e9 - 1)
+let frequency_error = abs(real(frequency[@bin@])/@ghz@e9 - 1)
 set frequency_error_@run@ = "$&frequency_error"
-let rf_amplitude = mag(rf[@rf_bin@])
+}]
+}
+
+# one channel's transient and its reading, under a run label of the bench's own
+proc ::sizer::conv_channel {name channel {bench conv} {label ""}} {
+    if {$label eq ""} { set label $name }
+    set lo [dict get $channel lo_ghz]
+    set if [dict get $channel if_ghz]
+    set rf [dict get $channel rf_ghz]
+    if {abs($lo + $if - $rf) > 1e-9} {
+        fail "conv bench: channel $name has RF $rf GHz, not LO plus IF"
+    }
+    set lo_bin [conv_bin $lo]
+    set rf_bin [conv_bin $rf]
+    conv_bin $if
+    set run [channel_transient $name $channel $bench]
+    set reading [channel_spectrum $label $rf_bin $rf]
+    append reading [string map [list @bench@ $bench @run@ $label @lo_bin@ $lo_bin @rf_bin@ $rf_bin] {let rf_amplitude = mag(rf[@rf_bin@])
 let lo_amplitude = mag(rf[@lo_bin@])
 let cg = 20*log10(2*rf_amplitude/if_emf)
 let iso = 20*log10(lo_amp/lo_amplitude)
 set cg_@run@ = "$&cg"
 set iso_@run@ = "$&iso"
 echo "@bench@: @run@ window $samples_@run@ points, vbias drift $drift_@run@ mV, cg $&cg dB, iso $&iso dB"
-}
-    set text "\nif failed eq 0\n[indent $run]end\nif failed eq 0\n[indent $reading]end\n"
-    return [string map [list @bench@ $bench @run@ $label @name@ $name @lo@ $lo @if@ $if @rf@ $rf @lo_bin@ $lo_bin @rf_bin@ $rf_bin] $text]
+}]
+    return "\nif failed eq 0\n[indent $run]end\nif failed eq 0\n[indent $reading]end\n"
 }
 
 # The transient runs at its largest step throughout, so the circuit's harmonics
@@ -347,8 +359,9 @@ viffrequency iffrequency 0 dc @if_ghz@
 vphase phase 0 dc 0
 vloamp loamp 0 dc 0
 
-* IF port
-bif ifemf 0 v = {if_emf}*sin(2*pi*v(iffrequency)*1e9*time)
+* IF port, with its EMF on a node so that a bench can step the level
+vifamp ifamp 0 dc {if_emf}
+bif ifemf 0 v = v(ifamp)*sin(2*pi*v(iffrequency)*1e9*time)
 rif ifemf ifsource {port_ohm}
 xifbalun ifsource ifp ifm 0 balun
 
