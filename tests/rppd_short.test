@@ -123,6 +123,26 @@ test rppd-segment-layout "the layout script with metal across XR2_1, built and e
     caught [lift_run segment_layout ".include \"[file join $folder build pex ring_mixer.spice]\""]
 } -result {1 1}
 
+# The fault's own build stops at the extraction's match, so this run on the
+# project's extraction of the committed layout, with vref renamed VSS, stands
+# in for the rppd_short fault.
+test rppd-whole-extracted "the project's extraction with vref joined to VSS lifts under 15 dB at tt" -body {
+    global extracted
+    if {![file isfile $extracted]} {
+        error "no extraction $extracted; make build/pex/ring_mixer.spice first"
+    }
+    set channel [open $extracted]
+    set text [read $channel]
+    close $channel
+    set joined {}
+    foreach line [split $text \n] {
+        regsub -all {(^|\s)xbias_vref(?=\s|$)} $line {\1VSS} line
+        if {[regexp {^C\S*\s+VSS\s+VSS\s} $line]} { continue }
+        lappend joined $line
+    }
+    caught [lift_run whole_extracted [join $joined \n]]
+} -result {1 1}
+
 test rppd-segment-extracted "the project's extraction with XR2_1's ends joined lifts under 15 dB at tt" -body {
     caught [lift_run segment_extracted [extracted_joined]]
 } -result {1 1}
