@@ -398,16 +398,17 @@ if failed eq 0
   echo "pvt: run_ch2 window $samples_run_ch2 points, vbias drift $drift_run_ch2 mV, cg $&cg dB, iso $&iso dB"
 end
 
-setplot const
-set op_held_run = $op_held
-let vbias_solved_run = vbias_solved
+if failed eq 0
+  setplot const
+  set op_held_run = $op_held
+  let vbias_solved_run = vbias_solved
+end
 
 * reference conditions
 setplot const
 set run_half_done = 1
 let run_half_done = 1
 reset
-optran 1 1 1 0 1u 0
 setplot const
 option temp = $&temp_nom
 alter vdd dc = vdd_nom
@@ -710,9 +711,11 @@ if failed eq 0
     echo "pvt: reference_ch2 window $samples_reference_ch2 points, vbias drift $drift_reference_ch2 mV, cg $&cg dB, iso $&iso dB"
   end
 
-  setplot const
-  set op_held_reference = $op_held
-  let vbias_solved_reference = vbias_solved
+  if failed eq 0
+    setplot const
+    set op_held_reference = $op_held
+    let vbias_solved_reference = vbias_solved
+  end
 end
 
 * checks

@@ -37,17 +37,19 @@ proc ::sizer::pvt_half {half spec} {
         append text [conv_channel $name $channel pvt ${half}_$name]
     }
     append text [string map [list @half@ $half] {
-setplot const
-set op_held_@half@ = $op_held
-let vbias_solved_@half@ = vbias_solved
+if failed eq 0
+  setplot const
+  set op_held_@half@ = $op_held
+  let vbias_solved_@half@ = vbias_solved
+end
 }]
     return $text
 }
 
 # The reference half starts from a reset, which throws away every alter and
 # reloads the circuit at the header's temperature. An option temp given before
-# the reset is lost with it, so the option follows the reset. The optran line
-# is given again in case the reset also dropped it.
+# the reset is lost with it, so the option follows the reset. The optran
+# setting, the set variables and the const plot are kept over it.
 proc ::sizer::pvt_reset {} {
     return {
 * reference conditions
@@ -55,7 +57,6 @@ setplot const
 set run_half_done = 1
 let run_half_done = 1
 reset
-optran 1 1 1 0 1u 0
 setplot const
 option temp = $&temp_nom
 alter vdd dc = vdd_nom

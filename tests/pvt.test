@@ -109,8 +109,8 @@ test pvt-reference-nominal {the reference half reads exactly temp_nom and vdd_no
 
 # deliberate test bug: the option moved before the reset, where ngspice loses it
 test pvt-option-before-reset {a copy of the deck with the option before the reset fails the reference test} -body {
-    set broken [patched $deck "reset\noptran 1 1 1 0 1u 0\nsetplot const\noption temp = \$&temp_nom\n" \
-        "setplot const\noption temp = \$&temp_nom\nreset\noptran 1 1 1 0 1u 0\nsetplot const\n"]
+    set broken [patched $deck "reset\nsetplot const\noption temp = \$&temp_nom\n" \
+        "setplot const\noption temp = \$&temp_nom\nreset\nsetplot const\n"]
     set output [pvt_run option_before_reset [file join $cases if_lowpass.spice] $broken]
     list [reference_nominal $output] \
         [regexp {Error: pvt: the reference half ran at 125 C, not temp_nom at 27 C} $output] \
