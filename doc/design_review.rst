@@ -32,7 +32,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - A fixed-density replica cannot meet the flatness row and the current row together.
      - high
      - The bias follows VBE at the LO-peak density minus the LO amplitude, about -0.85 mV/K.
-     - The bias bench prints VBIAS and the law at each corner. The flatness row needs the pvt bench, held by the pending row ring_mixer:spec:gain_flatness. The current row is measured by conv at every corner.
+     - The bias bench prints VBIAS and the law at each corner. The flatness row is measured by the pvt bench, whose 30 runs (signoff sim signoff/ring_mixer.toml pvt, a corner at a time) gave 0.20 dB at the worst, with slow_hot's models at -40 C and 1.08 V. The current row is measured by conv at every corner.
    * - 4
      - The search never sees the corners that decide the flatness and current rows.
      - high
@@ -57,7 +57,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - The pvt reference can run at the wrong temperature without a sign.
      - medium
      - The option follows reset, and the bench prints a temperature probe and the supply for each half.
-     - Not built yet. The pvt bench is held by the pending row ring_mixer:spec:gain_flatness.
+     - The test pvt-reference-nominal runs the bench on a stand-in at 125 C and 1.32 V, and its reference half reads exactly 27 C and 1.2 V. In pvt-option-before-reset a copy of the deck with the option before the reset reads 125 C in its reference half, and both the deck and that test fail. Each of the 30 extracted runs of row 5 read its reference half at 27 C and 1.2 V.
    * - 9
      - emitter_cut is caught only while Nx stays at 5 or more.
      - medium

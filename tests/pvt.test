@@ -135,6 +135,33 @@ foreach {kind larger} {lowpass ch2 highpass ch1} {
     } -result [list 1 1 $larger 1]
 }
 
+# The conv deck after a plain header at each half's conditions is a second
+# simulation of each half, with the temperature from .temp and no reset.
+proc conv_figures {name circuit temperature supply} {
+    global runs sizes
+    set folder [file join $runs $name]
+    file delete -force $folder
+    set body [list "* pvt test $name" \
+        ".lib cornerMOSlv.lib mos_tt" ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ" \
+        ".temp $temperature" ".option seed=1" ".include \"$circuit\"" [::sizer::deck_body [::sizer::conv_deck $sizes]] \
+        ".param vdd=$supply vdd_nom=1.2 temp_nom=27 iso_min_db=20" .end]
+    return [::sizer::conv_read [::sizer::spice_run $folder [join $body \n]] "pvt test $name"]
+}
+
+test pvt-halves-conv {each half of the lowpass stand-in reads as a plain conv run at its conditions within 0.001 dB} -body {
+    set figures [::sizer::pvt_read [shared_output lowpass [file join $cases if_lowpass.spice]]]
+    set result {}
+    foreach half {run reference} temperature {125 27} supply {1.32 1.2} {
+        set plain [conv_figures conv_$half [file join $cases if_lowpass.spice] $temperature $supply]
+        foreach channel {ch1 ch2} {
+            set read [dict get $figures cg_${half}_${channel}_db]
+            puts "$half half $channel: cg $read dB, plain conv at $temperature C and $supply V [dict get $plain cg_${channel}_db] dB"
+            lappend result [expr {abs($read - [dict get $plain cg_${channel}_db]) <= 0.001}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
 # The deck holds the probes to 1 uV and 1 uC, so offsets of 0.8 of that pass
 # and offsets of 1.2 of it fail.
 test pvt-probes-inside {probes 0.8 uV and 0.8 uC off their conditions pass} -body {
