@@ -48,8 +48,9 @@ end
 
 # The reference half starts from a reset, which throws away every alter and
 # reloads the circuit at the header's temperature. An option temp given before
-# the reset is lost with it, so the option follows the reset. The optran
-# setting, the set variables and the const plot are kept over it.
+# the reset is lost with it, so the option follows the reset. The supply is
+# set again, and the load solution sets every other source that it alters. The
+# optran setting, the set variables and the const plot are kept over the reset.
 proc ::sizer::pvt_reset {} {
     return {
 * reference conditions
@@ -104,10 +105,11 @@ end
 
 # each half's gains, and the largest deviation over the channels
 proc ::sizer::pvt_print {spec} {
+    variable pvt_halves
     set gains {}
     set text "setplot const\n"
     foreach {name channel} [conv_channels $spec] {
-        foreach half {run reference} {
+        foreach half $pvt_halves {
             append text "let cg_${half}_${name}_db = \$cg_${half}_$name\n"
             lappend gains cg_${half}_${name}_db
         }
@@ -147,8 +149,8 @@ proc ::sizer::pvt_figures {spec} {
     return [list {*}$names temp_run_c vdd_run_v temp_reference_c vdd_reference_v]
 }
 
-# The printed deviation must be the largest of the printed gains' differences.
-# The gains are printed from six-digit text, so they agree to 1e-4 dB.
+# The printed deviation must be the largest of the printed gains' differences,
+# which the deck takes from the same values, so they agree to the printed digits.
 proc ::sizer::pvt_read {output {where "pvt run"} {spec ""}} {
     if {$spec eq ""} {
         set spec [::sizer::spec::read [file join $::sizer::root spec ring_mixer.spec]]
