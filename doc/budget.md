@@ -14,8 +14,8 @@ The runs were made on this session's machine, an 8-core Xeon at 2.0 GHz, each in
 | its DC passes alone (the bisection's 20 steps and 2 bracket ends, 2 conductance sweeps and the operating point) | the deck written without its transients, after the same header | 2.7 |
 | one transient of the extracted cell at the bench's step | (24.1 - 2.7) / 2 | 10.7 |
 | one lo_start run at tt, six LO changes of 3 us each | the run folder of `signoff sim signoff/ring_mixer.toml lo_start --corner tt`, rerun with ngspice | 19.4 |
-| one pvt run at tt, 125 C and 1.32 V, four transients with two load solutions, with other sessions' runs on the machine (load average 4.4) | the run folder of `signoff sim signoff/ring_mixer.toml pvt --corner tt`, rerun with ngspice | 68.4 |
-| one conv run at tt, 125 C and 1.32 V, beside the tests of the pvt bench and one more conv run | the run folder of `signoff sim signoff/ring_mixer.toml conv --corner tt --at temp=125 --at vdd=1.32 --samples 0`, rerun with ngspice | 29.1 |
+| one pvt run at tt, 125 C and 1.32 V, four transients with two load solutions, with nothing else running | the run folder of `signoff sim signoff/ring_mixer.toml pvt --corner tt`, rerun twice with ngspice, the first time beside other sessions' runs at a load average of 4.4 | 52.0, and 68.4 under that load |
+| one conv run at tt, 125 C and 1.32 V, with nothing else running | the run folder of `signoff sim signoff/ring_mixer.toml conv --corner tt --at temp=125 --at vdd=1.32 --samples 0`, rerun with ngspice | 28.5 |
 | one run of the search's short bench, the ring alone with two 1 ns transients | build/search/e033/typ_27, rerun with ngspice | 0.69 |
 | `bin/sizer loop spec/ring_mixer.sizes`, 49 table points and 70 bisection runs on 2 workers | the command, timed whole | 52 |
 
@@ -24,7 +24,8 @@ The same transient takes 10.7 s here with nothing else running, so the machines 
 Three runs beside it added up to 17 %.
 The budget counts the figure with three runs beside it, 28.3 s a conv run, because signoff runs its benches in parallel over the cores, so in CI every conv run shares the machine with others, and the budget must hold on the slower machine.
 At that ratio a transient counts 12.6 s and a load solution 3.1 s.
-The pvt run took 68.4 s against the 56.6 s that four transients and two load solutions count, so the 30 runs of row 5 come to 34.2 CPU minutes at the measured figure against the 28.3 in the table below.
+The pvt run took 52.0 s alone, near the sum of conv at 125 C (28.5 s) and at 27 C (24.1 s), since its halves run at the run's conditions and at the reference.
+With the 17 % of three runs beside it, the 30 runs of row 5 come to 30.4 CPU minutes, against the 28.3 counted in the table below.
 
 ## Budget at the measured figures
 
