@@ -136,8 +136,8 @@ The figures of a row are those of the runs it names, made when its fix went in. 
    * - 24
      - A short of one rppd of the replica divider is not caught by row 2.
      - high
-     - The rppd_short fault is to short R2, the divider's lower rppd, as drawn from vref to VSS across its four segments, and a short of one segment is to be run as a project test and listed as a miss if row 2 does not catch it. R2's drawing stays as the design needs it.
-     - Not built yet. The fault and the lift bench that must catch it are held by the pending rows sizer:fault:rppd_short and ring_mixer:spec:bias_lift_ch1.
+     - The rppd_short fault draws metal4 in the layout script across R2, the divider's lower rppd, from its end at vref to its end at VSS across its four segments. A short of one segment is run as a project test and listed as a miss where row 2 does not catch it. R2 stays in four segments for the cell's outline, 176.54 by 82.77 um against 270.72 by 71.37 um with one straight rppd (sizing log, bias_div_bottom_segments).
+     - Partly. The fault's build stops at the project's extraction, since signoff extract refuses the shorted layout as unmatched, so signoff counts no catch, and the pending row ring_mixer:faults:rppd_short holds it with a reason that starts with 'tool:'. The test rppd-whole-extracted stands in: with vref joined to VSS in the project's extraction the lift bench at tt reads VBIAS 0.27 mV and a lift of 0.005 dB at both channels. One segment shorted is not caught, and stays as the listed misses rppd-segment-schematic (VBIAS 0.6478 against 0.6758 V, lift 54.67 and 51.87 dB), rppd-segment-extracted (52.36 and 49.68 dB) and rppd-segment-layout, whose extraction is refused in the same way.
    * - 25
      - Row 1 is out of reach inside the cell under the bias-current row.
      - high

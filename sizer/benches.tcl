@@ -541,11 +541,19 @@ proc ::sizer::spice_run {folder deck} {
     set env(PDK) ihp-sg13g2
     set here [pwd]
     cd $folder
+    # The error stream is kept apart and added after the output, since a
+    # shared pipe let ngspice's unbuffered errors split a buffered output line.
     try {
-        set status [catch {exec ngspice -b deck.sp 2>@1} output options]
+        set status [catch {exec ngspice -b deck.sp 2> errors.log} output options]
+        set channel [open errors.log r]
+        set errors [read $channel]
+        close $channel
     } finally {
         cd $here
         if {$saved eq ""} { unset env(PDK) } else { array set env $saved }
+    }
+    if {[string trim $errors] ne ""} {
+        append output \n [string trimright $errors \n]
     }
     set log [open [file join $folder run.log] w]
     puts $log $output
