@@ -32,7 +32,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - A fixed-density replica cannot meet the flatness row and the current row together.
      - high
      - The bias follows VBE at the LO-peak density minus the LO amplitude, about -0.85 mV/K.
-     - The bias bench prints VBIAS and the law at each corner. The flatness row needs the pvt bench, held by the pending row ring_mixer:spec:gain_flatness. The current row is measured by conv at every corner.
+     - The bias bench prints VBIAS and the law at each corner. The flatness row is measured by the pvt bench, whose 30 runs (signoff sim signoff/ring_mixer.toml pvt, a corner at a time) gave 0.20 dB at the worst, with slow_hot's models at -40 C and 1.08 V. The current row is measured by conv at every corner.
    * - 4
      - The search never sees the corners that decide the flatness and current rows.
      - high
@@ -57,7 +57,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - The pvt reference can run at the wrong temperature without a sign.
      - medium
      - The option follows reset, and the bench prints a temperature probe and the supply for each half.
-     - Not built yet. The pvt bench is held by the pending row ring_mixer:spec:gain_flatness.
+     - The test pvt-reference-nominal runs the bench on a stand-in at 125 C and 1.32 V, and its reference half reads exactly 27 C and 1.2 V. In pvt-option-before-reset a copy of the deck with the option before the reset reads 125 C in its reference half, and both the deck and that test fail. Each of the 30 extracted runs of row 5 read its reference half at 27 C and 1.2 V.
    * - 9
      - emitter_cut is caught only while Nx stays at 5 or more.
      - medium
@@ -136,8 +136,8 @@ The figures of a row are those of the runs it names, made when its fix went in. 
    * - 24
      - A short of one rppd of the replica divider is not caught by row 2.
      - high
-     - The rppd_short fault is to short R2, the divider's lower rppd, as drawn from vref to VSS across its four segments, and a short of one segment is to be run as a project test and listed as a miss if row 2 does not catch it. R2's drawing stays as the design needs it.
-     - Not built yet. The fault and the lift bench that must catch it are held by the pending rows sizer:fault:rppd_short and ring_mixer:spec:bias_lift_ch1.
+     - The rppd_short fault draws metal4 in the layout script across R2, the divider's lower rppd, from its end at vref to its end at VSS across its four segments. A short of one segment is run as a project test and listed as a miss where row 2 does not catch it. R2 stays in four segments for the cell's outline, 176.54 by 82.77 um against 270.72 by 71.37 um with one straight rppd (sizing log, bias_div_bottom_segments).
+     - Partly. The fault's build stops at the project's extraction, since signoff extract refuses the shorted layout as unmatched, so signoff counts no catch, and the pending row ring_mixer:faults:rppd_short holds it with a reason that starts with 'tool:'. The test rppd-whole-extracted stands in: with vref joined to VSS in the project's extraction the lift bench at tt reads VBIAS 0.27 mV and a lift of 0.005 dB at both channels. One segment shorted is not caught, and stays as the listed misses rppd-segment-schematic (VBIAS 0.6478 against 0.6758 V, lift 54.67 and 51.87 dB), rppd-segment-extracted (52.36 and 49.68 dB) and rppd-segment-layout, whose extraction is refused in the same way.
    * - 25
      - Row 1 is out of reach inside the cell under the bias-current row.
      - high
