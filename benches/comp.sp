@@ -90,6 +90,9 @@ optran 1 1 1 0 1u 0
 * the interpolation fails at the ends of its data. A refilled peak above 1.25
 * times the largest simulated point marks a failed interpolation, which the
 * true waveform between time points cannot reach at this step.
+* The run stops half a step later still. A stop on a whole number of steps,
+* rounded to the six digits of a text variable, left a last step of 4 fs, in
+* which some transients at 0.6 V of LO gave up with their step too small.
 set polydegree=3
 let period = 8e-9
 let points = 32768
@@ -100,7 +103,7 @@ let tmax = step_ps*1e-12
 let phase_last = phase_points - 1
 set dt = "$&dt"
 let run_start = tstart - 4*tmax
-let run_stop = tstop + 4*tmax
+let run_stop = tstop + 4.5*tmax
 set run_start = "$&run_start"
 set run_stop = "$&run_stop"
 set tmax = "$&tmax"

@@ -1,12 +1,12 @@
 ip3 bench of ring_mixer
 * made by bin/sizer views spec/ring_mixer.sizes
 
-.param low_dbm=-20 high_dbm=-10
+.param low_dbm=-25 high_dbm=-15
 .csparam low_dbm={low_dbm}
 .csparam high_dbm={high_dbm}
 .csparam port_ohm={port_ohm}
 .param port_ohm=50 if_emf=0.02 lo_amp=0.2
-.param step_ps=0.8 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_steps=20 base_ceiling_v=1.1 vbias_band_mv=1 tap_step_mv=1
+.param step_ps=0.48828125 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_steps=20 base_ceiling_v=1.1 vbias_band_mv=1 tap_step_mv=1
 .csparam iso_min_db={iso_min_db}
 .csparam if_emf={if_emf}
 .csparam lo_amp={lo_amp}
@@ -91,6 +91,9 @@ optran 1 1 1 0 1u 0
 * the interpolation fails at the ends of its data. A refilled peak above 1.25
 * times the largest simulated point marks a failed interpolation, which the
 * true waveform between time points cannot reach at this step.
+* The run stops half a step later still. A stop on a whole number of steps,
+* rounded to the six digits of a text variable, left a last step of 4 fs, in
+* which some transients at 0.6 V of LO gave up with their step too small.
 set polydegree=3
 let period = 8e-9
 let points = 32768
@@ -101,7 +104,7 @@ let tmax = step_ps*1e-12
 let phase_last = phase_points - 1
 set dt = "$&dt"
 let run_start = tstart - 4*tmax
-let run_stop = tstop + 4*tmax
+let run_stop = tstop + 4.5*tmax
 set run_start = "$&run_start"
 set run_stop = "$&run_stop"
 set tmax = "$&tmax"
@@ -299,9 +302,9 @@ if failed eq 0
   echo "ip3: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
 end
 
-* ch1 at -20 dBm a tone
+* ch1 at -25 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.0632456
+  alter vifamp dc = 0.0355656
   echo "ip3: ch1 at LO 55 GHz, IF 17.125 GHz, RF 72.125 GHz"
   alter vlofrequency dc = 55
   alter viffrequency dc = 17.125
@@ -370,9 +373,9 @@ if failed eq 0
   echo "ip3: ch1_low wanted $wanted_low_ch1_low and $wanted_high_ch1_low dBm, products $product_low_ch1_low and $product_high_ch1_low dBm, floor $floor_ch1_low dBm"
 end
 
-* ch1 at -10 dBm a tone
+* ch1 at -15 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.2
+  alter vifamp dc = 0.112468
   echo "ip3: ch1 at LO 55 GHz, IF 17.125 GHz, RF 72.125 GHz"
   alter vlofrequency dc = 55
   alter viffrequency dc = 17.125
@@ -453,9 +456,9 @@ if failed eq 0
   echo "ip3: ch1 intercepts $&intercept_low and $&intercept_high dBm, slopes $&slope_low and $&slope_high dB per dB"
 end
 
-* ch2 at -20 dBm a tone
+* ch2 at -25 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.0632456
+  alter vifamp dc = 0.0355656
   echo "ip3: ch2 at LO 65 GHz, IF 19.625 GHz, RF 84.625 GHz"
   alter vlofrequency dc = 65
   alter viffrequency dc = 19.625
@@ -524,9 +527,9 @@ if failed eq 0
   echo "ip3: ch2_low wanted $wanted_low_ch2_low and $wanted_high_ch2_low dBm, products $product_low_ch2_low and $product_high_ch2_low dBm, floor $floor_ch2_low dBm"
 end
 
-* ch2 at -10 dBm a tone
+* ch2 at -15 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.2
+  alter vifamp dc = 0.112468
   echo "ip3: ch2 at LO 65 GHz, IF 19.625 GHz, RF 84.625 GHz"
   alter vlofrequency dc = 65
   alter viffrequency dc = 19.625

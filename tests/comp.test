@@ -95,6 +95,57 @@ test comp-list-compressed {a list whose first level compresses by 1 dB already f
         [regexp {Error: comp: the ch1 list starts at 11 dBm, which compresses by 1\.\d+ dB already} $output]
 } -result {1 1}
 
+# The second simulation's levels and gains, from its echo lines
+proc sweep_gains {output} {
+    set pairs {}
+    foreach {line level gain} [regexp -all -inline -line {^fine sweep: (\S+) dBm, cg (\S+) dB$} $output] {
+        if {![string is double -strict $level] || ![string is double -strict $gain]} {
+            error "comp test: the fine sweep printed '$line'"
+        }
+        lappend pairs $level $gain
+    }
+    if {[llength $pairs] != 10} {
+        error "comp test: the fine sweep printed [expr {[llength $pairs] / 2}] levels, not 5"
+    }
+    return $pairs
+}
+
+# The 1 dB point of the sweep is interpolated in input power between its
+# bracketing 1 dB steps, as the bench interpolates between its own levels.
+proc sweep_op1db {pairs} {
+    lassign $pairs small_level small_gain
+    set before_level $small_level
+    set before_compression 0.0
+    foreach {level gain} [lrange $pairs 2 end] {
+        set compression [expr {$small_gain - $gain}]
+        if {$compression >= 1.0} {
+            set low [expr {pow(10.0, $before_level / 10.0)}]
+            set high [expr {pow(10.0, $level / 10.0)}]
+            set input [expr {10.0 * log10($low + (1.0 - $before_compression) * ($high - $low) / ($compression - $before_compression))}]
+            return [expr {$input + $small_gain - 1.0}]
+        }
+        set before_level $level
+        set before_compression $compression
+    }
+    error "comp test: the fine sweep does not reach 1 dB of compression"
+}
+
+# The bench runs ch1 alone here, and the sweep drives the tap from an ideal
+# source at the bench's solved vbias, so the two share only the extraction.
+test comp-second-tt {at tt ch1's output 1 dB point is within 0.3 dB of a sweep in 1 dB steps} -body {
+    set extracted [file join $root build pex ring_mixer.spice]
+    set one [dict replace $spec lo_ghz [lindex [dict get $spec lo_ghz] 0] if_ghz [lindex [dict get $spec if_ghz] 0] rf_ghz [lindex [dict get $spec rf_ghz] 0]]
+    set output [comp_run extracted_tt $extracted {} [::sizer::comp::deck $sizes $one]]
+    set figures [::sizer::bench_read $output {op1db_ch1_dbm cg_ch1_small_db vbias_comp_v} "comp test extracted_tt"]
+    set channel [open [file join $cases fine_sweep.sp] r]
+    set sweep_text "* fine sweep\n[read $channel]"
+    close $channel
+    set pairs [sweep_gains [comp_run fine_sweep_tt $extracted "tap_v=[dict get $figures vbias_comp_v]" $sweep_text]]
+    set second [sweep_op1db $pairs]
+    puts "comp at tt: bench [dict get $figures op1db_ch1_dbm] dBm, second simulation $second dBm, gains $pairs"
+    near [dict get $figures op1db_ch1_dbm] $second 0.3
+} -result 1
+
 set good_output "op1db_ch1_dbm = -3.94\nop1db_ch2_dbm = -2.82\ncg_ch1_small_db = -11.26\ncg_ch2_small_db = -12.23\nvbias_comp_v = 0.3504"
 
 test comp-read-good {five printed figures are read} -body {
