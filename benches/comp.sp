@@ -435,9 +435,7 @@ if (failed eq 0) & (bracketed_ch1 eq 0)
     end
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch1 = 1
-      let power_before = 10^(level_before_ch1/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch1)*(power_now - power_before)/(compression - compression_before_ch1))
+      let input_1db = level_before_ch1 + (1 - compression_before_ch1)*(level_now - level_before_ch1)/(compression - compression_before_ch1)
       let op1db_ch1 = input_1db + small_ch1 - 1
       echo "comp: ch1 input 1 dB point $&input_1db dBm, output $&op1db_ch1 dBm"
     end
@@ -503,9 +501,7 @@ if (failed eq 0) & (bracketed_ch1 eq 0)
     echo "comp: ch1 at 6 dBm of IF, cg $cg_ch1_level2 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch1 = 1
-      let power_before = 10^(level_before_ch1/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch1)*(power_now - power_before)/(compression - compression_before_ch1))
+      let input_1db = level_before_ch1 + (1 - compression_before_ch1)*(level_now - level_before_ch1)/(compression - compression_before_ch1)
       let op1db_ch1 = input_1db + small_ch1 - 1
       echo "comp: ch1 input 1 dB point $&input_1db dBm, output $&op1db_ch1 dBm"
     end
@@ -571,9 +567,7 @@ if (failed eq 0) & (bracketed_ch1 eq 0)
     echo "comp: ch1 at 10 dBm of IF, cg $cg_ch1_level3 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch1 = 1
-      let power_before = 10^(level_before_ch1/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch1)*(power_now - power_before)/(compression - compression_before_ch1))
+      let input_1db = level_before_ch1 + (1 - compression_before_ch1)*(level_now - level_before_ch1)/(compression - compression_before_ch1)
       let op1db_ch1 = input_1db + small_ch1 - 1
       echo "comp: ch1 input 1 dB point $&input_1db dBm, output $&op1db_ch1 dBm"
     end
@@ -639,9 +633,7 @@ if (failed eq 0) & (bracketed_ch1 eq 0)
     echo "comp: ch1 at 14 dBm of IF, cg $cg_ch1_level4 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch1 = 1
-      let power_before = 10^(level_before_ch1/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch1)*(power_now - power_before)/(compression - compression_before_ch1))
+      let input_1db = level_before_ch1 + (1 - compression_before_ch1)*(level_now - level_before_ch1)/(compression - compression_before_ch1)
       let op1db_ch1 = input_1db + small_ch1 - 1
       echo "comp: ch1 input 1 dB point $&input_1db dBm, output $&op1db_ch1 dBm"
     end
@@ -707,9 +699,7 @@ if (failed eq 0) & (bracketed_ch1 eq 0)
     echo "comp: ch1 at 18 dBm of IF, cg $cg_ch1_level5 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch1 = 1
-      let power_before = 10^(level_before_ch1/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch1)*(power_now - power_before)/(compression - compression_before_ch1))
+      let input_1db = level_before_ch1 + (1 - compression_before_ch1)*(level_now - level_before_ch1)/(compression - compression_before_ch1)
       let op1db_ch1 = input_1db + small_ch1 - 1
       echo "comp: ch1 input 1 dB point $&input_1db dBm, output $&op1db_ch1 dBm"
     end
@@ -841,9 +831,7 @@ if (failed eq 0) & (bracketed_ch2 eq 0)
     end
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch2 = 1
-      let power_before = 10^(level_before_ch2/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch2)*(power_now - power_before)/(compression - compression_before_ch2))
+      let input_1db = level_before_ch2 + (1 - compression_before_ch2)*(level_now - level_before_ch2)/(compression - compression_before_ch2)
       let op1db_ch2 = input_1db + small_ch2 - 1
       echo "comp: ch2 input 1 dB point $&input_1db dBm, output $&op1db_ch2 dBm"
     end
@@ -909,9 +897,7 @@ if (failed eq 0) & (bracketed_ch2 eq 0)
     echo "comp: ch2 at 6 dBm of IF, cg $cg_ch2_level2 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch2 = 1
-      let power_before = 10^(level_before_ch2/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch2)*(power_now - power_before)/(compression - compression_before_ch2))
+      let input_1db = level_before_ch2 + (1 - compression_before_ch2)*(level_now - level_before_ch2)/(compression - compression_before_ch2)
       let op1db_ch2 = input_1db + small_ch2 - 1
       echo "comp: ch2 input 1 dB point $&input_1db dBm, output $&op1db_ch2 dBm"
     end
@@ -977,9 +963,7 @@ if (failed eq 0) & (bracketed_ch2 eq 0)
     echo "comp: ch2 at 10 dBm of IF, cg $cg_ch2_level3 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch2 = 1
-      let power_before = 10^(level_before_ch2/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch2)*(power_now - power_before)/(compression - compression_before_ch2))
+      let input_1db = level_before_ch2 + (1 - compression_before_ch2)*(level_now - level_before_ch2)/(compression - compression_before_ch2)
       let op1db_ch2 = input_1db + small_ch2 - 1
       echo "comp: ch2 input 1 dB point $&input_1db dBm, output $&op1db_ch2 dBm"
     end
@@ -1045,9 +1029,7 @@ if (failed eq 0) & (bracketed_ch2 eq 0)
     echo "comp: ch2 at 14 dBm of IF, cg $cg_ch2_level4 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch2 = 1
-      let power_before = 10^(level_before_ch2/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch2)*(power_now - power_before)/(compression - compression_before_ch2))
+      let input_1db = level_before_ch2 + (1 - compression_before_ch2)*(level_now - level_before_ch2)/(compression - compression_before_ch2)
       let op1db_ch2 = input_1db + small_ch2 - 1
       echo "comp: ch2 input 1 dB point $&input_1db dBm, output $&op1db_ch2 dBm"
     end
@@ -1113,9 +1095,7 @@ if (failed eq 0) & (bracketed_ch2 eq 0)
     echo "comp: ch2 at 18 dBm of IF, cg $cg_ch2_level5 dB, compression $&compression dB"
     if (failed eq 0) & (compression ge 1)
       let bracketed_ch2 = 1
-      let power_before = 10^(level_before_ch2/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_ch2)*(power_now - power_before)/(compression - compression_before_ch2))
+      let input_1db = level_before_ch2 + (1 - compression_before_ch2)*(level_now - level_before_ch2)/(compression - compression_before_ch2)
       let op1db_ch2 = input_1db + small_ch2 - 1
       echo "comp: ch2 input 1 dB point $&input_1db dBm, output $&op1db_ch2 dBm"
     end

@@ -46,9 +46,10 @@ end
 }
 
 # One level of a channel, run until a level compresses by 1 dB or more. The
-# input 1 dB point is interpolated between that level and the one before in
-# input power, in which weak compression in dB grows nearly linearly, where an
-# interpolation in dBm read a tanh compressor up to 0.35 dB low at a 4 dB step.
+# input 1 dB point is interpolated in dBm between that level and the one
+# before. The ring's gain first rises with level and then falls, and at tt a
+# line in dBm read its 1 dB point 0.12 dB under a sweep in 1 dB steps, where
+# a line in input power read it 0.31 dB over.
 proc ::sizer::comp::level {name channel index dbm emf} {
     set label [label $name $index]
     set run [indent [conv_channel $name $channel comp $label]]
@@ -71,9 +72,7 @@ if (failed eq 0) & (bracketed_@name@ eq 0)
     echo "comp: @name@ at @dbm@ dBm of IF, cg $cg_@label@ dB, compression $&compression dB"
 @first_check@    if (failed eq 0) & (compression ge 1)
       let bracketed_@name@ = 1
-      let power_before = 10^(level_before_@name@/10)
-      let power_now = 10^(level_now/10)
-      let input_1db = 10*log10(power_before + (1 - compression_before_@name@)*(power_now - power_before)/(compression - compression_before_@name@))
+      let input_1db = level_before_@name@ + (1 - compression_before_@name@)*(level_now - level_before_@name@)/(compression - compression_before_@name@)
       let op1db_@name@ = input_1db + small_@name@ - 1
       echo "comp: @name@ input 1 dB point $&input_1db dBm, output $&op1db_@name@ dBm"
     end

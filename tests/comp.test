@@ -110,8 +110,8 @@ proc sweep_gains {output} {
     return $pairs
 }
 
-# The 1 dB point of the sweep is interpolated in input power between its
-# bracketing 1 dB steps, as the bench interpolates between its own levels.
+# The 1 dB point of the sweep is interpolated in dBm between its bracketing
+# 1 dB steps, as the bench interpolates between its own levels.
 proc sweep_op1db {pairs} {
     lassign $pairs small_level small_gain
     set before_level $small_level
@@ -119,9 +119,7 @@ proc sweep_op1db {pairs} {
     foreach {level gain} [lrange $pairs 2 end] {
         set compression [expr {$small_gain - $gain}]
         if {$compression >= 1.0} {
-            set low [expr {pow(10.0, $before_level / 10.0)}]
-            set high [expr {pow(10.0, $level / 10.0)}]
-            set input [expr {10.0 * log10($low + (1.0 - $before_compression) * ($high - $low) / ($compression - $before_compression))}]
+            set input [expr {$before_level + (1.0 - $before_compression) * ($level - $before_level) / ($compression - $before_compression)}]
             return [expr {$input + $small_gain - 1.0}]
         }
         set before_level $level
