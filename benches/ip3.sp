@@ -1,7 +1,7 @@
 ip3 bench of ring_mixer
 * made by bin/sizer views spec/ring_mixer.sizes
 
-.param low_dbm=-25 high_dbm=-15
+.param low_dbm=-22 high_dbm=-12
 .csparam low_dbm={low_dbm}
 .csparam high_dbm={high_dbm}
 .csparam port_ohm={port_ohm}
@@ -302,9 +302,9 @@ if failed eq 0
   echo "ip3: operating point vbias $&vbias_op V, ring load $ring A, supply $&idd uA"
 end
 
-* ch1 at -25 dBm a tone
+* ch1 at -22 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.0355656
+  alter vifamp dc = 0.0502377
   echo "ip3: ch1 at LO 55 GHz, IF 17.125 GHz, RF 72.125 GHz"
   alter vlofrequency dc = 55
   alter viffrequency dc = 17.125
@@ -373,9 +373,9 @@ if failed eq 0
   echo "ip3: ch1_low wanted $wanted_low_ch1_low and $wanted_high_ch1_low dBm, products $product_low_ch1_low and $product_high_ch1_low dBm, floor $floor_ch1_low dBm"
 end
 
-* ch1 at -15 dBm a tone
+* ch1 at -12 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.112468
+  alter vifamp dc = 0.158866
   echo "ip3: ch1 at LO 55 GHz, IF 17.125 GHz, RF 72.125 GHz"
   alter vlofrequency dc = 55
   alter viffrequency dc = 17.125
@@ -456,9 +456,9 @@ if failed eq 0
   echo "ip3: ch1 intercepts $&intercept_low and $&intercept_high dBm, slopes $&slope_low and $&slope_high dB per dB"
 end
 
-* ch2 at -25 dBm a tone
+* ch2 at -22 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.0355656
+  alter vifamp dc = 0.0502377
   echo "ip3: ch2 at LO 65 GHz, IF 19.625 GHz, RF 84.625 GHz"
   alter vlofrequency dc = 65
   alter viffrequency dc = 19.625
@@ -527,9 +527,9 @@ if failed eq 0
   echo "ip3: ch2_low wanted $wanted_low_ch2_low and $wanted_high_ch2_low dBm, products $product_low_ch2_low and $product_high_ch2_low dBm, floor $floor_ch2_low dBm"
 end
 
-* ch2 at -15 dBm a tone
+* ch2 at -12 dBm a tone
 if failed eq 0
-  alter vifamp dc = 0.112468
+  alter vifamp dc = 0.158866
   echo "ip3: ch2 at LO 65 GHz, IF 19.625 GHz, RF 84.625 GHz"
   alter vlofrequency dc = 65
   alter viffrequency dc = 19.625

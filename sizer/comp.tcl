@@ -48,8 +48,8 @@ end
 # One level of a channel, run until a level compresses by 1 dB or more. The
 # input 1 dB point is interpolated in dBm between that level and the one
 # before. The ring's gain first rises with level and then falls, and at tt a
-# line in dBm read its 1 dB point 0.12 dB under a sweep in 1 dB steps, where
-# a line in input power read it 0.31 dB over.
+# line in dBm read its input 1 dB point 0.09 dB under a sweep in 1 dB steps,
+# where a line in input power read it 0.34 dB over.
 proc ::sizer::comp::level {name channel index dbm emf} {
     set label [label $name $index]
     set run [indent [conv_channel $name $channel comp $label]]
