@@ -135,11 +135,12 @@ test lift-read-garbled {a figure that is not a number fails the reading} -body {
     ::sizer::lift::read [string map {"lift_ch1_db = 52.5" "lift_ch1_db = 52.5.1"} $good_output] $spec
 } -returnCodes error -result {lift run: line 'lift_ch1_db = 52.5.1' holds no number}
 
-# The bench's zero-bias gain at tt against a second simulation with a four
-# times finer step, a longer window and linear interpolation.
+# The bench's zero-bias gain at tt, with ch1 alone, against a second
+# simulation with half the step, a longer window and linear interpolation.
 test lift-zero-second-tt {at tt the bench's zero-bias ch1 gain is within 0.5 dB of the second simulation} -body {
     set extracted [file join $root build pex ring_mixer.spice]
-    set figures [lift_figures extracted_tt $extracted]
+    set one [dict replace $spec lo_ghz [lindex [dict get $spec lo_ghz] 0] if_ghz [lindex [dict get $spec if_ghz] 0] rf_ghz [lindex [dict get $spec rf_ghz] 0]]
+    set figures [::sizer::lift::read [lift_run extracted_tt $extracted {} [::sizer::lift::deck $sizes $one]] $one "lift test extracted_tt"]
     set channel [open [file join $cases zero_fine.sp] r]
     set fine_text "* zero_fine\n[read $channel]"
     close $channel

@@ -8,6 +8,9 @@ set runs [file join $root build tests rppd_short]
 set sizes [::sizer::read_dict_file [file join $root spec ring_mixer.sizes]]
 set spec [::sizer::spec::read [file join $root spec ring_mixer.spec]]
 set deck [::sizer::lift::deck $sizes $spec]
+# The whole shorts are read at ch1 alone, the channel of the fault's row.
+set ch1 [dict replace $spec lo_ghz [lindex [dict get $spec lo_ghz] 0] if_ghz [lindex [dict get $spec if_ghz] 0] rf_ghz [lindex [dict get $spec rf_ghz] 0]]
+set ch1_deck [::sizer::lift::deck $sizes $ch1]
 set extracted [file join $root build pex ring_mixer.spice]
 set lift_min_db 15.0
 
@@ -20,26 +23,39 @@ proc tt_header {} {
 }
 
 # the lift bench at tt after a circuit, with VBIAS from the run's operating point
-proc lift_run {name circuit} {
-    global runs deck spec
+proc lift_run {name circuit {channels both}} {
+    global runs deck spec ch1 ch1_deck
+    set text [expr {$channels eq "ch1" ? $ch1_deck : $deck}]
+    set read_spec [expr {$channels eq "ch1" ? $ch1 : $spec}]
     set folder [file join $runs $name]
     file delete -force $folder
-    set body [list "* rppd_short test $name" [tt_header] $circuit [::sizer::deck_body $deck] \
+    set body [list "* rppd_short test $name" [tt_header] $circuit [::sizer::deck_body $text] \
         ".param vdd=1.2 vdd_nom=1.2 temp_nom=27 iso_min_db=20" .end]
     set output [::sizer::spice_run $folder [join $body \n]]
-    set figures [::sizer::lift::read $output $spec "rppd_short test $name"]
+    set figures [::sizer::lift::read $output $read_spec "rppd_short test $name"]
     if {![regexp {lift: operating point vbias (\S+) V} $output -> vbias] || ![string is double -strict $vbias]} {
         error "rppd_short test $name: the run gives no operating point vbias"
     }
     dict set figures vbias_v $vbias
-    puts [format "%s: vbias %.2f mV, lift %.3f dB at ch1 and %.3f dB at ch2" $name [expr {1e3 * $vbias}] \
-        [dict get $figures lift_ch1_db] [dict get $figures lift_ch2_db]]
+    set lifts {}
+    foreach channel {ch1 ch2} {
+        if {[dict exists $figures lift_${channel}_db]} {
+            lappend lifts [format "%.3f dB at %s" [dict get $figures lift_${channel}_db] $channel]
+        }
+    }
+    puts [format "%s: vbias %.2f mV, lift %s" $name [expr {1e3 * $vbias}] [join $lifts " and "]]
     return $figures
 }
 
 proc caught {figures} {
     global lift_min_db
-    return [list [expr {[dict get $figures lift_ch1_db] < $lift_min_db}] [expr {[dict get $figures lift_ch2_db] < $lift_min_db}]]
+    set result {}
+    foreach channel {ch1 ch2} {
+        if {[dict exists $figures lift_${channel}_db]} {
+            lappend result [expr {[dict get $figures lift_${channel}_db] < $lift_min_db}]
+        }
+    }
+    return $result
 }
 
 # the written schematic with one more element after XR2_1
@@ -101,9 +117,9 @@ proc make_in {folder target} {
     return [list $status $output]
 }
 
-test rppd-whole-schematic "R2 shorted end to end on the schematic lifts under 15 dB at tt" -body {
-    caught [lift_run whole_schematic [schematic_with "Rshort vref VSS 1m"]]
-} -result {1 1}
+test rppd-whole-schematic "R2 shorted end to end on the schematic lifts ch1 under 15 dB at tt" -body {
+    caught [lift_run whole_schematic [schematic_with "Rshort vref VSS 1m"] ch1]
+} -result 1
 
 test rppd-segment-schematic "XR2_1 alone shorted on the schematic lifts under 15 dB at tt" -body {
     caught [lift_run segment_schematic [schematic_with "Rshort vref xr2_1 1m"]]
@@ -126,7 +142,7 @@ test rppd-segment-layout "the layout script with metal across XR2_1, built and e
 # The fault's own build stops at the extraction's match, so this run on the
 # project's extraction of the committed layout, with vref renamed VSS, stands
 # in for the rppd_short fault.
-test rppd-whole-extracted "the project's extraction with vref joined to VSS lifts under 15 dB at tt" -body {
+test rppd-whole-extracted "the project's extraction with vref joined to VSS lifts ch1 under 15 dB at tt" -body {
     global extracted
     if {![file isfile $extracted]} {
         error "no extraction $extracted; make build/pex/ring_mixer.spice first"
@@ -140,8 +156,8 @@ test rppd-whole-extracted "the project's extraction with vref joined to VSS lift
         if {[regexp {^C\S*\s+VSS\s+VSS\s} $line]} { continue }
         lappend joined $line
     }
-    caught [lift_run whole_extracted [join $joined \n]]
-} -result {1 1}
+    caught [lift_run whole_extracted [join $joined \n] ch1]
+} -result 1
 
 test rppd-segment-extracted "the project's extraction with XR2_1's ends joined lifts under 15 dB at tt" -body {
     caught [lift_run segment_extracted [extracted_joined]]

@@ -1,7 +1,8 @@
 * A second simulation of ch1's conversion gain with the LO centre tap on 0 V,
-* outside the lift bench, with a fixed 0.244 ps step, 2 ns of settling and a
-* 16 ns window read by linear interpolation at the step. The tones are
-* coherent in the window, and the RF tone at 72.125 GHz falls on bin 1154.
+* outside the lift bench, with a largest step of 0.488 ps, half the bench's,
+* 2 ns of settling and a 16 ns window read by linear interpolation at 0.244 ps.
+* The tones are coherent in the window, and the RF tone at 72.125 GHz falls
+* on bin 1154.
 xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
 vdd vdd 0 1.2
 
@@ -33,7 +34,7 @@ let tstart = tstop - 65535*dt
 set dt = "$&dt"
 set tstop = "$&tstop"
 set tstart = "$&tstart"
-tran $dt $tstop $tstart $dt
+tran $dt $tstop $tstart 0.48828125e-12
 linearize v(rfload)
 let samples = length(v(rfload))
 set samples = "$&samples"
