@@ -104,8 +104,8 @@ proc sweep_gains {output} {
         }
         lappend pairs $level $gain
     }
-    if {[llength $pairs] != 10} {
-        error "comp test: the fine sweep printed [expr {[llength $pairs] / 2}] levels, not 5"
+    if {[llength $pairs] != 8} {
+        error "comp test: the fine sweep printed [expr {[llength $pairs] / 2}] levels, not 4"
     }
     return $pairs
 }

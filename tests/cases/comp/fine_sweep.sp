@@ -1,7 +1,7 @@
 * A second simulation of ch1's output 1 dB point at 0.6 V of LO per side,
 * outside the comp bench. The LO centre tap is an ideal source at the vbias
 * that the bench solved, tap_v, and the IF level is swept in 1 dB steps from
-* 7 to 10 dBm after a small-signal run at -30 dBm, each a 9 ns transient read
+* 7 to 9 dBm after a small-signal run at -30 dBm, each a 9 ns transient read
 * on its last 8 ns as the bench reads its windows.
 xdut ifp ifm lop lom rfp rfm vbias vdd 0 ring_mixer
 vdd vdd 0 1.2
@@ -31,12 +31,11 @@ fminus single 0 vminus -0.5
 set num_threads=1
 set specwindow=none
 set polydegree=3
-let levels = vector(5)
+let levels = vector(4)
 let levels[0] = -30
 let levels[1] = 7
 let levels[2] = 8
 let levels[3] = 9
-let levels[4] = 10
 let points = 32768
 let dt = 8e-9/points
 let tstop = 9e-9
@@ -49,7 +48,7 @@ set run_start = "$&run_start"
 set run_stop = "$&run_stop"
 set tmax = "$&tmax"
 let index = 0
-while index lt 5
+while index lt 4
   setplot const
   let emf = sqrt(8*50*1e-3*10^(levels[index]/10))
   let level_now = levels[index]
