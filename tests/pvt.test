@@ -125,7 +125,7 @@ foreach {kind larger} {lowpass ch2 highpass ch1} {
         foreach channel {ch1 ch2} ghz $if_ghz {
             set read [expr {[dict get $figures cg_run_${channel}_db] - [dict get $figures cg_reference_${channel}_db]}]
             set hand [deviation_db $kind $ghz]
-            puts "$kind $channel: deviation $read dB against [expr {$hand}] dB by hand"
+            puts "$kind $channel: deviation $read dB against [expr {$hand}] dB from the hand calculation"
             lappend result [expr {abs($read - $hand) <= 0.01}]
             lappend expected $channel [expr {abs($hand)}]
         }
