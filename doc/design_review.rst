@@ -27,7 +27,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - A shorted constant-gm rppd raises VBIAS, so that short cannot break row 2.
      - high
      - The resistor named for the fault is R2, the lower rppd of the divider that sets VREF. Its short takes VREF to VSS, the loop turns the pass device off, and the bleed pulls VBIAS down.
-     - The bias bench on the schematic with XR2 shorted gave 0.2 to 4.3 mV at the seven corners, and the test cells-short-divider holds it below 0.43 V at tt. The test cells-short-reference shows that a short of RS raises VBIAS. The fault entry itself is held by the pending row sizer:fault:rppd_short.
+     - The bias bench on the schematic with XR2 shorted gave 0.2 to 4.3 mV at the seven corners, and the test cells-short-divider holds it below 0.43 V at tt. The test cells-short-reference shows that a short of RS raises VBIAS. The fault entry's build is refused at the extraction's match, and row 24 gives its open row and the run that stands in for it.
    * - 3
      - A fixed-density replica cannot meet the flatness row and the current row together.
      - high
@@ -42,7 +42,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - The compression row depends on a current limit that was never planned.
      - high
      - The pass device's current limit is a designed value, and the comp bench is to print the mean VBIAS.
-     - The bias bench prints limit_ua at each corner, and the test cells-bench-tt holds the limit above the ring load at tt. The sag under 0.6 V LO was run with the bias bench. The compression row needs the comp bench, held by the pending row ring_mixer:spec:op1db_ch1 and its twin.
+     - The bias bench prints limit_ua at each corner, and the test cells-bench-tt holds the limit above the ring load at tt. The sag under 0.6 V LO was run with the bias bench. The comp bench prints vbias_comp_v, the solved VBIAS under the 0.6 V LO, 0.269 V at slow_hot to 0.402 V at fast_cold, and row 3 holds at the seven corners with an output 1 dB point of -4.15 dBm at the worst of ch1 (sf) and -7.55 dBm at the worst of ch2 (fast_cold) (signoff sim signoff/ring_mixer.toml comp, before the settling time was halved).
    * - 6
      - The npn13G2 model adds a false base current that grows as the time step shrinks.
      - high
