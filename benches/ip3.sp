@@ -6,7 +6,7 @@ ip3 bench of ring_mixer
 .csparam high_dbm={high_dbm}
 .csparam port_ohm={port_ohm}
 .param port_ohm=50 if_emf=0.02 lo_amp=0.2
-.param step_ps=0.48828125 settle_ns=0.5 phase_points=64 bias_tolerance_uv=50 bias_steps=20 base_ceiling_v=1.1 vbias_band_mv=1 tap_step_mv=1
+.param step_ps=0.48828125 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_steps=20 base_ceiling_v=1.1 vbias_band_mv=1 tap_step_mv=1
 .csparam iso_min_db={iso_min_db}
 .csparam if_emf={if_emf}
 .csparam lo_amp={lo_amp}

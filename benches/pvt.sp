@@ -2,7 +2,7 @@ pvt bench of ring_mixer
 * made by bin/sizer views spec/ring_mixer.sizes
 
 .param port_ohm=50 if_emf=0.02 lo_amp=0.2
-.param step_ps=0.9765625 settle_ns=0.5 phase_points=64 bias_tolerance_uv=50 bias_steps=20 base_ceiling_v=1.1 vbias_band_mv=1 tap_step_mv=1
+.param step_ps=0.9765625 settle_ns=1 phase_points=64 bias_tolerance_uv=50 bias_steps=20 base_ceiling_v=1.1 vbias_band_mv=1 tap_step_mv=1
 .csparam vdd={vdd}
 .csparam vdd_nom={vdd_nom}
 .csparam temp_nom={temp_nom}

@@ -1,5 +1,4 @@
 ::sizer::require bench_search_step_ps number 0.1 2.0
-::sizer::require bench_search_settle_ns number 0.1 20
 
 namespace eval ::sizer::search {
     namespace path ::sizer
@@ -294,7 +293,7 @@ proc ::sizer::search::settings {spec sizes wires args} {
         channels [grid_channels $spec] \
         period_ns 1 \
         step_ps [value $sizes bench_search_step_ps] \
-        settle_ns [value $sizes bench_search_settle_ns] \
+        settle_ns [value $sizes bench_settle_ns] \
         phases [value $sizes bench_phase_points] \
         reference_c [value $sizes law_temp_c] \
         side [value $sizes ring_if_side] \

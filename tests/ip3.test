@@ -146,8 +146,8 @@ foreach {slope passes} {3.25 1 3.35 0 2.75 1 2.65 0} {
     test ip3-slope-$slope "products rising $slope dB per dB [expr {$passes ? "pass" : "fail the run"}]" -body {
         set output [ip3_run slope_$slope [file join $cases cubic.spice] "quintic=[quintic_for_slope $slope]"]
         set read [expr {![catch {::sizer::ip3::read $output $spec}]}]
-        set slopes [regexp -all -inline {slopes (\S+) and (\S+) dB per dB} $output]
-        puts "slope $slope: read $read, [lrange $slopes 1 2] and [lrange $slopes 4 5]"
+        set slope_lines [regexp -all -inline {slopes (\S+) and (\S+) dB per dB} $output]
+        puts "slope $slope: read $read, [lrange $slope_lines 1 2] and [lrange $slope_lines 4 5]"
         list $read [regexp {Error: ip3: the ch1 product at LO \+ 2 flow rises \S+ dB per dB, outside 2.7 to 3.3} $output]
     } -result [list $passes [expr {!$passes}]]
 }

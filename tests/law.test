@@ -98,6 +98,7 @@ test law-solve-meets-law "the solved sizes put VREF on the law's level and slope
 
 test law-solve-steeper "a steeper law gives a steeper VREF with less PTAT current" -body {
     set solutions {}
+    set slopes {}
     foreach slope {-0.85 -1.2} {
         lappend solutions [::sizer::law::solve [with_law $sizes 0.68 $slope] [synthetic_points] diode]
         lassign [synthetic_solve [with_law $sizes 0.68 $slope]] cold reference hot

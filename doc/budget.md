@@ -5,7 +5,7 @@
 CI must end within 60 minutes on a machine of 2 cores, which is at most 120 CPU minutes, and the project holds itself to 100.
 The budget is counted by runs as signoff makes them, where each corner, each mismatch sample and each combination of a row's `at` is one run and each fault reruns its row.
 Every figure is CPU time (user and system) on the project's extraction, in which the ring's nets carry their wire resistance and the generator's fingers are merged.
-The runs were made on an 8-core Xeon at 2.0 GHz, each in a copy of its sign-off run folder with the kit's .spiceinit beside the deck, with the RF benches' former settling time of 1 ns.
+The runs were made on an 8-core Xeon at 2.0 GHz, each in a copy of its sign-off run folder with the kit's .spiceinit beside the deck.
 
 | run | measured on | CPU seconds |
 | --- | --- | --- |
@@ -25,7 +25,6 @@ The runs were made on an 8-core Xeon at 2.0 GHz, each in a copy of its sign-off 
 
 A comp level runs about 17 s, against 10.7 s for a small-signal transient, since the large IF swing cuts the step.
 The seven comp runs hold 58 transients, from seven at fast_cold, where ch2 compresses by 1 dB between 2 and 6 dBm, to nine at tt, sf and fs, where ch2 needs the 14 dBm level.
-Settling 0.5 ns in place of 1 ns runs each RF transient 9.5 ns long in place of 10 ns.
 
 ## Counted runs
 
@@ -55,7 +54,7 @@ The comp levels and pvt's references are the counts that the specification allow
 | `bash .ci/run` on a clean clone of issue 13's work before its last pending row was renamed, otherwise idle | 8 | 12 min 21 s | 34.3 |
 | `tclsh tests/all.tcl` after that row was renamed, otherwise idle | 1 to 2 | 8 min 8 s | 8.7 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of issue 13's work as submitted, otherwise idle | 2 | 20 min 47 s | 33.4 |
-| `taskset -c 0,1 bash .ci/run` on a clean clone of commit b6596c4, with lift, pvt and the rppd_short fault, and the 1 ns settling | 2 | 42 min 35 s | 71.4 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit b6596c4, with lift, pvt and the rppd_short fault | 2 | 42 min 35 s | 71.4 |
 
 The last four rows are this machine's.
 In the run of b6596c4 the sizer's tests took 12.4 CPU minutes, each file timed alone, of which conv.test took 2.9, rppd_short.test 2.3, lift.test 1.9, lo_start.test 1.9 and loop.test 1.3.
