@@ -42,7 +42,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - The compression row depends on a current limit that was never planned.
      - high
      - The pass device's current limit is a designed value, and the comp bench is to print the mean VBIAS.
-     - The bias bench prints limit_ua at each corner, and the test cells-bench-tt holds the limit above the ring load at tt. The sag under 0.6 V LO was run with the bias bench. The comp bench prints vbias_comp_v, the solved VBIAS under the 0.6 V LO, 0.269 V at slow_hot to 0.402 V at fast_cold, and row 3 holds at the seven corners with an output 1 dB point of -4.15 dBm at the worst of ch1 (sf) and -7.55 dBm at the worst of ch2 (fast_cold) (signoff sim signoff/ring_mixer.toml comp at the seven corners).
+     - The bias bench prints limit_ua at each corner, and the test cells-bench-tt holds the limit above the ring load at tt. The sag under 0.6 V LO was run with the bias bench. The compression row needs the comp bench, held by the pending row ring_mixer:spec:op1db_ch1 and its twin.
    * - 6
      - The npn13G2 model adds a false base current that grows as the time step shrinks.
      - high

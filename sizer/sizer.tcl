@@ -185,7 +185,7 @@ proc ::sizer::views {sizes folder} {
     return [dict keys $outputs]
 }
 
-foreach module {ring cells benches lift pvt comp ip3 loop lo_start layout layout_shunts log spec gummel guess law search_bench search_pick search search_record networks networks_record inductor inductor_study} {
+foreach module {ring cells benches lift pvt loop lo_start layout layout_shunts log spec gummel guess law search_bench search_pick search search_record networks networks_record inductor inductor_study} {
     source [file join [file dirname [file normalize [info script]]] $module.tcl]
 }
 unset module

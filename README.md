@@ -55,7 +55,7 @@ When the sizes file sets shunt cmims in the ring (it sets none now), they stay o
 | build/cache/gummel/ | the extracted Gummel tables, one file a corner, reused while the models, corner and sweep are unchanged |
 | build/law/ | the runs of the reference with its mirror copies that `bin/sizer law` reads, one folder a round of the fit and a temperature |
 | cells/ | the SPICE subcircuits ring_core, core_bias and ring_mixer |
-| benches/ | the ngspice decks that signoff runs (conv, lift, pvt, comp and ip3, and bias and lo_start through `signoff sim`) and the loop-break deck that `bin/sizer loop` runs; conv solves the ring's load on VBIAS by bisection at its LO amplitude, lift runs each channel with the LO centre tap on VBIAS and on 0 V, comp steps the IF level at 0.6 V of LO until the gain falls 1 dB, ip3 reads two IF tones' third-order products at two levels, pvt runs both channels at the run's supply and temperature and again after a reset at vdd_nom and temp_nom, and lo_start prints the settling time and overshoot of VBIAS after every LO change between off, 0.2 and 0.6 V |
+| benches/ | the ngspice decks that signoff runs (conv, lift and pvt, and bias and lo_start through `signoff sim`) and the loop-break deck that `bin/sizer loop` runs; conv solves the ring's load on VBIAS by bisection at its LO amplitude, lift runs each channel with the LO centre tap on VBIAS and on 0 V, pvt runs both channels at the run's supply and temperature and again after a reset at vdd_nom and temp_nom, and lo_start prints the settling time and overshoot of VBIAS after every LO change between off, 0.2 and 0.6 V |
 | layout/ | the PCell step and the Magic Tcl layout script |
 | lef/ring_mixer.lef | the LEF written by Magic from the built layout |
 | pex/ | the extraction steps: ring nets (ring_rc.py), finger merge (fingers.py) and the assembled netlist (ring_netlist.py) |

@@ -17,14 +17,10 @@ The runs were made on an 8-core Xeon at 2.0 GHz, each in a copy of its sign-off 
 | one lift run at tt, four transients and one load solution, beside two or three other runs | the run folder of `signoff sim signoff/ring_mixer.toml lift --corner tt`, rerun with ngspice | 48.0 |
 | one pvt run at tt, 125 C and 1.32 V, four transients with two load solutions, with nothing else running | the run folder of `signoff sim signoff/ring_mixer.toml pvt --corner tt`, rerun twice with ngspice, the first time beside other runs at a load average of 4.4 | 52.0, and 68.4 under that load |
 | one conv run at tt, 125 C and 1.32 V, with nothing else running | the run folder of `signoff sim signoff/ring_mixer.toml conv --corner tt --at temp=125 --at vdd=1.32 --samples 0`, rerun with ngspice | 28.5 |
-| one comp run at tt, nine transients (a small-signal one and the levels up to the 1 dB point of each channel) and one load solution, alone on its core | the run folder of `signoff sim signoff/ring_mixer.toml comp`, rerun with ngspice | 153.7 |
-| one ip3 run at tt, four transients at a 0.488 ps step and one load solution, alone on its core | the run folder of `signoff sim signoff/ring_mixer.toml ip3 --corner tt`, rerun with ngspice | 84.0 |
 | one lo_start run at tt, six LO changes of 3 us each | the run folder of `signoff sim signoff/ring_mixer.toml lo_start --corner tt`, rerun with ngspice | 19.4 |
 | one run of the search's short bench, the ring alone with two 1 ns transients | build/search/e033/typ_27, rerun with ngspice | 0.69 |
 | `bin/sizer loop spec/ring_mixer.sizes`, 49 table points and 70 bisection runs on 2 workers | the command, timed whole | 52 |
 
-A comp level runs about 17 s, against 10.7 s for a small-signal transient, since the large IF swing cuts the step.
-The seven comp runs hold 58 transients, from seven at fast_cold, where ch2 compresses by 1 dB between 2 and 6 dBm, to nine at tt, sf and fs, where ch2 needs the 14 dBm level.
 
 ## Counted runs
 
@@ -35,15 +31,14 @@ The CI run counts every run that signoff makes and every test, and the total is 
 | conv, 7 corners and 40 mismatch samples | 47 | 2 |
 | lift, 7 corners | 7 | 4 |
 | pvt, 5 corners x 3 temperatures x 2 supplies, each with its reference half | 30 | 4 |
-| comp, 7 corners | 7 | 7 to 9 |
-| ip3, 7 corners | 7 | 4 at half the step |
 | fault rppd_short, the layout rebuilt and stopped at the extraction's match | 1 | none |
 | fault best_corner, the sizer's own corner test | 1 | none |
 | sizer tests, with the layout and extraction of `make` and signoff's DRC, LVS and LEF | | |
 
 The search is not run in CI, which replays its record, and the grid is to run under `make grid`, not in CI.
 The rppd_short fault stops at signoff extract, which refuses the shorted layout (signoff/pending), so its rerun of the lift row is not counted.
-The comp levels and pvt's references are the counts that the specification allows to be cut, and neither was cut. Where a test reads a bench on the extraction as a cross-check, it runs the bench at ch1 alone.
+Where a test reads a bench on the extraction as a cross-check, it runs the bench at ch1 alone.
+The comp and ip3 benches are not in this count. With both, a 2-core run of .ci/run on a branch of this work took 63 min 24 s and 112.0 CPU minutes, over the project's 100 and over the hour (Measured CI).
 
 ## Measured CI
 
@@ -55,6 +50,7 @@ The comp levels and pvt's references are the counts that the specification allow
 | `tclsh tests/all.tcl` after that row was renamed, otherwise idle | 1 to 2 | 8 min 8 s | 8.7 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of issue 13's work as submitted, otherwise idle | 2 | 20 min 47 s | 33.4 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit b6596c4, with lift, pvt and the rppd_short fault | 2 | 42 min 35 s | 71.4 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit ceaaf97 of branch issue15, which adds the comp and ip3 benches, their tests and their rows | 2 | 63 min 24 s | 112.0 |
 
-The last four rows are this machine's.
+The last five rows are this machine's.
 In the run of b6596c4 the sizer's tests took 12.4 CPU minutes, each file timed alone, of which conv.test took 2.9, rppd_short.test 2.3, lift.test 1.9, lo_start.test 1.9 and loop.test 1.3.
