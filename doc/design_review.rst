@@ -127,7 +127,7 @@ The figures of a row are those of the runs it names, made when its fix went in. 
      - Lowering or stopping the LO overshoots VBIAS, and no bench covered it.
      - medium
      - benches/lo_start.sp runs every LO change between off, 0.2 and 0.6 V, up and down, and prints for each the time to settle within 1 mV and the overshoot past the final value. The slow tail after the LO fell came from the reference, not the drive node. The limit node rose some 0.4 V, and the charge this moved on XMP5's gate shifted gate_p by 45 mV and vref by 52 mV on the schematic at tt, which took about 600 ns to recover. XMP5 now takes its gate from its own diode XMP9, fed by XMN7 and XRL, copies of the reference's XMN2 and XRS, so the limit and VBIAS at 0.6 V are unchanged (within 0.01 mV at the seven corners, signoff sim signoff/ring_mixer.toml bias) and the limit node no longer moves the reference. The cell grew from 12922 to 14615 um2 and the supply current by about 3 uA.
-     - The case held. On the extracted layout (signoff sim signoff/ring_mixer.toml lo_start, seven corners) the falls from 0.6 V settled in 604 to 819 ns before the change and 136 to 311 ns after it, and every change now settles in 66 to 311 ns, inside the project's aim of 500 ns. The aim of at most 50 mV of overshoot is not met. Stopping the LO from 0.6 V overshoots 118 to 192 mV, stopping it from 0.2 V 53 to 67 mV at five corners, and lowering it from 0.6 to 0.2 V 50.5 and 58.5 mV at fast_cold and fast_hot, because the pass device carries the limit with its gate at the amplifier's rail. A clamp from the limit's gate to drive cut the overshoot at tt from 153 to 45 mV but lowered the limit by up to 33 % and VBIAS at 0.6 V by up to 16 mV, so none is drawn, and the project row sizer:benches:lo_changes of signoff/pending holds the aim. The tests in tests/lo_start.test hold the settling and overshoot readings against first-order stand-ins with hand figures, and cells-limit-gate holds XMP5's gate within 1 mV of gate_p in DC at tt.
+     - The case held. On the extracted layout (signoff sim signoff/ring_mixer.toml lo_start, seven corners) the falls from 0.6 V settled in 604 to 819 ns before the change and 136 to 311 ns after it, and every change now settles in 66 to 311 ns, inside the project's aim of 500 ns. The aim of at most 50 mV of overshoot is not met. Stopping the LO from 0.6 V overshoots 118 to 192 mV, stopping it from 0.2 V 53 to 67 mV at five corners, and lowering it from 0.6 to 0.2 V 50.5 and 58.5 mV at fast_cold and fast_hot (quasi-static ring load, see signoff/pending), because the pass device carries the limit with its gate at the amplifier's rail. A clamp from the limit's gate to drive cut the overshoot at tt from 153 to 45 mV under the same load but lowered the limit by up to 33 % and VBIAS at 0.6 V by up to 16 mV, so none is drawn, and the project row sizer:benches:lo_changes of signoff/pending holds the aim. The tests in tests/lo_start.test hold the settling and overshoot readings against first-order stand-ins with hand figures, and cells-limit-gate holds XMP5's gate within 1 mV of gate_p in DC at tt.
    * - 23
      - conv's load solution cannot reach the 0.6 V operating point.
      - high
